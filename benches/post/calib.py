@@ -1,0 +1,63 @@
+"""Figures of the calib bench: calibrated and reset currents, cycles, start-up and supply power."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
+from alpine_beacon import measure  # noqa: E402
+
+TARGET_MA = 16.0
+RELEASE = 2.2e-6
+CLOCK = 100e-9
+
+folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+vdd = float(os.environ.get("SIGNOFF_VDD", "2.5"))
+vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+
+names = ["vcc", "clk", "rst", "done", "c4", "c3", "c2", "c1", "c0", "icc", "icco", "iddd"]
+time, v = measure.parse_wrdata(folder / "calib_tran.txt", names)
+iq = -1e3 * v["icco"]
+
+
+def code_at(moment):
+    return sum(int(np.interp(moment, time, v[f"c{bit}"]) > vddd / 2) << bit for bit in range(5))
+
+
+# sequence
+rises = measure.crossings(time, v["clk"], vddd / 2)
+release = measure.crossings(time, v["rst"], vddd / 2)
+done = measure.crossings(time, v["done"], vddd / 2)
+if release.size != 1 or done.size != 1:
+    raise SystemExit(f"calib: {release.size} reset releases and {done.size} rises of DONE in the run")
+cycles = measure.cycles_to_done(rises, release[0], done[0])
+after = rises[rises > release[0]]
+for number, edge in enumerate(after[2:7], start=1):
+    print(f"code_decision{number} = {code_at(edge + 0.4 * CLOCK)}")
+final_code = code_at(time[-1])
+
+# currents
+reset_window = (time > RELEASE - CLOCK) & (time <= RELEASE)
+reset_early = (time > RELEASE - 6 * CLOCK) & (time <= RELEASE - 5 * CLOCK)
+iq_reset = iq[reset_window].mean()
+held = time > time[-1] - CLOCK
+late = (time > done[0] + 0.5e-6) & (time < done[0] + 0.6e-6)
+iq_final = iq[held].mean()
+ramp_end = measure.crossings(time, v["vcc"], 0.9 * vdd)
+startup = measure.settle_time(time, iq, iq_reset, 0.05, ramp_end[0], RELEASE) - ramp_end[0]
+if not np.isfinite(startup):
+    print("startup: the output-stage current never came within 5% of its settled reset value before reset release")
+    startup = 1e-3
+pdc = vdd * (-v["icc"][held].mean() - v["icco"][held].mean()) - vddd * v["iddd"][held].mean()
+
+print(f"final_code = {final_code}")
+print(f"cal_cycles = {cycles}")
+print(f"iq_reset_ma = {iq_reset:.4f}")
+print(f"iq_reset_drift_pct = {100 * (iq_reset / iq[reset_early].mean() - 1):.4f}")
+print(f"iq_final_ma = {iq_final:.4f}")
+print(f"iq_drift_pct = {100 * (iq_final / iq[late].mean() - 1):.4f}")
+print(f"iq_error_pct = {100 * (iq_final / TARGET_MA - 1):.4f}")
+print(f"iq_precal_pct = {100 * (iq_reset / TARGET_MA - 1):.4f}")
+print(f"startup_us = {1e6 * startup:.4f}")
+print(f"pdc_mw = {1e3 * pdc:.4f}")

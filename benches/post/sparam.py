@@ -1,0 +1,33 @@
+"""Figures of the sparam bench from the files its deck wrote."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
+from alpine_beacon import measure  # noqa: E402
+
+folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+lbyp = measure.spice_number(os.environ.get("SIGNOFF_LBYP", "50p"))
+
+
+def two_port(name):
+    freq, s = measure.parse_wrdata(folder / name, ["s11", "s21", "s12", "s22"], complex_values=True)
+    return freq, s["s11"], s["s21"], s["s12"], s["s22"]
+
+
+freq, s11, s21, s12, s22 = two_port("sp_band.txt")
+centre = np.argmin(abs(freq - 24.125e9))
+print(f"gain_db = {20 * np.log10(abs(s21[centre])):.4f}")
+print(f"s11_db = {20 * np.log10(abs(s11).max()):.4f}")
+print(f"s22_db = {20 * np.log10(abs(s22[centre])):.4f}")
+
+freq, s11, s21, s12, s22 = two_port("sp_wide.txt")
+k_min, delta_max = measure.worst_stability(freq, s11, s12, s21, s22)
+print(f"k_min = {k_min:.4f}")
+print(f"delta_max = {delta_max:.4f}")
+
+for port in ("driver", "output"):
+    freq, z = measure.parse_wrdata(folder / f"z_byp_{port}.txt", ["z"], complex_values=True)
+    print(f"rez_{port}_ohm = {measure.bypass_resistance_window(freq, z['z'], lbyp):.4f}")

@@ -1,0 +1,41 @@
+* transmit path fixture: the analog top level, its supplies, reference and trim lines
+.include spice/alpine_beacon.spice
+
+.param lbond=0.35n lbyp=50p
+.param vdd=2.5 vddd=1.2
+.param b4=1 b3=0 b2=0 b1=0 b0=0 cal=1
+
+XDUT RFIN RFOUT VCC VCCO VDDD 0 IREF BYPD BYPO CALL STRL C4L C3L C2L C1L C0L CMPL alpine_beacon_analog
+
+* supplies through their bond wires
+VVCC VCCP 0 {vdd}
+LVCC VCCP VCC 0.35n
+VVCCO VCCOP 0 {vdd}
+LVCCO VCCOP VCCO 0.35n
+VVDDD VDDDP 0 {vddd}
+LVDDD VDDDP VDDD 0.35n
+
+* reference current, sunk by the system
+IIREF IREF 0 100u
+RIREF IREF 0 10meg
+
+* trim code and enables, 1.2 V logic through 1 kOhm
+VCAL CALP 0 {cal*vddd}
+RCAL CALP CALL 1k
+VSTR STRP 0 0
+RSTR STRP STRL 1k
+VC4 C4P 0 {b4*vddd}
+RC4 C4P C4L 1k
+VC3 C3P 0 {b3*vddd}
+RC3 C3P C3L 1k
+VC2 C2P 0 {b2*vddd}
+RC2 C2P C2L 1k
+VC1 C1P 0 {b1*vddd}
+RC1 C1P C1L 1k
+VC0 C0P 0 {b0*vddd}
+RC0 C0P C0L 1k
+CCMP CMPL 0 5f
+
+* bypass leads
+LBD BYPD 0 {lbyp}
+LBO BYPO 0 {lbyp}

@@ -1,0 +1,35 @@
+* sparam: two-port of the transmit path at the trimmed bias
+.include benches/rf_fixture.inc
+
+* RF ports through the bond wires
+VP1 P1 0 dc 0 ac 1 portnum 1 z0 50
+LB1 P1 RFIN {lbond}
+VP2 P2 0 dc 0 ac 0 portnum 2 z0 50
+LB2 RFOUT P2 {lbond}
+
+* probes for the base impedance behind each bypass port
+IBD 0 BYPD dc 0 ac 0
+IBO 0 BYPO dc 0 ac 0
+
+.control
+.include benches/trim_search.inc
+
+* two-port
+sp lin 11 24.0G 24.25G 0
+wrdata sp_band.txt s_1_1 s_2_1 s_1_2 s_2_2
+sp dec 20 0.1G 60G 0
+wrdata sp_wide.txt s_1_1 s_2_1 s_1_2 s_2_2
+
+* impedance into each bypass port, its lead opened by a 1 H value
+alter lbd = 1
+alter lbo = 1
+alter @vp1[acmag] = 0
+alter @ibd[acmag] = 1
+ac dec 40 0.1G 60G
+wrdata z_byp_driver.txt v(bypd)
+alter @ibd[acmag] = 0
+alter @ibo[acmag] = 1
+ac dec 40 0.1G 60G
+wrdata z_byp_output.txt v(bypo)
+.endc
+.end

@@ -1,0 +1,57 @@
+* whole: power-up, calibration, then a -20 dBm tone at 24.125 GHz through the whole circuit
+.include spice/alpine_beacon.spice
+
+.param vdd=2.5 vddd=1.2
+.param ramp=0.1u release=2.2u
+* supplies start from 1 mV, since an HBT with self-heating stalls at exactly zero current
+.param static=0
+
+XDUT RFIN RFOUT VCC VCCO VDDD 0 IREF CLK RST_N DONE CODE4 CODE3 CODE2 CODE1 CODE0 BYPD BYPO alpine_beacon
+
+* supplies ramp through their bond wires
+VVCC VCCP 0 PWL(0 {vdd*(static + (1-static)*4e-4)} {ramp} {vdd})
+LVCC VCCP VCC 0.35n
+VVCCO VCCOP 0 PWL(0 {vdd*(static + (1-static)*4e-4)} {ramp} {vdd})
+LVCCO VCCOP VCCO 0.35n
+VVDDD VDDDP 0 PWL(0 {vddd*(static + (1-static)*4e-4)} {ramp} {vddd})
+LVDDD VDDDP VDDD 0.35n
+
+* reference current, sunk by the system and rising with its supply
+IIREF IREF 0 PWL(0 {100u*static} {ramp} 100u)
+RIREF IREF 0 10meg
+
+* clock 10 MHz from 50 Ohm with 0.2 ns edges, and reset released at 2.2 us
+* The clock runs during reset because the logic takes its reset code at the first rising edge.
+VCLK CLKP 0 PULSE(0 {vddd} 0.15u 0.2n 0.2n 49.8n 100n)
+RCLK CLKP CLK 50
+VRST RSTP 0 PWL(0 0 {release} 0 {release+0.2n} {vddd})
+RRST RSTP RST_N 50
+
+* generator: -20 dBm available from 50 Ohm once the code is held (EMF of 63.2 mV peak)
+.param tone_start=3.0u
+VRF SRC 0 SIN(0 63.246m 24.125G {tone_start})
+RSRC SRC P1 50
+LB1 P1 RFIN 0.35n
+
+* load through the output bond wire, bypass leads
+LB2 RFOUT P2 0.35n
+RP2 P2 0 50
+LBD BYPD 0 50p
+LBO BYPO 0 50p
+
+* output loads of the test pins
+CDONE DONE 0 50f
+CC4 CODE4 0 50f
+CC3 CODE3 0 50f
+CC2 CODE2 0 50f
+CC1 CODE1 0 50f
+CC0 CODE0 0 50f
+
+.save v(vcc) v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save i(vvcc) i(vvcco) i(vvddd) v(p2) v(src)
+
+.control
+tran 0.5n 3.003u 0 2n
+wrdata whole_tran.txt v(done) v(p2) v(src) v(code4) v(code3) v(code2) v(code1) v(code0)
+.endc
+.end

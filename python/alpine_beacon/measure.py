@@ -1,0 +1,283 @@
+"""Measurements shared by the benches' post scripts."""
+
+import re
+
+import numpy as np
+
+SAMPLES_PER_PERIOD = 512
+
+
+# unit helpers
+
+def dbm(power_watt):
+    return 10.0 * np.log10(np.asarray(power_watt, dtype=float) / 1e-3)
+
+
+def watt(power_dbm):
+    return 1e-3 * 10.0 ** (np.asarray(power_dbm, dtype=float) / 10.0)
+
+
+def db10(ratio):
+    return 10.0 * np.log10(np.asarray(ratio, dtype=float))
+
+
+def db20(magnitude):
+    return 20.0 * np.log10(np.abs(magnitude))
+
+
+# input checks
+
+def _vector(name, values, complex_values=False):
+    array = np.asarray(values, dtype=complex if complex_values else float)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D array")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _same_length(**arrays):
+    lengths = {name: len(array) for name, array in arrays.items()}
+    if len(set(lengths.values())) != 1:
+        raise ValueError(f"arrays differ in length: {lengths}")
+
+
+def _strictly_increasing(name, array):
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} must be strictly increasing")
+
+
+# transient window
+
+def _window(time, value, frequency, periods):
+    time = _vector("time", time)
+    value = _vector("value", value)
+    _same_length(time=time, value=value)
+    if time.size < 2:
+        raise ValueError("record needs at least two points")
+    _strictly_increasing("time", time)
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError("frequency must be positive")
+    if int(periods) != periods or periods < 1:
+        raise ValueError("periods must be a positive whole number")
+
+    span = periods / frequency
+    start = time[-1] - span
+    # Allow a rounding error of the simulator's stop time, not a missing period.
+    if start < time[0] - 1e-9 * span:
+        raise ValueError(
+            f"record of {time[-1] - time[0]:.4g} s is shorter than {periods} periods"
+        )
+    return time, value, max(start, time[0]), span
+
+
+def _uniform(time, value, start, span, periods):
+    count = int(SAMPLES_PER_PERIOD * periods)
+    grid = start + np.arange(count) * (span / count)
+    return grid, np.interp(grid, time, value)
+
+
+def fundamental_amplitude(time, voltage, frequency, periods):
+    """Peak amplitude of the tone at frequency, from the last whole periods."""
+    time, voltage, start, span = _window(time, voltage, frequency, periods)
+    grid, samples = _uniform(time, voltage, start, span, periods)
+    phasor = 2.0 / samples.size * np.sum(samples * np.exp(-2j * np.pi * frequency * grid))
+    return float(np.abs(phasor))
+
+
+def fundamental_power_dbm(time, voltage, frequency, resistance, periods):
+    """Power of the tone at frequency into resistance, from the last whole periods."""
+    if not (np.isfinite(resistance) and resistance > 0):
+        raise ValueError("resistance must be positive")
+    amplitude = fundamental_amplitude(time, voltage, frequency, periods)
+    return float(dbm(amplitude**2 / (2.0 * resistance)))
+
+
+def average_over_periods(time, value, frequency, periods):
+    """Mean of value over the last whole periods (DC current under drive)."""
+    time, value, start, span = _window(time, value, frequency, periods)
+
+    inside = time > start
+    edges = np.concatenate(([start], time[inside]))
+    samples = np.concatenate(([np.interp(start, time, value)], value[inside]))
+    return float(np.trapezoid(samples, edges) / span)
+
+
+# power sweep
+
+def compression_point(input_dbm, output_dbm, compression_db=1.0):
+    """Input and output power where the gain first drops compression_db below its small-signal value."""
+    pin = _vector("input_dbm", input_dbm)
+    pout = _vector("output_dbm", output_dbm)
+    _same_length(input_dbm=pin, output_dbm=pout)
+    if pin.size < 3:
+        raise ValueError("power sweep needs at least three points")
+    _strictly_increasing("input_dbm", pin)
+    if not compression_db > 0:
+        raise ValueError("compression_db must be positive")
+
+    gain = pout - pin
+    target = 0.5 * (gain[0] + gain[1]) - compression_db
+    below = np.nonzero(gain <= target)[0]
+    if below.size == 0:
+        raise ValueError(f"sweep never compresses by {compression_db} dB")
+    index = below[0]
+    if index < 2:
+        raise ValueError("gain already compressed at the smallest inputs")
+
+    fraction = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
+    pin_compressed = pin[index - 1] + fraction * (pin[index] - pin[index - 1])
+    return float(pin_compressed), float(pin_compressed + target)
+
+
+# two-port stability
+
+def rollett(s11, s12, s21, s22):
+    """Rollett factor K and |Delta| of a two-port, point by point."""
+    s11 = _vector("s11", s11, complex_values=True)
+    s12 = _vector("s12", s12, complex_values=True)
+    s21 = _vector("s21", s21, complex_values=True)
+    s22 = _vector("s22", s22, complex_values=True)
+    _same_length(s11=s11, s12=s12, s21=s21, s22=s22)
+
+    delta = s11 * s22 - s12 * s21
+    numerator = 1.0 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2
+    feedback = 2.0 * np.abs(s12 * s21)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        k = numerator / feedback
+    # A unilateral point has no loop to oscillate, so its K is taken as infinite.
+    k[feedback == 0] = np.inf
+    return k, np.abs(delta)
+
+
+def worst_stability(freq, s11, s12, s21, s22, f_low=0.1e9, f_high=60e9):
+    """Least K and largest |Delta| from f_low to f_high, both ends included."""
+    freq = _vector("freq", freq)
+    k, delta = rollett(s11, s12, s21, s22)
+    _same_length(freq=freq, k=k)
+
+    band = (freq >= f_low) & (freq <= f_high)
+    if not np.any(band):
+        raise ValueError(f"no frequency point between {f_low:.4g} and {f_high:.4g} Hz")
+    return float(np.min(k[band])), float(np.max(delta[band]))
+
+
+# base bypass branch
+
+def bypass_resistance_window(freq, z_branch, l_bypass, f_high=60e9):
+    """Least real part of the bypass branch where it turns inductive with l_bypass added.
+
+    Where the branch stays capacitive up to f_high, the real part at f_high is returned.
+    """
+    freq = _vector("freq", freq)
+    z_branch = _vector("z_branch", z_branch, complex_values=True)
+    _same_length(freq=freq, z_branch=z_branch)
+    _strictly_increasing("freq", freq)
+    if not (np.isfinite(l_bypass) and l_bypass >= 0):
+        raise ValueError("l_bypass must be zero or positive")
+    if freq[0] <= 0:
+        raise ValueError("freq must be positive")
+    if freq[-1] < f_high * (1 - 1e-9):
+        raise ValueError(f"sweep ends at {freq[-1]:.4g} Hz, below {f_high:.4g} Hz")
+
+    band = freq <= f_high
+    reactance = z_branch.imag + 2 * np.pi * freq * l_bypass
+    inductive = band & (reactance > 0)
+    if np.any(inductive):
+        return float(np.min(z_branch.real[inductive]))
+    return float(np.interp(f_high, freq, z_branch.real))
+
+
+# ngspice output files
+
+def parse_wrdata(path, names, complex_values=False):
+    """Read an ngspice wrdata file into its scale and a dict of vectors.
+
+    Every vector takes a scale column and a value column, or a real and an
+    imaginary column when complex_values is set.
+    """
+    width = 3 if complex_values else 2
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != width * len(names):
+                raise ValueError(
+                    f"{path}:{number}: {len(fields)} columns, expected {width * len(names)}"
+                )
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+    if not rows:
+        raise ValueError(f"{path}: no data")
+
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: NaN or infinite values")
+    scale = table[:, 0]
+    if np.any(table[:, ::width] != scale[:, None]):
+        raise ValueError(f"{path}: scale columns disagree")
+
+    vectors = {}
+    for position, name in enumerate(names):
+        column = width * position + 1
+        if complex_values:
+            vectors[name] = table[:, column] + 1j * table[:, column + 1]
+        else:
+            vectors[name] = table[:, column]
+    return scale, vectors
+
+
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value such as 50p, 0.35n or 2meg, as a float."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-zA-Z]*\s*", str(text).lower())
+    if not match:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(match[1]) * _SCALE.get(match[2], 1.0)
+
+
+def crossings(time, value, threshold, rising=True):
+    """Times where value crosses threshold upward (or downward), by linear interpolation."""
+    time = _vector("time", time)
+    value = _vector("value", value)
+    _same_length(time=time, value=value)
+    _strictly_increasing("time", time)
+    above = value > threshold
+    edges = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    share = (threshold - value[edges]) / (value[edges + 1] - value[edges])
+    return time[edges] + share * (time[edges + 1] - time[edges])
+
+
+def cycles_to_done(clock_rises, release, done):
+    """Rising clock edges from reset release up to and including the edge that raised done."""
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    if not (np.isfinite(release) and np.isfinite(done)) or done <= release:
+        raise ValueError("done must rise after the reset release")
+    counted = clock_rises[(clock_rises > release) & (clock_rises <= done)]
+    if counted.size == 0:
+        raise ValueError("no clock edge between reset release and done")
+    return int(counted.size)
+
+
+def settle_time(time, value, final, tolerance, start, stop):
+    """First time after start from which value stays within tolerance (a fraction) of final until stop."""
+    time = _vector("time", time)
+    value = _vector("value", value)
+    _same_length(time=time, value=value)
+    if not final or not np.isfinite(final):
+        raise ValueError("final value must be finite and non-zero")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise ValueError("no samples between start and stop")
+    outside = np.abs(value[inside] / final - 1) > tolerance
+    if outside[-1]:
+        return float("inf")
+    if not outside.any():
+        return float(start)
+    return float(time[inside][np.flatnonzero(outside)[-1] + 1])

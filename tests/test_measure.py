@@ -1,0 +1,385 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from alpine_beacon import measure
+
+F0 = 24.125e9
+PERIOD = 1 / F0
+
+
+def uneven_time(periods, points_per_period=100, seed=1):
+    generator = np.random.default_rng(seed)
+    steps = PERIOD / points_per_period * generator.uniform(0.5, 1.5, periods * points_per_period)
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+# unit helpers
+
+def test_unit_helpers():
+    assert measure.dbm(1e-3) == pytest.approx(0.0, abs=1e-12)
+    assert measure.dbm(10e-3) == pytest.approx(10.0)
+    assert measure.watt(10.0) == pytest.approx(10e-3)
+    assert measure.db20(0.5) == pytest.approx(-6.0206, abs=1e-4)
+    assert measure.db10(0.5) == pytest.approx(-3.0103, abs=1e-4)
+
+
+# fundamental power
+
+def test_one_volt_sine_is_10_dbm_with_harmonics_and_uneven_steps():
+    time = uneven_time(30)
+    voltage = (
+        0.2
+        + np.sin(2 * np.pi * F0 * time + 0.3)
+        + 0.3 * np.sin(2 * np.pi * 2 * F0 * time)
+        + 0.1 * np.cos(2 * np.pi * 3 * F0 * time)
+    )
+    power = measure.fundamental_power_dbm(time, voltage, F0, 50.0, 10)
+    assert power == pytest.approx(10.0, abs=0.01)
+
+
+def test_fundamental_power_scales_with_amplitude_and_load():
+    time = uneven_time(20)
+    voltage = 0.5 * np.cos(2 * np.pi * F0 * time)
+    assert measure.fundamental_power_dbm(time, voltage, F0, 50.0, 8) == pytest.approx(3.9794, abs=0.01)
+    assert measure.fundamental_power_dbm(time, voltage, F0, 100.0, 8) == pytest.approx(0.9691, abs=0.01)
+
+
+def test_fundamental_power_takes_the_last_periods():
+    time = uneven_time(40)
+    amplitude = np.where(time < time[-1] - 12 * PERIOD, 0.1, 1.0)
+    voltage = amplitude * np.sin(2 * np.pi * F0 * time)
+    assert measure.fundamental_power_dbm(time, voltage, F0, 50.0, 10) == pytest.approx(10.0, abs=0.01)
+    assert measure.fundamental_power_dbm(time, voltage, F0, 50.0, 24) < 5.0
+
+
+def test_fundamental_power_rejects_bad_records():
+    time = uneven_time(5)
+    voltage = np.sin(2 * np.pi * F0 * time)
+    with pytest.raises(ValueError):
+        measure.fundamental_power_dbm(time, voltage, F0, 50.0, 6)
+    with pytest.raises(ValueError):
+        measure.fundamental_power_dbm(time, np.where(time > 2 * PERIOD, np.nan, voltage), F0, 50.0, 2)
+    with pytest.raises(ValueError):
+        measure.fundamental_power_dbm(time[::-1], voltage, F0, 50.0, 2)
+    repeated = time.copy()
+    repeated[10] = repeated[9]
+    with pytest.raises(ValueError):
+        measure.fundamental_power_dbm(repeated, voltage, F0, 50.0, 2)
+    with pytest.raises(ValueError):
+        measure.fundamental_power_dbm(time, voltage[:-1], F0, 50.0, 2)
+    with pytest.raises(ValueError):
+        measure.fundamental_power_dbm(time, voltage, F0, 50.0, 0)
+    with pytest.raises(ValueError):
+        measure.fundamental_power_dbm(time, voltage, F0, 50.0, 1.5)
+    with pytest.raises(ValueError):
+        measure.fundamental_power_dbm([], [], F0, 50.0, 1)
+
+
+# average current
+
+def test_average_over_periods_ignores_ripple_and_earlier_record():
+    time = uneven_time(20)
+    current = np.where(time < time[-1] - 5 * PERIOD, 5e-3, 2e-3 + 1e-3 * np.sin(2 * np.pi * F0 * time + 1.0))
+    assert measure.average_over_periods(time, current, F0, 4) == pytest.approx(2e-3, rel=1e-3)
+    assert measure.average_over_periods(time, 3 * current, F0, 4) == pytest.approx(6e-3, rel=1e-3)
+
+
+def test_average_over_periods_rejects_bad_records():
+    time = uneven_time(3)
+    current = np.ones_like(time)
+    with pytest.raises(ValueError):
+        measure.average_over_periods(time, current, F0, 4)
+    current[-1] = np.nan
+    with pytest.raises(ValueError):
+        measure.average_over_periods(time, current, F0, 2)
+
+
+# compression point
+
+def tanh_sweep(gain_db, saturation_volt, input_dbm):
+    gain = 10 ** (gain_db / 20)
+    amplitude_in = np.sqrt(2 * 50.0 * measure.watt(input_dbm))
+    amplitude_out = saturation_volt * np.tanh(gain * amplitude_in / saturation_volt)
+    return measure.dbm(amplitude_out**2 / (2 * 50.0))
+
+
+@pytest.mark.parametrize("compression_db", [1.0, 3.0])
+def test_compression_point_of_tanh_curve(compression_db):
+    gain_db, saturation_volt = 20.0, 1.0
+    x = brentq(lambda x: math.tanh(x) / x - 10 ** (-compression_db / 20), 1e-3, 10.0)
+    amplitude_in = x * saturation_volt / 10 ** (gain_db / 20)
+    expected_in = float(measure.dbm(amplitude_in**2 / 100.0))
+    expected_out = float(measure.dbm((saturation_volt * math.tanh(x)) ** 2 / 100.0))
+
+    input_dbm = np.arange(-40.0, 0.01, 0.25)
+    p_in, p_out = measure.compression_point(input_dbm, tanh_sweep(gain_db, saturation_volt, input_dbm), compression_db)
+    assert p_in == pytest.approx(expected_in, abs=0.02)
+    assert p_out == pytest.approx(expected_out, abs=0.02)
+    assert p_out - p_in == pytest.approx(gain_db - compression_db, abs=0.01)
+
+
+@pytest.mark.parametrize(
+    "gain, expected_in",
+    [
+        ([10.4, 9.6, 9.5, 8.5, 8.0, 9.5, 10, 7, 6, 5], 2.5),
+        ([10, 10, 9.5, 9.0, 9.5, 10, 10, 7, 6, 5], 3.0),
+    ],
+)
+def test_compression_point_takes_the_first_crossing(gain, expected_in):
+    input_dbm = np.arange(0.0, 10.0)
+    p_in, p_out = measure.compression_point(input_dbm, input_dbm + np.array(gain))
+    assert p_in == pytest.approx(expected_in)
+    assert p_out == pytest.approx(expected_in + 9.0)
+
+
+def test_compression_point_rejects_bad_sweeps():
+    input_dbm = np.arange(-20.0, 0.0, 1.0)
+    linear = input_dbm + 15.0
+    with pytest.raises(ValueError):
+        measure.compression_point(input_dbm, linear)
+    compressed = tanh_sweep(20.0, 1.0, input_dbm)
+    with pytest.raises(ValueError):
+        measure.compression_point(input_dbm[::-1], compressed[::-1])
+    with pytest.raises(ValueError):
+        measure.compression_point(input_dbm[:2], compressed[:2])
+    with pytest.raises(ValueError):
+        measure.compression_point(input_dbm, np.where(input_dbm > -5, np.nan, compressed))
+    with pytest.raises(ValueError):
+        measure.compression_point(input_dbm, compressed[:-1])
+
+
+# Rollett stability
+
+def matched_attenuator(loss):
+    zero = np.zeros_like(loss, dtype=complex)
+    return zero, loss.astype(complex), loss.astype(complex), zero
+
+
+def test_rollett_of_matched_attenuator():
+    k, delta = measure.rollett(*matched_attenuator(np.array([0.5])))
+    assert k[0] == pytest.approx(2.125)
+    assert delta[0] == pytest.approx(0.25)
+
+
+def test_rollett_of_lossless_reciprocal_network():
+    z = 1j * np.array([0.3, 1.0, 4.0])
+    s11 = z / (z + 2)
+    s21 = 2 / (z + 2)
+    k, delta = measure.rollett(s11, s21, s21, s11)
+    assert k == pytest.approx(np.ones(3))
+    assert delta == pytest.approx(np.ones(3))
+
+
+def test_rollett_sign_of_delta():
+    k, delta = measure.rollett([0.8], [0.05], [5.0], [0.6])
+    assert delta[0] == pytest.approx(0.23)
+    assert k[0] == pytest.approx(0.0529 / 0.5)
+    k, delta = measure.rollett([0.8], [0.05], [-5.0], [0.6])
+    assert delta[0] == pytest.approx(0.73)
+    assert k[0] == pytest.approx(0.5329 / 0.5)
+
+
+def test_rollett_of_unilateral_point_is_infinite():
+    k, delta = measure.rollett([0.5], [0.0], [3.0], [0.5])
+    assert np.isinf(k[0]) and k[0] > 0
+    assert delta[0] == pytest.approx(0.25)
+
+
+def test_rollett_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.rollett([0.1, 0.2], [0.1], [0.1], [0.1])
+    with pytest.raises(ValueError):
+        measure.rollett([np.nan], [0.1], [0.1], [0.1])
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_worst_stability_in_both_orders(rising):
+    freq = np.array([0.05, 0.1, 10, 30, 60, 70]) * 1e9
+    loss = np.array([0.95, 0.2, 0.3, 0.4, 0.6, 0.95])
+    if not rising:
+        loss[1:5] = loss[1:5][::-1]
+    k_min, delta_max = measure.worst_stability(freq, *matched_attenuator(loss))
+    assert k_min == pytest.approx((1 + 0.6**4) / (2 * 0.6**2))
+    assert delta_max == pytest.approx(0.36)
+
+
+@pytest.mark.parametrize("edge_loss", [(0.3, 0.4), (0.4, 0.3)])
+def test_worst_stability_band_edges(edge_loss):
+    freq = np.array([1, 2, 2.5, 3, 4]) * 1e9
+    loss = np.array([0.9, edge_loss[0], 0.1, edge_loss[1], 0.8])
+    k_min, delta_max = measure.worst_stability(freq, *matched_attenuator(loss), f_low=2e9, f_high=3e9)
+    assert k_min == pytest.approx((1 + 0.4**4) / (2 * 0.4**2))
+    assert delta_max == pytest.approx(0.16)
+
+
+def test_worst_stability_rejects_empty_band():
+    freq = np.array([61, 62]) * 1e9
+    with pytest.raises(ValueError):
+        measure.worst_stability(freq, *matched_attenuator(np.array([0.5, 0.5])))
+    with pytest.raises(ValueError):
+        measure.worst_stability(freq[:1], *matched_attenuator(np.array([0.5, 0.5])))
+
+
+# bypass branch
+
+C_BYPASS = 1e-12
+L_BYPASS = 50e-12
+F_TURN = 1 / (2 * np.pi * np.sqrt(L_BYPASS * C_BYPASS))
+FREQ = np.arange(10, 6001) * 1e7
+
+
+def series_branch(resistance):
+    return resistance + 1 / (2j * np.pi * FREQ * C_BYPASS)
+
+
+def test_bypass_window_minimum_at_turn():
+    resistance = 20 + 2e-9 * FREQ
+    result = measure.bypass_resistance_window(FREQ, series_branch(resistance), L_BYPASS)
+    assert result == pytest.approx(20 + 2e-9 * F_TURN, abs=0.05)
+
+
+def test_bypass_window_minimum_at_high_end():
+    resistance = 150 - 2e-9 * FREQ
+    assert measure.bypass_resistance_window(FREQ, series_branch(resistance), L_BYPASS) == pytest.approx(30.0)
+    assert measure.bypass_resistance_window(
+        FREQ, series_branch(resistance), L_BYPASS, f_high=30e9
+    ) == pytest.approx(90.0)
+
+
+def test_bypass_window_capacitive_everywhere():
+    resistance = 20 + 2e-9 * FREQ
+    assert measure.bypass_resistance_window(FREQ, series_branch(resistance), 0.0) == pytest.approx(140.0)
+    assert measure.bypass_resistance_window(FREQ, series_branch(resistance), 0.0, f_high=40.005e9) == pytest.approx(100.01)
+
+
+def test_bypass_window_ignores_dip_below_turn():
+    def dip(center, width):
+        return np.exp(-(((FREQ - center) / width) ** 2))
+
+    resistance = 50 - 80 * dip(10e9, 2e9) - 40 * dip(40e9, 3e9)
+    assert measure.bypass_resistance_window(FREQ, series_branch(resistance), L_BYPASS) == pytest.approx(10.0)
+    assert measure.bypass_resistance_window(FREQ, series_branch(resistance), 0.0) == pytest.approx(50.0)
+
+
+def test_bypass_window_rejects_bad_input():
+    branch = series_branch(50.0 + 0 * FREQ)
+    with pytest.raises(ValueError):
+        measure.bypass_resistance_window([], [], L_BYPASS)
+    with pytest.raises(ValueError):
+        measure.bypass_resistance_window(FREQ, np.where(FREQ > 3e10, np.nan, branch), L_BYPASS)
+    with pytest.raises(ValueError):
+        measure.bypass_resistance_window(FREQ[FREQ < 50e9], branch[FREQ < 50e9], L_BYPASS)
+    with pytest.raises(ValueError):
+        measure.bypass_resistance_window(FREQ[::-1], branch, L_BYPASS)
+    with pytest.raises(ValueError):
+        measure.bypass_resistance_window(FREQ, branch[:-1], L_BYPASS)
+    with pytest.raises(ValueError):
+        measure.bypass_resistance_window(FREQ, branch, -1e-12)
+
+
+# wrdata files
+
+def test_parse_wrdata_real(tmp_path):
+    path = tmp_path / "real.dat"
+    path.write_text(
+        " 1.0e-09  2.5e-01  1.0e-09 -3.0e-03 \n"
+        " 2.0e-09  5.0e-01  2.0e-09 -4.0e-03 \n"
+    )
+    scale, vectors = measure.parse_wrdata(path, ["out", "supply"])
+    assert scale == pytest.approx([1e-9, 2e-9])
+    assert vectors["out"] == pytest.approx([0.25, 0.5])
+    assert vectors["supply"] == pytest.approx([-3e-3, -4e-3])
+
+
+def test_parse_wrdata_complex(tmp_path):
+    path = tmp_path / "complex.dat"
+    path.write_text(
+        " 1.00000000e+09  8.98301624e-02  2.85938288e-01  1.00000000e+09 -1.79660325e-03 -5.71876575e-03 \n"
+        " 2.00000000e+09  2.83043200e-01  4.50477243e-01  2.00000000e+09 -5.66086399e-03 -9.00954487e-03 \n"
+    )
+    scale, vectors = measure.parse_wrdata(path, ["a", "current"], complex_values=True)
+    assert scale == pytest.approx([1e9, 2e9])
+    assert vectors["a"][1] == pytest.approx(0.2830432 + 0.45047724j)
+    assert vectors["current"][0] == pytest.approx(-1.79660325e-03 - 5.71876575e-03j)
+
+
+@pytest.mark.parametrize(
+    "text",
+    [
+        "",
+        " 1.0 2.0 1.0 3.0\n 2.0 2.5 2.0\n",
+        " 1.0 2.0 1.0 3.0\n 2.0 2.5 2.0 x\n",
+        " 1.0 2.0 1.0 3.0\n 2.0 nan 2.0 3.5\n",
+        " 1.0 2.0 1.0 3.0\n 2.0 2.5 3.0 3.5\n",
+    ],
+)
+def test_parse_wrdata_rejects_garbled_files(tmp_path, text):
+    path = tmp_path / "garbled.dat"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        measure.parse_wrdata(path, ["a", "b"])
+
+
+def test_parse_wrdata_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        measure.parse_wrdata(tmp_path / "absent.dat", ["a"])
+
+
+def test_spice_number_scales():
+    assert measure.spice_number("50p") == pytest.approx(50e-12)
+    assert measure.spice_number("0.35n") == pytest.approx(0.35e-9)
+    assert measure.spice_number("2meg") == pytest.approx(2e6)
+    assert measure.spice_number("2m") == pytest.approx(2e-3)
+    assert measure.spice_number("0") == 0.0
+    assert measure.spice_number("1e-10") == pytest.approx(1e-10)
+
+
+@pytest.mark.parametrize("text", ["", "p50", "fifty", "1..2n"])
+def test_spice_number_refuses_garbage(text):
+    with pytest.raises(ValueError):
+        measure.spice_number(text)
+
+
+def test_fundamental_amplitude_ignores_second_harmonic():
+    frequency = 24.125e9
+    time = np.sort(np.random.default_rng(3).uniform(0, 40 / frequency, 20000))
+    voltage = 0.3 * np.sin(2 * np.pi * frequency * time) + 0.6 * np.sin(4 * np.pi * frequency * time) + 2.5
+    assert measure.fundamental_amplitude(time, voltage, frequency, 24) == pytest.approx(0.3, rel=2e-3)
+
+
+def test_crossings_rising_and_falling():
+    time = np.linspace(0, 1e-6, 1001)
+    square = (np.sin(2 * np.pi * 5e6 * time) > 0).astype(float) * 1.2
+    rises = measure.crossings(time, square, 0.6)
+    falls = measure.crossings(time, square, 0.6, rising=False)
+    assert rises.size == 5
+    assert falls.size == 5
+    assert falls[0] == pytest.approx(100e-9, abs=1e-9)
+    assert rises[1] == pytest.approx(200e-9, abs=1e-9)
+    assert rises[0] < falls[0] < rises[1]
+
+
+def test_cycles_to_done_counts_inclusive():
+    rises = np.arange(0.05e-6, 4e-6, 0.1e-6)
+    assert measure.cycles_to_done(rises, 2.2e-6, 2.85e-6 + 1e-9) == 7
+    assert measure.cycles_to_done(rises, 2.2e-6, 2.75e-6 + 1e-9) == 6
+    with pytest.raises(ValueError):
+        measure.cycles_to_done(rises, 2.9e-6, 2.85e-6)
+    with pytest.raises(ValueError):
+        measure.cycles_to_done(rises, 2.21e-6, 2.22e-6)
+
+
+def test_settle_time_of_exponential():
+    time = np.linspace(0, 10e-6, 10001)
+    value = 16e-3 * (1 - np.exp(-time / 1e-6))
+    # within 5% after 3 time constants
+    assert measure.settle_time(time, value, 16e-3, 0.05, 0, 10e-6) == pytest.approx(3e-6, rel=2e-3)
+    # an overshoot that comes back late is caught
+    bumped = value + 2e-3 * ((time > 6e-6) & (time < 7e-6))
+    assert measure.settle_time(time, bumped, 16e-3, 0.05, 0, 10e-6) == pytest.approx(7e-6, rel=2e-3)
+    assert measure.settle_time(time, value, 20e-3, 0.05, 0, 10e-6) == float("inf")
+    with pytest.raises(ValueError):
+        measure.settle_time(time, value, 0.0, 0.05, 0, 10e-6)
