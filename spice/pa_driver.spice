@@ -3,33 +3,33 @@
 
 * 0.67 mA a unit, 4 mA in all
 * ballast 316 Ohm puts the units at 0.67 mA from the output stage base voltage
-* base resistor 300 Ohm a unit lowers the input Q to about 2, so S11 holds over the bond range
-XRB1 IN BI1 VSS rppd w=1u l=0.9u
+* base resistor 600 Ohm a unit brings the input near 100 Ohm, so S11 holds over the bond range and the corners
+XRB1 IN BI1 VSS rppd w=1u l=2.05u
 XQE1 X1 BI1 E1 VSS npn13G2
 XRE1 E1 VSS VSS rppd w=2u l=2.16u
 XCE1 E1 VSS cap_cmim w=30u l=30u
 XQC1 OUT CBB X1 VSS npn13G2
-XRB2 IN BI2 VSS rppd w=1u l=0.9u
+XRB2 IN BI2 VSS rppd w=1u l=2.05u
 XQE2 X2 BI2 E2 VSS npn13G2
 XRE2 E2 VSS VSS rppd w=2u l=2.16u
 XCE2 E2 VSS cap_cmim w=30u l=30u
 XQC2 OUT CBB X2 VSS npn13G2
-XRB3 IN BI3 VSS rppd w=1u l=0.9u
+XRB3 IN BI3 VSS rppd w=1u l=2.05u
 XQE3 X3 BI3 E3 VSS npn13G2
 XRE3 E3 VSS VSS rppd w=2u l=2.16u
 XCE3 E3 VSS cap_cmim w=30u l=30u
 XQC3 OUT CBB X3 VSS npn13G2
-XRB4 IN BI4 VSS rppd w=1u l=0.9u
+XRB4 IN BI4 VSS rppd w=1u l=2.05u
 XQE4 X4 BI4 E4 VSS npn13G2
 XRE4 E4 VSS VSS rppd w=2u l=2.16u
 XCE4 E4 VSS cap_cmim w=30u l=30u
 XQC4 OUT CBB X4 VSS npn13G2
-XRB5 IN BI5 VSS rppd w=1u l=0.9u
+XRB5 IN BI5 VSS rppd w=1u l=2.05u
 XQE5 X5 BI5 E5 VSS npn13G2
 XRE5 E5 VSS VSS rppd w=2u l=2.16u
 XCE5 E5 VSS cap_cmim w=30u l=30u
 XQC5 OUT CBB X5 VSS npn13G2
-XRB6 IN BI6 VSS rppd w=1u l=0.9u
+XRB6 IN BI6 VSS rppd w=1u l=2.05u
 XQE6 X6 BI6 E6 VSS npn13G2
 XRE6 E6 VSS VSS rppd w=2u l=2.16u
 XCE6 E6 VSS cap_cmim w=30u l=30u

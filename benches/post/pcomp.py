@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "python"))
 from alpine_beacon import measure  # noqa: E402
 
 FREQUENCY = 24.125e9
-STEP = 3e-9
+STEP = 2e-9
 PERIODS = 24
 SUPPLIES = ("icc", "icco", "iddd")
 
