@@ -2,7 +2,7 @@ PYTHON ?= python3
 TABLES := build/tables
 CONFIG := signoff/alpine_beacon.toml
 
-.PHONY: setup rtl tables build main test signoff mismatch-core clean
+.PHONY: setup rtl tables build main test signoff mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high clean
 
 setup:
 	scripts/setup.sh
@@ -34,6 +34,26 @@ signoff: build
 # design review DR1: 20 mismatch samples of the output stage and replica alone
 mismatch-core: build
 	scripts/mismatch_core.sh
+
+# design review DR3: comparator threshold through the real Rs and Rref, 10 and 20 MHz strobes
+comparator:
+	for corner in tt slow_cold slow_hot fast_cold; do scripts/run_deck.sh benches/comparator.sp $$corner; done
+
+# reference, DAC and mirror with stand-in stage loads: code range, LSB and start-up
+bias-chain:
+	for corner in tt slow_cold slow_hot fast_cold; do scripts/run_deck.sh benches/bias_chain.sp $$corner; done
+
+# design review DR2: calibration with a 20 MHz clock
+calib-20mhz: build
+	signoff sim $(CONFIG) calib --corner tt --samples 0 --at tclk=50n
+
+# design review DR6: PAE at slow_hot with the trim code one step high
+pae-code-high: build
+	signoff sim $(CONFIG) pcomp --corner slow_hot --at trim_offset=1
+
+# self-checking Icarus testbench of the SAR controller
+logic-tb: rtl
+	vvp -n build/sar_ctrl_tb.vvp
 
 clean:
 	rm -rf build

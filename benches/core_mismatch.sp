@@ -4,7 +4,7 @@
 
 * both bases from one node through feeds in the 1:8 ratio of the bias mirror
 VCC VCC 0 2.5
-VB VB 0 1.09
+VB VB 0 1.11
 RFOUT VB B2 1.5k
 RFREP VB BREP 12k
 XCORE B2 C2 VCC 0 BYPO BREP REPC pa_core

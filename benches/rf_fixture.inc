@@ -4,6 +4,8 @@
 .param lbond=0.35n lbyp=50p
 .param vdd=2.5 vddd=1.2
 .param b4=1 b3=0 b2=0 b1=0 b0=0 cal=1
+* trim_offset moves the code after the search, for runs with a deliberately wrong trim
+.param trim_offset=0
 
 XDUT RFIN RFOUT VCC VCCO VDDD 0 IREF BYPD BYPO CALL STRL C4L C3L C2L C1L C0L CMPL alpine_beacon_analog
 
@@ -35,6 +37,8 @@ RC1 C1P C1L 1k
 VC0 C0P 0 {b0*vddd}
 RC0 C0P C0L 1k
 CCMP CMPL 0 5f
+VOFF OFFN 0 {trim_offset}
+ROFF OFFN 0 1k
 
 * bypass leads
 LBD BYPD 0 {lbyp}

@@ -7,6 +7,17 @@ LB1 P1 RFIN {lbond}
 VP2 P2 0 dc 0 ac 0 portnum 2 z0 50
 LB2 RFOUT P2 {lbond}
 
+* each matching network alone between ports 3 to 8, for its least loss
+VP3 P3 0 dc 0 ac 0 portnum 3 z0 50
+VP4 P4 0 dc 0 ac 0 portnum 4 z0 50
+XNIN P3 P4 0 match_in
+VP5 P5 0 dc 0 ac 0 portnum 5 z0 50
+VP6 P6 0 dc 0 ac 0 portnum 6 z0 50
+XNINT P5 P6 0 0 match_inter
+VP7 P7 0 dc 0 ac 0 portnum 7 z0 50
+VP8 P8 0 dc 0 ac 0 portnum 8 z0 50
+XNOUT P7 P8 0 0 match_out
+
 * probes for the base impedance behind each bypass port
 IBD 0 BYPD dc 0 ac 0
 IBO 0 BYPO dc 0 ac 0
@@ -17,6 +28,7 @@ IBO 0 BYPO dc 0 ac 0
 * two-port
 sp lin 11 24.0G 24.25G 0
 wrdata sp_band.txt s_1_1 s_2_1 s_1_2 s_2_2
+wrdata sp_networks.txt s_3_3 s_4_3 s_3_4 s_4_4 s_5_5 s_6_5 s_5_6 s_6_6 s_7_7 s_8_7 s_7_8 s_8_8
 sp dec 20 0.1G 60G 0
 wrdata sp_wide.txt s_1_1 s_2_1 s_1_2 s_2_2
 

@@ -2,7 +2,7 @@
 .include spice/alpine_beacon.spice
 
 .param vdd=2.5 vddd=1.2
-.param ramp=0.1u release=2.2u
+.param ramp=0.1u release=2.2u tclk=100n
 * supplies start from 1 mV, since an HBT with self-heating stalls at exactly zero current
 .param static=0
 
@@ -20,9 +20,9 @@ LVDDD VDDDP VDDD 0.35n
 IIREF IREF 0 PWL(0 {100u*static} {ramp} 100u)
 RIREF IREF 0 10meg
 
-* clock 10 MHz from 50 Ohm with 0.2 ns edges, and reset released at 2.2 us
+* clock 10 MHz (tclk) from 50 Ohm with 0.2 ns edges, and reset released at 2.2 us
 * The clock runs during reset because the logic takes its reset code at the first rising edge.
-VCLK CLKP 0 PULSE(0 {vddd} 0.15u 0.2n 0.2n 49.8n 100n)
+VCLK CLKP 0 PULSE(0 {vddd} 0.15u 0.2n 0.2n {tclk/2-0.2n} {tclk})
 RCLK CLKP CLK 50
 VRST RSTP 0 PWL(0 0 {release} 0 {release+0.2n} {vddd})
 RRST RSTP RST_N 50

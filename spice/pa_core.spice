@@ -98,9 +98,12 @@ XRER2 ER2 VSS VSS rppd w=4u l=2.81u
 XCER2 ER2 VSS cap_cmim w=37u l=37u
 XQCR2 REPC CBB XR2 VSS npn13G2
 
-* common-base bias near 1.8 V, 0.2 mA divider, keeps 0.7 V across the common-emitter units above the ballast
-XRT VCC MID VSS rppd w=1u l=10.95u
-XRB MID VSS VSS rppd w=1u l=34.2u
+* common-base bias near 2.05 V, 0.15 mA divider
+* R1 and C1 cannot hold this base still at full swing, so it moves about 0.27 V in phase with the
+* collector. The high bias keeps the common-emitter units out of saturation at the trough, and the
+* common-base units stay short of forward bias there.
+XRT VCC MID VSS rppd w=1u l=9.79u
+XRB MID VSS VSS rppd w=1u l=54.3u
 * R1 60 Ohm keeps the real part into the bypass port above 60 Ohm, and K above 15 with 100 pH in its lead
 XR1 MID CBB VSS rppd w=2u l=0.19u
 * C1 0.15 pF, its foot is the bypass port

@@ -383,3 +383,28 @@ def test_settle_time_of_exponential():
     assert measure.settle_time(time, value, 20e-3, 0.05, 0, 10e-6) == float("inf")
     with pytest.raises(ValueError):
         measure.settle_time(time, value, 0.0, 0.05, 0, 10e-6)
+
+
+def test_matched_loss_of_attenuator_and_lossless_network():
+    # matched 3 dB attenuator
+    t = 10 ** (-3 / 20)
+    assert measure.matched_loss_db(0, t, t, 0) == pytest.approx(3.0, abs=1e-6)
+    # a lossless but mismatched network (series reactance j50 in a 50 Ohm system) loses nothing when matched
+    z = 50j
+    s11 = z / (z + 100)
+    s21 = 100 / (z + 100)
+    assert measure.matched_loss_db(s11, s21, s21, s11) == pytest.approx(0.0, abs=1e-6)
+    # a 6 dB T pad for 50 Ohm, seen from a 100 Ohm system, still loses 6 dB when matched
+    series, shunt = 16.61, 66.93
+    a, b = 1 + series / shunt, 2 * series + series**2 / shunt
+    c, d = 1 / shunt, 1 + series / shunt
+    z0 = 100.0
+    den = a + b / z0 + c * z0 + d
+    s11 = (a + b / z0 - c * z0 - d) / den
+    s21 = 2 / den
+    assert abs(s11) > 0.1
+    assert measure.matched_loss_db(s11, s21, s21, s11) == pytest.approx(6.0, abs=0.01)
+    with pytest.raises(ValueError):
+        measure.matched_loss_db(0, 0, t, 0)
+    with pytest.raises(ValueError):
+        measure.matched_loss_db(0.9, 0.1, 3.0, 0.9)

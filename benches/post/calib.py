@@ -10,11 +10,11 @@ from alpine_beacon import measure  # noqa: E402
 
 TARGET_MA = 16.0
 RELEASE = 2.2e-6
-CLOCK = 100e-9
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 vdd = float(os.environ.get("SIGNOFF_VDD", "2.5"))
 vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+CLOCK = measure.spice_number(os.environ.get("SIGNOFF_TCLK", "100n"))
 
 names = ["vcc", "clk", "rst", "done", "c4", "c3", "c2", "c1", "c0", "icc", "icco", "iddd"]
 time, v = measure.parse_wrdata(folder / "calib_tran.txt", names)

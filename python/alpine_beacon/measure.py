@@ -281,3 +281,16 @@ def settle_time(time, value, final, tolerance, start, stop):
     if not outside.any():
         return float(start)
     return float(time[inside][np.flatnonzero(outside)[-1] + 1])
+
+
+def matched_loss_db(s11, s12, s21, s22):
+    """Least loss of a passive two-port, with both ends conjugately matched: 1 / maximum available gain."""
+    s11, s12, s21, s22 = (complex(value) for value in (s11, s12, s21, s22))
+    if not all(np.isfinite([s11, s12, s21, s22])) or abs(s21) == 0 or abs(s12) == 0:
+        raise ValueError("the two-port needs finite, non-zero transmission both ways")
+    k, _ = rollett(np.array([s11]), np.array([s12]), np.array([s21]), np.array([s22]))
+    k = float(k[0])
+    if k < 1:
+        raise ValueError(f"K = {k:.3f} is below 1, so the network is not passive")
+    gain = abs(s21) / abs(s12) * (k - np.sqrt(k * k - 1))
+    return float(-db10(gain))

@@ -1,0 +1,140 @@
+Design review
+=============
+
+The plan of the amplifier was reviewed before design work by reading and hand calculation only, and a
+second set of cases was found later the same way. This page keeps each finding with its failing case,
+its severity, what was done, and the test or run that covers it. Figures name the run that made them and
+come from schematic simulation unless the row says otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - DR1
+     - The kit draws an independent 10% area error for every npn13G2 instance, so a plain 2-unit
+       replica against 16 units is 7.5% off at one sigma and a 20-sample run cannot hold ±8%.
+     - Blocks ``iq_calibrated_mismatch``
+     - Matched devices are repeated Nx = 1 instances. Each common-emitter unit of the output stage and
+       replica has its own rppd ballast. The plan's 100 mV ballast left the ratio at 2.8% sigma in
+       simulation, so the ballast was raised to 200 mV (200 Ohm at 1 mA) and the common-base bias to
+       1.8 V to keep the headroom.
+     - ``make mismatch-core``: 20 samples of ``pa_core`` alone at tt give a replica-to-output error of
+       -0.29% mean, 1.82% sigma, +4.09% worst. The ``calib`` bench at tt with 20 samples of the whole
+       circuit gives ``iq_error_pct`` from -3.55% to +3.62%.
+   * - DR2
+     - With the strobe on the edge that also loads the next trial code, every decision is about the
+       previous code, and the MSB is judged before the replica is powered.
+     - Blocks ``iq_calibrated``
+     - ``cal_en`` rises at E1 and the code is held a whole cycle. The comparator is strobed on falling
+       edges from E2.5 and each decision is taken at the next rising edge, E3 to E7. DONE rises at E7.
+     - ``make logic-tb`` checks every target code, the DONE edge and no unknown output (0 failures).
+       ``calib`` prints the code after each decision and ``cal_cycles`` (7 at tt, in every sample).
+       The 20 MHz run of ``calib`` outside CI has not been made and is on the open list.
+   * - DR3
+     - Rs (200 Ohm) and Rref (4 kOhm) drive the latch directly, so kickback leaves tens of mV on the
+       reference side at the decision and pulls Iq high.
+     - Blocks ``iq_calibrated``
+     - Preamplifier with a gain of 5.8 to 8 ahead of the StrongARM latch. The Rs side gets a series
+       3.8 kOhm, so both inputs see about 4 kOhm, and both get 0.3 pF. Inverters between the latch
+       and the SR latch keep the held state from loading the latch outputs unequally.
+     - ``make comparator`` drives the comparator through the real ``sense_res`` with a ramped replica
+       current. Threshold 0.30 mV (10 MHz) and 0.04 mV (20 MHz) at tt, 0.07 and -0.16 mV at
+       slow_cold, 0.21 and 0.19 mV at fast_cold, against 2 mV. The final sizing has not been run at
+       slow_hot.
+   * - DR4
+     - Added midpoint capacitance lowers the midpoint pole into the band and can make the real part
+       at the bypass port more negative.
+     - Blocks ``gain``, ``base_re_output``
+     - No midpoint or base-emitter capacitance is added. R1 and C1 were set from the simulated
+       impedance at the bypass port over the lead sweep. With the plan's 0.5 to 1 pF, the base
+       circuit resonated with the lead near 17 GHz and the output went negative near 55 GHz (K down
+       to -8 at tt). C1 is 0.15 pF and R1 is 60 Ohm in the output stage, and 0.6 pF with 30 Ohm in
+       the driver.
+     - ``sparam`` at every corner, bond and lead: ``rez_output_ohm`` at least 60.3, ``rez_driver_ohm``
+       at least 19.7, ``k_min`` at least 14, gain 22.0 to 38.7 dB. ``vcb_peak`` in ``pcomp``.
+   * - DR5
+     - A 4 mA class-A driver compresses with the output stage, so the cascade P1dB and PAE fall short.
+     - Blocks ``op1db``, ``pae``
+     - The cascade gain is high enough that the driver delivers under 0 dBm at the cascade P1dB.
+     - ``pcomp`` prints each stage's compression at the cascade P1dB: driver 0.09 dB, output stage
+       0.99 dB at tt. A driver-only power sweep outside CI has not been made.
+   * - DR6
+     - At slow_hot with Iq 8% high, PAE falls just under 8%.
+     - Blocks ``pae`` at slow_hot
+     - The replica, preamplifier and comparator are off after calibration. The DC power at P1dB stays
+       within 0.2% of its small-signal value at tt (54.0 against 54.1 mW).
+     - ``pcomp`` prints ``pae_pct`` and ``pdc_p1db_mw`` at every corner (9.86% at tt). The run with the
+       trim code one step high has not been made and is on the open list.
+   * - DR7
+     - Q = 15 inductors resonating high-Q stage inputs lose 2 to 4 dB each.
+     - Degrades margin
+     - Base resistors in every common-emitter unit (600 Ohm in the driver, 120 Ohm in the output
+       stage) lower the input Q, so the networks stay short.
+     - ``sparam`` prints each network's least loss with both ends matched: 0.02, 1.03 and 0.64 dB at tt.
+       ``make tables`` gives the device tables.
+   * - DR8
+     - The CPU budget left out the faults and the drawn core.
+     - Degrades margin
+     - ``calib`` is short (reset released at 2.2 us, the code held 1 us after DONE) and ``pcomp`` uses
+       2 ns steps.
+     - ``.ci/run`` prints its wall time.
+   * - DR9
+     - Opening the replica base feed shifts the held bias by 1 to 2%.
+     - Degrades margin
+     - The follower carries about 200 uA at slow_hot, over 20 times the replica base current.
+     - ``make bias-chain`` prints the shift when REP_EN falls: 0.014% at tt. ``calib`` takes Iq after
+       DONE with the replica off.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - R2.1
+     - Reset release at 2.2 us and a run that ends a few cycles after DONE judge currents that have
+       not settled.
+     - Blocks ``bias_startup``, ``iq_calibrated``
+     - Fixed differently. An operating point cannot hold the reset code, because the logic under
+       co-simulation only takes its reset at the first clock edge. So ``calib`` holds the code 1 us
+       after DONE, takes both currents from the transient and prints how far each moved over the
+       last 0.5 us (``iq_reset_drift_pct``, ``iq_drift_pct``). ``startup_us`` is judged against the
+       current just before release.
+     - ``calib`` at every corner. Both drifts read 0.000% at tt.
+   * - R2.2
+     - The bypassed ballast gives the common-emitter bases a negative real part, and no row looks for
+       an unstable internal mode between the stages.
+     - Blocks ``rollett_k``
+     - The ballast bypass is 2 pF a unit and every common-emitter unit has a series base resistor, so
+       the output-stage input is 7 - j20 Ohm at 24 GHz. The interstage feed is damped by 100 Ohm.
+       The Nyquist test of the impedances at the output-stage base is not built.
+     - Still open, on the open list.
+   * - R2.3
+     - A fast supply ramp can start a reference whose start-up circuit is dead, so no row shows that
+       it starts from a static supply.
+     - Blocks ``bias_startup``
+     - The start-up circuit pulls the mirror gate down until the core conducts, with the supply static.
+     - ``make bias-chain`` starts the reference from its zero-current state with the supply static:
+       0.06 to 0.09 us at the four corners. The ``calib`` run at every corner from this state is not
+       built and is on the open list.
+   * - R2.4
+     - A half-LSB current added to the replica current doubles the truncation offset instead of
+       centring it.
+     - Degrades ``iq_calibrated_mismatch``
+     - Fixed. ``cal_dac`` sources the half-LSB current from VCC into the replica collector node while
+       ``cal_en`` is high, so the drop across Rs falls and the replica looks half an LSB smaller.
+     - ``make bias-chain``: 30.8 uA at tt (0.6 LSB of replica current), 0 when ``cal_en`` is low.

@@ -1,0 +1,10 @@
+Second harmonic at the output
+=============================
+
+The first output match was a shunt inductor to VCCO with a series capacitor, a high-pass section. In a
+power sweep at tt the output P1dB came out at -2 dBm and the collector swung from 0.9 to 5.1 V, while a
+DFT of the load voltage showed more second harmonic than fundamental. The high-pass section presented a
+high impedance to the collector at 48 GHz, so the harmonic current built up a large voltage there.
+
+The match is now a feed inductor, a shunt capacitor at the collector and the series DC block. The shunt
+capacitor holds the collector near 30 Ohm at 48 GHz. Output P1dB at tt is 7.3 dBm (``pcomp``).
