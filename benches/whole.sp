@@ -22,7 +22,8 @@ RIREF IREF 0 10meg
 
 * clock 10 MHz (tclk) from 50 Ohm with 0.2 ns edges, and reset released at 2.2 us
 * The clock runs during reset because the logic takes its reset code at the first rising edge.
-VCLK CLKP 0 PULSE(0 {vddd} 0.15u 0.2n 0.2n {tclk/2-0.2n} {tclk})
+* Its edges sit a quarter period away from the release, so the two never coincide.
+VCLK CLKP 0 PULSE(0 {vddd} {0.15u+tclk/4} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 RCLK CLKP CLK 50
 VRST RSTP 0 PWL(0 0 {release} 0 {release+0.2n} {vddd})
 RRST RSTP RST_N 50

@@ -127,10 +127,12 @@ Second review
      - A fast supply ramp can start a reference whose start-up circuit is dead, so no row shows that
        it starts from a static supply.
      - Blocks ``bias_startup``
-     - The start-up circuit pulls the mirror gate down until the core conducts, with the supply static.
-     - ``make bias-chain`` starts the reference from its zero-current state with the supply static:
-       0.06 to 0.09 us at the four corners. The ``calib`` run at every corner from this state is not
-       built and is on the open list.
+     - Fixed. The start-up circuit pulls the mirror gate down until the core conducts, with the supply
+       static. The project's own row ``bias_startup_static`` runs the ``startup`` bench at every
+       corner: every supply is a DC source from time zero and the reference starts from its
+       zero-current state, held there by initial conditions.
+     - ``startup`` at tt: 0.087 us to within 5% of the settled 15.7 mA. With the start-up device's gate
+       tied low in a copy, the current stays at 0.006 mA and the row fails.
    * - R2.4
      - A half-LSB current added to the replica current doubles the truncation offset instead of
        centring it.

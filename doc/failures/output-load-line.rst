@@ -1,0 +1,13 @@
+Output load line at slow_hot
+============================
+
+The output match first came from a small-signal optimisation that put about 80 Ohm in parallel on the
+collector. In the power sweep at slow_hot the output stage then compressed on current at 5.4 dBm and
+PAE was 6.7%. A sweep of the load at slow_hot (``pcomp`` with the match varied, 80 to 175 Ohm) gave its
+best P1dB near 127 Ohm: 6.0 dBm and 7.8% PAE. The shunt capacitor at the collector was dropped on the
+way, since the device's own capacitance holds the second harmonic down well enough at that load.
+
+Raising the common-base bias from 1.8 to 2.05 V, which keeps the common-emitter units out of
+saturation at the trough, gained only 0.1 dB. Lowering the driver to 2.5 mA cost 1.4 dB, because the
+driver then compressed first. PAE at slow_hot stays under 8% and is on the open list with these three
+attempts.
