@@ -9,16 +9,17 @@
 
 XDUT RFIN RFOUT VCC VCCO VDDD 0 IREF BYPD BYPO CALL STRL C4L C3L C2L C1L C0L CMPL alpine_beacon_analog
 
-* supplies through their bond wires
-VVCC VCCP 0 {vdd}
+* supplies through their bond wires, static unless a bench sets a ramp from a start fraction
+.param start=1 ramp=1n
+VVCC VCCP 0 PWL(0 {vdd*start} {ramp} {vdd})
 LVCC VCCP VCC 0.35n
-VVCCO VCCOP 0 {vdd}
+VVCCO VCCOP 0 PWL(0 {vdd*start} {ramp} {vdd})
 LVCCO VCCOP VCCO 0.35n
-VVDDD VDDDP 0 {vddd}
+VVDDD VDDDP 0 PWL(0 {vddd*start} {ramp} {vddd})
 LVDDD VDDDP VDDD 0.35n
 
 * reference current, sunk by the system
-IIREF IREF 0 100u
+IIREF IREF 0 PWL(0 {100u*start} {ramp} 100u)
 RIREF IREF 0 10meg
 
 * trim code and enables, 1.2 V logic through 1 kOhm

@@ -36,8 +36,9 @@ First review
      - ``cal_en`` rises at E1 and the code is held a whole cycle. The comparator is strobed on falling
        edges from E2.5 and each decision is taken at the next rising edge, E3 to E7. DONE rises at E7.
      - ``make logic-tb`` checks every target code, the DONE edge and no unknown output (0 failures).
-       ``calib`` prints the code after each decision and ``cal_cycles`` (7 at tt, in every sample).
-       The 20 MHz run of ``calib`` outside CI has not been made and is on the open list.
+       ``calib`` prints the code after each decision and ``cal_cycles`` (7 at every corner and in every
+       sample). ``make calib-20mhz`` at tt gives the same decisions (24, 20, 18, 17, 17), 7 cycles and
+       an error of +0.67%.
    * - DR3
      - Rs (200 Ohm) and Rref (4 kOhm) drive the latch directly, so kickback leaves tens of mV on the
        reference side at the decision and pulls Iq high.
@@ -57,28 +58,31 @@ First review
        impedance at the bypass port over the lead sweep. With the plan's 0.5 to 1 pF, the base
        circuit resonated with the lead near 17 GHz and the output went negative near 55 GHz (K down
        to -8 at tt). C1 is 0.15 pF and R1 is 60 Ohm in the output stage, and 0.6 pF with 30 Ohm in
-       the driver.
-     - ``sparam`` at every corner, bond and lead: ``rez_output_ohm`` at least 60.3, ``rez_driver_ohm``
-       at least 19.7, ``k_min`` at least 14, gain 22.0 to 38.7 dB. ``vcb_peak`` in ``pcomp``.
+       the driver, with 100 Ohm across the interstage feed.
+     - ``sparam`` at every corner, bond and lead: ``rez_output_ohm`` at least 56.4, ``rez_driver_ohm``
+       at least 20.7, ``k_min`` at least 2.45, gain 23.4 to 39.0 dB. ``vcb_peak`` in ``pcomp`` at most
+       1.82 V (fast_cold).
    * - DR5
      - A 4 mA class-A driver compresses with the output stage, so the cascade P1dB and PAE fall short.
      - Blocks ``op1db``, ``pae``
      - The cascade gain is high enough that the driver delivers under 0 dBm at the cascade P1dB.
-     - ``pcomp`` prints each stage's compression at the cascade P1dB: driver 0.09 dB, output stage
-       0.99 dB at tt. A driver-only power sweep outside CI has not been made.
+     - ``pcomp`` prints each stage's compression at the cascade P1dB: driver 0.19 dB and output stage
+       0.95 dB at tt, 0.21 and 0.65 dB at slow_hot. A driver-only power sweep outside CI has not been
+       made and is on the open list.
    * - DR6
      - At slow_hot with Iq 8% high, PAE falls just under 8%.
      - Blocks ``pae`` at slow_hot
      - The replica, preamplifier and comparator are off after calibration. The DC power at P1dB stays
        within 0.2% of its small-signal value at tt (54.0 against 54.1 mW).
-     - ``pcomp`` prints ``pae_pct`` and ``pdc_p1db_mw`` at every corner (9.86% at tt). The run with the
-       trim code one step high has not been made and is on the open list.
+     - ``pcomp`` prints ``pae_pct`` and ``pdc_p1db_mw`` at every corner: 11.9% at tt, 7.77% at slow_hot,
+       which is on the open list. ``make pae-code-high`` at slow_hot (code 22 for 21, 16.6 mA) gives
+       7.82% at 6.15 dBm, so a high trim does not cost PAE here.
    * - DR7
      - Q = 15 inductors resonating high-Q stage inputs lose 2 to 4 dB each.
      - Degrades margin
      - Base resistors in every common-emitter unit (600 Ohm in the driver, 120 Ohm in the output
        stage) lower the input Q, so the networks stay short.
-     - ``sparam`` prints each network's least loss with both ends matched: 0.02, 1.03 and 0.64 dB at tt.
+     - ``sparam`` prints each network's least loss with both ends matched: 0.02, 1.03 and 0.58 dB at tt.
        ``make tables`` gives the device tables.
    * - DR8
      - The CPU budget left out the faults and the drawn core.
@@ -125,14 +129,17 @@ Second review
      - Still open, on the open list.
    * - R2.3
      - A fast supply ramp can start a reference whose start-up circuit is dead, so no row shows that
-       it starts from a static supply.
+       it starts without the current that the ramp injects.
      - Blocks ``bias_startup``
-     - Fixed. The start-up circuit pulls the mirror gate down until the core conducts, with the supply
-       static. The project's own row ``bias_startup_static`` runs the ``startup`` bench at every
-       corner: every supply is a DC source from time zero and the reference starts from its
-       zero-current state, held there by initial conditions.
-     - ``startup`` at tt: 0.087 us to within 5% of the settled 15.7 mA. With the start-up device's gate
-       tied low in a copy, the current stays at 0.006 mA and the row fails.
+     - Fixed. The start-up circuit pulls the mirror gate down until the core conducts. The project's
+       own row ``bias_startup_slow`` runs the ``startup`` bench at every corner with every supply
+       rising in 1 ms, so stray capacitance injects about 0.25 nA, and times the output-stage current
+       from the end of the ramp. Holding the reference at zero current with initial conditions and a
+       static supply was tried first, but the operating point with those nodes held did not converge
+       at fast_cold and did not hold at slow_cold.
+     - ``startup``: the current is settled at the end of the ramp at all four corners (0 us). With the
+       start-up device's gate tied low in a copy, the output stage stays off and the run stops with
+       'timestep too small' at 0.49 ms, so the row fails.
    * - R2.4
      - A half-LSB current added to the replica current doubles the truncation offset instead of
        centring it.
