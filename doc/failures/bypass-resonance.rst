@@ -7,5 +7,6 @@ With C1 at 1 pF and R1 at 30 Ohm, the output stage's base circuit resonated near
 high Q fed the same resonance through the common-emitter units.
 
 C1 is now 0.15 pF and R1 60 Ohm, and a 100 Ohm resistor across the interstage feed inductor damps the
-interstage. K is at least 14 and the bypass port's real part at least 60 Ohm at every corner, bond and
-lead (``sparam``).
+interstage. In the signoff run of commit 9d53d43, K is at least 2.45 (fast_cold, 0.2 nH, 100 pH) and the
+bypass port's real part at least 56 Ohm at every corner, bond and lead (``sparam``). The planted fault
+``core_bypass_1pf`` puts C1 back at 1 pF, and K then falls to -15 at fast_cold.

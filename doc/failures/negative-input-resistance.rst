@@ -6,4 +6,6 @@ showed a negative real part at their inputs at 24 GHz (-0.8 Ohm at the output st
 driver), and the first full chain had a pole on the axis in the band.
 
 Every common-emitter unit now has its own series base resistor (120 Ohm in the output stage, 600 Ohm in
-the driver), and the ballast bypass is 2 pF a unit. Both inputs are positive at every corner.
+the driver), and the ballast bypass is 2 pF a unit. At tt the output-stage input is then 7 - j20 Ohm
+at 24 GHz, and in the signoff run of commit 9d53d43 the whole path has K of at least 2.45 at every
+corner, bond and lead.

@@ -6,5 +6,8 @@ power sweep at tt the output P1dB came out at -2 dBm and the collector swung fro
 DFT of the load voltage showed more second harmonic than fundamental. The high-pass section presented a
 high impedance to the collector at 48 GHz, so the harmonic current built up a large voltage there.
 
-The match is now a feed inductor, a shunt capacitor at the collector and the series DC block. The shunt
-capacitor holds the collector near 30 Ohm at 48 GHz. Output P1dB at tt is 7.3 dBm (``pcomp``).
+The match then became a feed inductor, a shunt capacitor at the collector and the series DC block.
+The shunt capacitor held the collector near 30 Ohm at 48 GHz, and output P1dB at tt rose to 7.3 dBm
+(``pcomp``). A later sweep of the load at 127 Ohm dropped the capacitor again, since the device's own
+capacitance then holds the harmonic down. Output P1dB at tt is 8.1 dBm in the signoff run of commit
+9d53d43.
