@@ -8,6 +8,6 @@ high impedance to the collector at 48 GHz, so the harmonic current built up a la
 
 The match then became a feed inductor, a shunt capacitor at the collector and the series DC block.
 The shunt capacitor held the collector near 30 Ohm at 48 GHz, and output P1dB at tt rose to 7.3 dBm
-(``pcomp``). A later sweep of the load at 127 Ohm dropped the capacitor again, since the device's own
-capacitance then holds the harmonic down. Output P1dB at tt is 8.1 dBm in the signoff run of commit
-9d53d43.
+(``pcomp``). A later sweep of the load dropped the capacitor again, because the power sweeps gave their
+best P1dB at 127 Ohm without it. The harmonic at the collector was not measured after that change.
+Output P1dB at tt is 8.1 dBm in the signoff run of commit 9d53d43.
