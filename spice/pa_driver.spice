@@ -4,6 +4,7 @@
 * 0.67 mA a unit, 4 mA in all
 * ballast 316 Ohm puts the units at 0.67 mA from the output stage base voltage
 * base resistor 600 Ohm a unit brings the input near 100 Ohm, so S11 holds over the bond range and the corners
+* bypass 1.35 pF a unit puts the ballast corner near 0.4 GHz
 XRB1 IN BI1 VSS rppd w=1u l=2.05u
 XQE1 X1 BI1 E1 VSS npn13G2
 XRE1 E1 VSS VSS rppd w=2u l=2.16u
@@ -38,6 +39,7 @@ XQC6 OUT CBB X6 VSS npn13G2
 * common-base bias near 1.8 V, 0.1 mA divider
 XRT VCC MID VSS rppd w=1u l=22.9u
 XRB MID VSS VSS rppd w=1u l=67.5u
+* R1 30 Ohm and C1 0.6 pF keep the real part into the bypass port above 20 Ohm over the lead sweep
 XR1 MID CBB VSS rppd w=4u l=0.1u
 XC1 MID BYP cap_cmim w=20u l=20u
 
