@@ -147,3 +147,32 @@ Second review
      - Fixed. ``cal_dac`` sources the half-LSB current from VCC into the replica collector node while
        ``cal_en`` is high, so the drop across Rs falls and the replica looks half an LSB smaller.
      - ``make bias-chain``: 30.8 uA at tt (0.6 LSB of replica current), 0 when ``cal_en`` is low.
+
+Crossings of the ranges
+-----------------------
+
+Each bench was run once outside CI at three crossings that the corners do not cover, with
+``signoff sim`` on a configuration that adds them: fast and hot at low supply (ff, bcs, 2.375 V,
+105 C), typical transistors with the slow passives and fast bipolars (res and cap wcs, hbt bcs), and the
+reverse (res and cap bcs, hbt wcs). No sample was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Row
+     - Worst over the three crossings
+   * - gain, s11, rollett_k
+     - 26.9 dB, -10.8 dB, 3.96
+   * - base_re_driver, base_re_output
+     - 18.8 Ohm, 53.5 Ohm
+   * - op1db, pae, vcb_peak
+     - 6.60 dBm, 8.88% (both at fast and hot, low supply), 1.74 V
+   * - iq_calibrated, cal_cycles
+     - +1.54%, 7
+   * - bias_startup, supply_power, transmit
+     - 0.113 us, 55.2 mW, 27.0 dB
+   * - bias_startup_slow
+     - 0 us at two crossings. With slow passives and fast bipolars the 1 ms ramp stopped at 0.22 ms
+       with 'timestep too small' in a driver HBT, the self-heating stall near zero current, so that
+       crossing has no figure. It is on the open list.
