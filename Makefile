@@ -2,7 +2,7 @@ PYTHON ?= python3
 TABLES := build/tables
 CONFIG := signoff/alpine_beacon.toml
 
-.PHONY: setup rtl tables build main test signoff mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high clean
+.PHONY: setup rtl tables build main test signoff mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high crossings clean
 
 setup:
 	scripts/setup.sh
@@ -50,6 +50,10 @@ calib-20mhz: build
 # design review DR6: PAE at slow_hot with the trim code one step high
 pae-code-high: build
 	signoff sim $(CONFIG) pcomp --corner slow_hot --at trim_offset=1
+
+# every bench once at the crossings of the ranges that the corners leave out
+crossings: build
+	signoff sim benches/crossings.toml sparam pcomp calib whole startup --corner fast_hot_low,tt_passives_wcs,tt_passives_bcs --samples 0
 
 # self-checking Icarus testbench of the SAR controller
 logic-tb: rtl
