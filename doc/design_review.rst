@@ -152,7 +152,7 @@ Crossings of the ranges
 -----------------------
 
 Each bench was run once outside CI at three crossings that the corners do not cover (``make
-crossings``, with the commit after 9d53d43): fast and hot at low supply (ff, bcs, 2.375 V,
+crossings`` on the circuits of commit 9d53d43): fast and hot at low supply (ff, bcs, 2.375 V,
 105 C), typical transistors with the slow passives and fast bipolars (res and cap wcs, hbt bcs), and the
 reverse (res and cap bcs, hbt wcs). No sample was drawn.
 
