@@ -67,8 +67,10 @@ First review
      - Blocks ``op1db``, ``pae``
      - The cascade gain is high enough that the driver delivers under 0 dBm at the cascade P1dB.
      - ``pcomp`` prints each stage's compression at the cascade P1dB: driver 0.19 dB and output stage
-       0.95 dB at tt, 0.21 and 0.65 dB at slow_hot. A driver-only power sweep outside CI has not been
-       made and is on the open list.
+       0.95 dB at tt, 0.21 and 0.65 dB at slow_hot. It also prints how far the driver's own 1 dB point
+       lies above the cascade's, from the same sweep: 13.4 dB at tt and 5.6 dB at slow_hot, just under
+       the 6 dB of the budget (post script run on the pcomp records of commit 31d28b8). A driver-only
+       power sweep has not been made and is on the open list.
    * - DR6
      - At slow_hot with Iq 8% high, PAE falls just under 8%.
      - Blocks ``pae`` at slow_hot

@@ -59,4 +59,11 @@ print(f"pae_pct = {pae:.4f}")
 print(f"pdc_p1db_mw = {1e3 * pdc_p1db:.4f}")
 print(f"psat_dbm = {pout.max():.4f}")
 print(f"driver_compression_db = {20 * np.log10(np.interp(pin_p1db, pin, driver) / driver[0]):.4f}")
-print(f"output_compression_db = {20 * np.log10(np.interp(pin_p1db, pin, output) / output[0]):.4f}")
+
+# the driver's own 1 dB point against the cascade's, both as available input power
+try:
+    driver_ip1db, _ = measure.compression_point(pin, pin + 20 * np.log10(driver / driver[0]))
+    print(f"driver_p1db_margin_db = {driver_ip1db - pin_p1db:.4f}")
+except ValueError as error:
+    print(f"driver: {error}, up to {pin[-1]:.1f} dBm available input")
+    print(f"driver_p1db_margin_min_db = {pin[-1] - pin_p1db:.4f}")
