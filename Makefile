@@ -37,11 +37,11 @@ mismatch-core: build
 
 # design review DR3: comparator threshold through the real Rs and Rref, 10 and 20 MHz strobes
 comparator:
-	for corner in tt slow_cold slow_hot fast_cold; do scripts/run_deck.sh benches/comparator.sp $$corner; done
+	for corner in tt slow_cold slow_hot fast_cold; do scripts/run_deck.sh benches/comparator.sp $$corner || exit 1; done
 
 # reference, DAC and mirror with stand-in stage loads: code range, LSB and start-up
 bias-chain:
-	for corner in tt slow_cold slow_hot fast_cold; do scripts/run_deck.sh benches/bias_chain.sp $$corner; done
+	for corner in tt slow_cold slow_hot fast_cold; do scripts/run_deck.sh benches/bias_chain.sp $$corner || exit 1; done
 
 # design review DR2: calibration with a 20 MHz clock
 calib-20mhz: build

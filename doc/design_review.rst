@@ -3,8 +3,10 @@ Design review
 
 The plan of the amplifier was reviewed before design work by reading and hand calculation only, and a
 second set of cases was found later the same way. This page keeps each finding with its failing case,
-its severity, what was done, and the test or run that covers it. Figures name the run that made them and
-come from schematic simulation unless the row says otherwise.
+its severity, what was done, and the test or run that covers it. Every figure comes from schematic
+simulation. Figures of the sign-off benches (``sparam``, ``pcomp``, ``calib``, ``whole``, ``startup``)
+are from the ``signoff run`` of commit 9d53d43 made by ``.ci/run``, and the make targets were run on
+commit a66a828 unless the row names another run.
 
 First review
 ------------
@@ -27,7 +29,7 @@ First review
        simulation, so the ballast was raised to 200 mV (200 Ohm at 1 mA) and the common-base bias to
        1.8 V to keep the headroom.
      - ``make mismatch-core``: 20 samples of ``pa_core`` alone at tt give a replica-to-output error of
-       -0.29% mean, 1.82% sigma, +4.09% worst. The ``calib`` bench at tt with 20 samples of the whole
+       -0.29% mean, 1.80% sigma, +4.05% worst. The ``calib`` bench at tt with 20 samples of the whole
        circuit gives ``iq_error_pct`` from -3.55% to +3.62%.
    * - DR2
      - With the strobe on the edge that also loads the next trial code, every decision is about the
@@ -37,8 +39,8 @@ First review
        edges from E2.5 and each decision is taken at the next rising edge, E3 to E7. DONE rises at E7.
      - ``make logic-tb`` checks every target code, the DONE edge and no unknown output (0 failures).
        ``calib`` prints the code after each decision and ``cal_cycles`` (7 at every corner and in every
-       sample). ``make calib-20mhz`` at tt gives the same decisions (24, 20, 18, 17, 17), 7 cycles and
-       an error of +0.67%.
+       sample). ``make calib-20mhz`` at tt, on the circuits of commit 9d53d43, gives the same decisions
+       (24, 20, 18, 17, 17), 7 cycles and an error of +0.67%.
    * - DR3
      - Rs (200 Ohm) and Rref (4 kOhm) drive the latch directly, so kickback leaves tens of mV on the
        reference side at the decision and pulls Iq high.
@@ -48,8 +50,7 @@ First review
        and the SR latch keep the held state from loading the latch outputs unequally.
      - ``make comparator`` drives the comparator through the real ``sense_res`` with a ramped replica
        current. Threshold 0.30 mV (10 MHz) and 0.04 mV (20 MHz) at tt, 0.07 and -0.16 mV at
-       slow_cold, 0.21 and 0.19 mV at fast_cold, against 2 mV. The final sizing has not been run at
-       slow_hot.
+       slow_cold, 0.08 and -0.22 mV at slow_hot, 0.21 and 0.19 mV at fast_cold, against 2 mV.
    * - DR4
      - Added midpoint capacitance lowers the midpoint pole into the band and can make the real part
        at the bypass port more negative.
@@ -77,7 +78,7 @@ First review
      - The replica, preamplifier and comparator are off after calibration. The DC power at P1dB stays
        within 0.2% of its small-signal value at tt (54.0 against 54.1 mW).
      - ``pcomp`` prints ``pae_pct`` and ``pdc_p1db_mw`` at every corner: 11.9% at tt, 7.77% at slow_hot,
-       which is on the open list. ``make pae-code-high`` at slow_hot (code 22 for 21, 16.6 mA) gives
+       which is on the open list. ``make pae-code-high`` at slow_hot on the circuits of commit 9d53d43 (code 22 for 21, 16.6 mA) gives
        7.82% at 6.15 dBm, so a high trim does not cost PAE here.
    * - DR7
      - Q = 15 inductors resonating high-Q stage inputs lose 2 to 4 dB each.
@@ -96,7 +97,7 @@ First review
      - Opening the replica base feed shifts the held bias by 1 to 2%.
      - Degrades margin
      - The follower carries about 200 uA at slow_hot, over 20 times the replica base current.
-     - ``make bias-chain`` prints the shift when REP_EN falls: 0.014% at tt. ``calib`` takes Iq after
+     - ``make bias-chain`` prints the shift when REP_EN falls: 0.007 to 0.035% over the four corners. ``calib`` takes Iq after
        DONE with the replica off.
 
 Second review

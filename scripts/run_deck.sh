@@ -23,4 +23,4 @@ if grep -qiE '^(error|.*simulation interrupted|.*timestep too small)' "$name.log
   echo "$deck at $corner: errors in $run/$name.log" >&2
   exit 1
 fi
-grep -E '^[a-z_0-9]+ = ' "$name.log" | sed "s|^|$name $corner: |"
+grep -E '^[a-z_0-9]+ += ' "$name.log" | sed "s|^|$name $corner: |"

@@ -42,7 +42,7 @@ XLU6 VDDD VCC VSS CODE0_L CODE0 level_up
 XLD0 VCC VDDD VSS CMP CMP_L level_down
 
 * supply decoupling, 20 pF on each 2.5 V rail
-* half of each bank sits behind 2 Ohm so the bank cannot ring with the supply bond wire
+* half of each bank sits behind about 5 Ohm to damp it against the supply bond wire
 XDC1 VCC VSS cap_cmim w=82u l=82u
 XDC2 VCC DV1 cap_cmim w=82u l=82u
 XDR1 DV1 VSS VSS rppd w=20u l=0.1u

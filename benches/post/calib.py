@@ -21,6 +21,12 @@ time, v = measure.parse_wrdata(folder / "calib_tran.txt", names)
 iq = -1e3 * v["icco"]
 
 
+def window_mean(values, inside, what):
+    if inside.sum() < 2:
+        raise SystemExit(f"calib: the {what} window holds no samples")
+    return values[inside].mean()
+
+
 def code_at(moment):
     return sum(int(np.interp(moment, time, v[f"c{bit}"]) > vddd / 2) << bit for bit in range(5))
 
@@ -33,6 +39,8 @@ if release.size != 1 or done.size != 1:
     raise SystemExit(f"calib: {release.size} reset releases and {done.size} rises of DONE in the run")
 cycles = measure.cycles_to_done(rises, release[0], done[0])
 after = rises[rises > release[0]]
+if after.size < 7:
+    raise SystemExit(f"calib: only {after.size} clock edges after reset release, five decisions need seven")
 for number, edge in enumerate(after[2:7], start=1):
     print(f"code_decision{number} = {code_at(edge + 0.4 * CLOCK)}")
 final_code = code_at(time[-1])
@@ -40,23 +48,28 @@ final_code = code_at(time[-1])
 # currents
 reset_window = (time > RELEASE - CLOCK) & (time <= RELEASE)
 reset_early = (time > RELEASE - 6 * CLOCK) & (time <= RELEASE - 5 * CLOCK)
-iq_reset = iq[reset_window].mean()
+iq_reset = window_mean(iq, reset_window, "reset")
 held = time > time[-1] - CLOCK
 late = (time > done[0] + 0.5e-6) & (time < done[0] + 0.6e-6)
-iq_final = iq[held].mean()
+iq_final = window_mean(iq, held, "held-code")
 ramp_end = measure.crossings(time, v["vcc"], 0.9 * vdd)
-startup = measure.settle_time(time, iq, iq_reset, 0.05, ramp_end[0], RELEASE) - ramp_end[0]
+if ramp_end.size != 1:
+    raise SystemExit(f"calib: VCC crossed 90% {ramp_end.size} times")
+# A bias that never started is flat too, so it must be running before its settling counts.
+running = iq_reset >= 0.25 * TARGET_MA
+startup = measure.settle_time(time, iq, iq_reset, 0.05, ramp_end[0], RELEASE) - ramp_end[0] if running else np.inf
 if not np.isfinite(startup):
-    print("startup: the output-stage current never came within 5% of its settled reset value before reset release")
+    print("startup: the output-stage current did not come within 5% of a running reset value before reset release")
     startup = 1e-3
-pdc = vdd * (-v["icc"][held].mean() - v["icco"][held].mean()) - vddd * v["iddd"][held].mean()
+pdc = vdd * -(window_mean(v["icc"], held, "held-code") + window_mean(v["icco"], held, "held-code"))
+pdc -= vddd * window_mean(v["iddd"], held, "held-code")
 
 print(f"final_code = {final_code}")
 print(f"cal_cycles = {cycles}")
 print(f"iq_reset_ma = {iq_reset:.4f}")
-print(f"iq_reset_drift_pct = {100 * (iq_reset / iq[reset_early].mean() - 1):.4f}")
+print(f"iq_reset_drift_pct = {100 * (iq_reset / window_mean(iq, reset_early, 'early reset') - 1):.4f}")
 print(f"iq_final_ma = {iq_final:.4f}")
-print(f"iq_drift_pct = {100 * (iq_final / iq[late].mean() - 1):.4f}")
+print(f"iq_drift_pct = {100 * (iq_final / window_mean(iq, late, 'after-done') - 1):.4f}")
 print(f"iq_error_pct = {100 * (iq_final / TARGET_MA - 1):.4f}")
 print(f"iq_precal_pct = {100 * (iq_reset / TARGET_MA - 1):.4f}")
 print(f"startup_us = {1e6 * startup:.4f}")

@@ -17,15 +17,22 @@ def two_port(name):
     return freq, s["s11"], s["s21"], s["s12"], s["s22"]
 
 
+def centre_of(freq):
+    index = int(np.argmin(abs(freq - 24.125e9)))
+    if abs(freq[index] - 24.125e9) > 1e6:
+        raise SystemExit(f"sparam: no point at 24.125 GHz, the nearest is {freq[index] / 1e9:.4f} GHz")
+    return index
+
+
 freq, s11, s21, s12, s22 = two_port("sp_band.txt")
-centre = np.argmin(abs(freq - 24.125e9))
+centre = centre_of(freq)
 print(f"gain_db = {20 * np.log10(abs(s21[centre])):.4f}")
 print(f"s11_db = {20 * np.log10(abs(s11).max()):.4f}")
 print(f"s22_db = {20 * np.log10(abs(s22[centre])):.4f}")
 
 names = [f"{network}_{entry}" for network in ("in", "inter", "out") for entry in ("s11", "s21", "s12", "s22")]
 freq, s = measure.parse_wrdata(folder / "sp_networks.txt", names, complex_values=True)
-centre = np.argmin(abs(freq - 24.125e9))
+centre = centre_of(freq)
 for network in ("in", "inter", "out"):
     loss = measure.matched_loss_db(*(s[f"{network}_{entry}"][centre] for entry in ("s11", "s12", "s21", "s22")))
     print(f"loss_{network}_db = {loss:.4f}")

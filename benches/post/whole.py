@@ -12,8 +12,12 @@ AVAILABLE_DBM = -20.0
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
 time, v = measure.parse_wrdata(folder / "whole_tran.txt", ["done", "p2", "src", "c4", "c3", "c2", "c1", "c0"])
-if v["done"][-1] < vddd / 2:
-    raise SystemExit("whole: DONE is low at the end of the run, so the gain was not taken on a calibrated circuit")
+done = measure.crossings(time, v["done"], vddd / 2)
+if done.size != 1 or v["done"][-1] < vddd / 2:
+    raise SystemExit(f"whole: DONE rose {done.size} times and ends {'high' if v['done'][-1] > vddd / 2 else 'low'}")
+# the gain counts only if the code was final before the measured periods began
+if done[0] > time[-1] - 24 / FREQUENCY:
+    raise SystemExit("whole: DONE rose inside the measured window")
 
 emf = measure.fundamental_amplitude(time, v["src"], FREQUENCY, 24)
 source_dbm = measure.dbm(emf**2 / (8 * 50))
