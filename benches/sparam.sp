@@ -36,7 +36,19 @@ wrdata sp_band.txt s_1_1 s_2_1 s_1_2 s_2_2
 wrdata sp_networks.txt s_3_3 s_4_3 s_3_4 s_4_4 s_5_5 s_6_5 s_5_6 s_6_6 s_7_7 s_8_7 s_7_8 s_8_8
 * 160 points a decade: at fast_cold the gain peak near 19.7 GHz is sharp enough that 20 points a
 * decade put K at 2.45 where it dips under 1
-sp dec 160 0.1G 60G 0
+* The wide sweeps drive one port at a time in ac. sp solves all eight ports at every point, which took
+* 40 times as long, and a port source keeps its 50 Ohm in ac, so S is read from the port voltages.
+alter @vp1[acmag] = 1
+ac dec 160 0.1G 60G
+set drive1 = $curplot
+alter @vp1[acmag] = 0
+alter @vp2[acmag] = 1
+ac dec 160 0.1G 60G
+alter @vp2[acmag] = 0
+let s_1_1 = 2*{$drive1}.v(p1) - 1
+let s_2_1 = 2*{$drive1}.v(p2)
+let s_1_2 = 2*v(p1)
+let s_2_2 = 2*v(p2) - 1
 wrdata sp_wide.txt s_1_1 s_2_1 s_1_2 s_2_2
 
 * K dips far more sharply than the gain peaks, so the deepest dip is swept again 3% either side
@@ -52,7 +64,19 @@ while kindex < length(kfactor)
 end
 let kstart = real(frequency[kbest])*0.97
 let kstop = real(frequency[kbest])*1.03
-sp lin 241 $&kstart $&kstop 0
+set kstart_value = "$&kstart"
+set kstop_value = "$&kstop"
+alter @vp1[acmag] = 1
+ac lin 241 $kstart_value $kstop_value
+set drive1 = $curplot
+alter @vp1[acmag] = 0
+alter @vp2[acmag] = 1
+ac lin 241 $kstart_value $kstop_value
+alter @vp2[acmag] = 0
+let s_1_1 = 2*{$drive1}.v(p1) - 1
+let s_2_1 = 2*{$drive1}.v(p2)
+let s_1_2 = 2*v(p1)
+let s_2_2 = 2*v(p2) - 1
 wrdata sp_kdip.txt s_1_1 s_2_1 s_1_2 s_2_2
 
 * output-stage base: node voltage, and the current back into match_inter through its L1
