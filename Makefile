@@ -3,7 +3,7 @@ TABLES := build/tables
 CONFIG := signoff/alpine_beacon.toml
 CONFIGS := signoff/pa_core.toml $(CONFIG)
 
-.PHONY: setup rtl tables layout layout-plot build main test signoff mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell crossings driver-sweep clean
+.PHONY: setup rtl tables layout layout-plot flow build main test signoff mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell crossings driver-sweep clean
 
 setup:
 	scripts/setup.sh
@@ -28,7 +28,11 @@ layout:
 layout-plot: layout
 	$(PYTHON) scripts/layout_plot.py build/gds/pa_core.gds doc/pa_core_layout.png
 
-build: rtl tables layout
+# the SAR controller through the stock OpenROAD flow, up to the routed layout and its reports
+flow:
+	scripts/flow.sh
+
+build: rtl tables layout flow
 
 # the main job: the whole circuit powers up, calibrates and amplifies at typical
 main: setup build

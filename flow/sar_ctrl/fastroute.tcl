@@ -1,0 +1,4 @@
+# Global routing layers
+# We keep 30% of each layer free (the platform keeps 5%), which with our tracks cut routing time.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

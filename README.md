@@ -99,9 +99,9 @@ centred on the target.
 ## Tools and running it
 
 The project needs the `signoff` command of this machine, together with ngspice 45, Icarus Verilog 13,
-Magic, Netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` that ends in
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the open list,
-`signoff/pending`.
+Magic, Netgen, KLayout, Yosys, OpenROAD, OpenROAD-flow-scripts under `$FLOW_HOME` and the IHP SG13G2
+kit under `$PDK_ROOT`. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failure is on the open list, `signoff/pending`.
 
 ```
 make main    # set up, build, and run the whole circuit at typical: power-up, calibration, -20 dBm tone
@@ -114,6 +114,9 @@ netlist. `signoff/alpine_beacon.toml` (kind models) holds every row of the whole
 `pa_core` is simulated from its extracted layout (capacitance only) and every other block from its
 schematic. The build draws the core with `layout/pa_core.py` (gdstk) into `build/gds/pa_core.gds`, and
 no GDS is committed.
+The build also takes the SAR controller through the stock OpenROAD flow (`make flow`, about a
+minute with two threads) into `build/flow/`. The `flow` bench times the routed block one Liberty corner at a
+time, and the `logic` bench runs the testbench on the RTL and on the routed netlist.
 
 Both install what they need first (`scripts/setup.sh`: Debian's make and rsync where missing, and the
 Python packages of `requirements.txt`). Longer runs are make targets whose results are recorded in
@@ -127,6 +130,7 @@ from the built GDS (`scripts/layout_plot.py`). `make tables` writes the device t
 | `spice/` | one hand-written subcircuit a block, and the top level |
 | `layout/` | the gdstk script of the drawn output core |
 | `rtl/` | the SAR controller and its Icarus testbench |
+| `flow/` | the SAR controller's settings and constraints for the stock OpenROAD flow |
 | `benches/` | ngspice decks of the sign-off benches and their post scripts |
 | `python/alpine_beacon/` | measurement code of the benches, and the table generator |
 | `signoff/` | the two configurations, the locked limits and the open list |
