@@ -1,0 +1,315 @@
+"""Model bench: the block runs that feed the behavioural model at one corner, and the transistors' own power sweep."""
+import json
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+from alpine_beacon import measure, model  # noqa: E402
+
+FREQUENCY = model.F0
+PERIODS = 24
+TARGET_MA = 16.0
+BOLTZMANN = 1.380649e-23
+
+# drive levels of both stage sweeps, in dB from the input at which the linear path gives 8 dBm
+OFFSETS_DB = np.array([-20, -12, -8, -5, -3, -2, -1, 0, 1, 2, 3, 4, 6, 8, 11, 14.0])
+LINEAR_STEPS = 3
+CURRENT_FLATNESS = 0.002
+
+OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+
+
+class BenchError(Exception):
+    pass
+
+
+# run folders and decks
+
+def spiceinit(folder):
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {kit / name}.osdi" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def top_levels(folder):
+    """The analog top level as it is, and a copy split at the output-stage base.
+
+    In the copy the output stage and its bias feed take B2C, and match_inter's output keeps B2, so each
+    stage can be run alone with the other still biased.
+    """
+    text = (ROOT / "spice/alpine_beacon.spice").read_text()
+    found = re.search(r"^\.subckt alpine_beacon_analog .*?^\.ends alpine_beacon_analog\s*$", text, re.M | re.S)
+    if not found:
+        raise BenchError("spice/alpine_beacon.spice has no subcircuit alpine_beacon_analog")
+    whole = found.group(0)
+    split_lines, moved = [], set()
+    for line in whole.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0] == ".subckt":
+            line = line.replace("alpine_beacon_analog", "alpine_beacon_split")
+        elif tokens and tokens[0] == "+" and not moved and "CMP_L" in tokens:
+            line += " B2 B2C"
+        elif tokens and tokens[0].upper() == "XCORE" and tokens[1] == "B2":
+            tokens[1] = "B2C"
+            line, _ = " ".join(tokens), moved.add("core")
+        elif tokens and tokens[0].upper() == "XMIR" and tokens[6] == "B2":
+            tokens[6] = "B2C"
+            line, _ = " ".join(tokens), moved.add("feed")
+        elif tokens and tokens[0].startswith("X") and "B2" in tokens[1:] and tokens[0].upper() != "XMINT":
+            raise BenchError(f"the split does not know the line '{line}' on B2")
+        split_lines.append(line)
+    split = "\n".join(split_lines).replace(".ends alpine_beacon_analog", ".ends alpine_beacon_split")
+    if moved != {"core", "feed"} or "B2 B2C" not in split:
+        raise BenchError("the top level no longer has XCORE and XMIR on B2 as the split expects")
+    (folder / "top.spice").write_text(whole + "\n\n" + split + "\n")
+
+    fixture = (ROOT / "benches/rf_fixture.inc").read_text().replace(".include spice/alpine_beacon.spice", ".include top.spice")
+    (folder / "fixture_whole.inc").write_text(fixture)
+    dut = re.search(r"^XDUT .* alpine_beacon_analog$", fixture, re.M)
+    if not dut:
+        raise BenchError("benches/rf_fixture.inc has no XDUT line of alpine_beacon_analog")
+    split_dut = dut.group(0).replace(" alpine_beacon_analog", " B2 B2C alpine_beacon_split")
+    (folder / "fixture_split.inc").write_text(fixture.replace(dut.group(0), split_dut))
+
+
+def write_deck(folder, template, fixture, extra=""):
+    """The bench's deck under the corner's header and netlist, with the header's parameters again at its end,
+    since the fixture's defaults come later and the last .param wins."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    params = "\n".join(line for line in header.splitlines() if line.startswith(".param"))
+    title, body = (ROOT / template).read_text().split("\n", 1)
+    body = body.replace(".include benches/rf_fixture.inc", f".include {fixture}")
+    body = re.sub(r"^\.end\s*$", "", body, flags=re.M).rstrip()
+    text = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+            f"{body}\n{extra}\n{params}\n.end\n")
+    (folder / "run.sp").write_text(text)
+
+
+def simulate(folder, template, fixture, extra=""):
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    for name in ("top.spice", "fixture_whole.inc", "fixture_split.inc"):
+        (folder / name).write_text((folder.parent / name).read_text())
+    write_deck(folder, template, fixture, extra)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|error:|ERROR)", line)]
+    if done.returncode != 0 or errors or "Simulation interrupted" in text:
+        raise BenchError(f"{template} failed in {folder} (exit {done.returncode}): {'; '.join(errors[:3])}")
+    return text
+
+
+def printed(text, name, where):
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M)
+    if not found:
+        raise BenchError(f"{where} printed no {name}")
+    return float(found[-1])
+
+
+# stage two-ports
+
+def networks(path):
+    names = ["s11", "s21", "s12", "s22", "t11", "t21", "t12", "t22"]
+    freq, s = measure.parse_wrdata(path, names, complex_values=True)
+    frequency = skrf.Frequency.from_f(freq, unit="Hz")
+
+    def two_port(a, b, c, d):
+        return np.stack([np.stack([s[a], s[c]], axis=-1), np.stack([s[b], s[d]], axis=-1)], axis=-2)
+
+    driver = model.Stage("driver", skrf.Network(frequency=frequency, s=two_port("s11", "s21", "s12", "s22"), z0=50))
+    output = model.Stage("output", skrf.Network(frequency=frequency, s=two_port("t11", "t21", "t12", "t22"), z0=50))
+    return driver, output
+
+
+# stage drive sweeps
+
+def reactance_line(name, node_a, node_b, reactance):
+    """A series element with the given reactance at 24.125 GHz."""
+    omega = 2 * np.pi * FREQUENCY
+    if reactance < 0:
+        return f"C{name} {node_a} {node_b} {-1 / (omega * reactance):.6e}"
+    return f"L{name} {node_a} {node_b} {max(reactance, 1e-6) / omega:.6e}"
+
+
+def pwl(name, node, levels_dbm, resistance):
+    amplitudes = np.sqrt(8 * resistance * model.watt(levels_dbm))
+    points = [f"0 {amplitudes[0]:.6e}"]
+    for k in range(1, len(amplitudes)):
+        points.append(f"{{(hold+{k})*dwell}} {amplitudes[k - 1]:.6e} {{(hold+{k})*dwell+20p}} {amplitudes[k]:.6e}")
+    points.append(f"{{(hold+{len(amplitudes)})*dwell}} {amplitudes[-1]:.6e}")
+    return f"V{name} {node} 0 PWL(\n" + "\n".join(f"+ {point}" for point in points) + " )"
+
+
+def sweep_include(folder, link, pref_dbm):
+    z_load, z_source = link.z_in_output, link.z_out_driver
+    if z_load.real <= 0 or z_source.real <= 0:
+        raise BenchError(f"a stand-in needs a positive resistance: load {z_load:.3f}, source {z_source:.3f} Ohm")
+    driver_levels = pref_dbm + OFFSETS_DB
+    output_levels = driver_levels + 10 * np.log10(link.driver_gain / link.mismatch)
+    lines = [f".param levels={OFFSETS_DB.size}",
+             "* driver generator, 50 Ohm", pwl("AMP1", "AMP1", driver_levels, 50),
+             "* output-stage generator, the driver's output impedance", pwl("AMP2", "AMP2", output_levels, z_source.real),
+             "* stand-ins at 24.125 GHz",
+             f"RSL B2 SL {z_load.real:.6e}", reactance_line("SL", "SL", "0", z_load.imag),
+             f"RS2 SRC2 S2A {z_source.real:.6e}", reactance_line("S2", "S2A", "S2B", z_source.imag)]
+    (folder / "sweep.inc").write_text("\n".join(lines) + "\n")
+    return driver_levels, output_levels
+
+
+def sweep_results(folder, z_load_re, driver_levels, output_levels, dwell=2e-9, hold=4):
+    time, v = measure.parse_wrdata(folder / "sweeps.txt", ["amp1", "amp2", "b2", "sl", "p4", "icc", "icco"])
+    count = len(driver_levels)
+    if time[-1] < (hold + count) * dwell * (1 - 1e-3):
+        raise BenchError(f"the sweep record ends at {time[-1] * 1e9:.2f} ns, short of its {count} steps")
+    driver_out, output_out, current = [], [], []
+    for k in range(count):
+        end = (hold + k + 1) * dwell
+        inside = time <= end + 1e-15
+        driver_out.append(measure.fundamental_power_dbm(time[inside], (v["b2"] - v["sl"])[inside], FREQUENCY, z_load_re, PERIODS))
+        output_out.append(measure.fundamental_power_dbm(time[inside], v["p4"][inside], FREQUENCY, 50, PERIODS))
+        current.append(-measure.average_over_periods(time[inside], v["icc"][inside] + v["icco"][inside], FREQUENCY, PERIODS))
+    current = np.array(current[:LINEAR_STEPS])
+    spread = (current.max() - current.min()) / current.mean()
+    if spread > CURRENT_FLATNESS:
+        raise BenchError(f"supply current moves {100 * spread:.3f} % over the first {LINEAR_STEPS} steps, so the sweep has not settled")
+    return np.array(driver_out), np.array(output_out)
+
+
+# temperature
+
+def temperature_gains(folder):
+    text = (folder / "run.log").read_text()
+    currents = {int(temperature): float(current) for temperature, current in
+                re.findall(r"^temperature (-?\d+) C: output-stage current ([-+0-9.eE]+) mA", text, re.M)}
+    if len(currents) < 3 or 27 not in currents or min(currents) > -40 or max(currents) < 105:
+        raise BenchError(f"the temperature runs gave {sorted(currents)} C, not -40 to 105 C with 27 C")
+    gains = {}
+    for temperature in currents:
+        driver, output = networks(folder / f"temperature_{temperature}.txt")
+        gains[temperature] = model.small_signal_gain_db(driver, output)
+    return gains, currents
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    folder.mkdir(parents=True, exist_ok=True)
+    top_levels(folder)
+
+    def transistors():
+        run = folder / "transistors"
+        simulate(run, "benches/pcomp.sp", "fixture_whole.inc")
+        environment = dict(os.environ, SIGNOFF_DIR=str(run))
+        post = subprocess.run([sys.executable, str(ROOT / "benches/post/pcomp.py")], env=environment,
+                              capture_output=True, text=True)
+        (run / "post.log").write_text(post.stdout + post.stderr)
+        if post.returncode != 0:
+            raise BenchError(f"the transistors' power sweep failed: {post.stderr.strip()[-300:]}")
+        return printed(post.stdout, "op1db_dbm", "pcomp"), printed(post.stdout, "ip1db_dbm", "pcomp")
+
+    def noise():
+        text = simulate(folder / "noise", "benches/model_noise.sp", "fixture_whole.inc")
+        return printed(text, "noise_out", "model_noise"), printed(text, "noise_in", "model_noise")
+
+    def stages():
+        run = folder / "stages"
+        extra = f".csparam corner_temp={temperature}"
+        text = simulate(run, "benches/model_stages.sp", "fixture_split.inc", extra)
+        driver, output = networks(run / "stages.txt")
+        link = model.interface(driver, output)
+        pref = 8 - model.small_signal_gain_db(driver, output)
+        sweeps = folder / "sweeps"
+        sweeps.mkdir(parents=True, exist_ok=True)
+        driver_levels, output_levels = sweep_include(sweeps, link, pref)
+        simulate(sweeps, "benches/model_sweeps.sp", "fixture_split.inc")
+        driver_out, output_out = sweep_results(sweeps, link.z_in_output.real, driver_levels, output_levels)
+        return driver, output, link, (driver_levels, driver_out), (output_levels, output_out), text
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = {name: pool.submit(job) for name, job in (("transistors", transistors), ("stages", stages), ("noise", noise))}
+        results = {}
+        for name, job in jobs.items():
+            try:
+                results[name] = job.result()
+            except (BenchError, OSError, ValueError) as error:
+                raise BenchError(f"{name}: {error}") from error
+
+    transistor_op1db, transistor_ip1db = results["transistors"]
+    driver, output, link, driver_sweep, output_sweep, stages_log = results["stages"]
+    driver.law, driver_misfit = model.fit_rapp(*driver_sweep)
+    output.law, output_misfit = model.fit_rapp(*output_sweep)
+    path = model.Path(driver, output)
+    model_ip1db, model_op1db = path.p1db()
+    gains, currents = temperature_gains(folder / "stages")
+    noise_out, noise_in = results["noise"]
+    kelvin = temperature + 273.15
+
+    figures = {
+        "p1db_error_db": model_op1db - transistor_op1db,
+        "model_op1db_dbm": model_op1db,
+        "transistor_op1db_dbm": transistor_op1db,
+        "model_ip1db_dbm": model_ip1db,
+        "transistor_ip1db_dbm": transistor_ip1db,
+        "model_gain_db": path.gain_db(),
+        "driver_psat_dbm": float(model.dbm(driver.law.psat_w)),
+        "driver_smoothness": driver.law.smoothness,
+        "driver_fit_misfit_db": driver_misfit,
+        "driver_sweep_gain_error_db": 10 * np.log10(driver.law.gain / link.driver_gain),
+        "output_psat_dbm": float(model.dbm(output.law.psat_w)),
+        "output_smoothness": output.law.smoothness,
+        "output_fit_misfit_db": output_misfit,
+        "output_sweep_gain_error_db": 10 * np.log10(output.law.gain / link.output_gain),
+        "interface_mismatch_db": -10 * np.log10(link.mismatch),
+        "model_gain_drift_db": model.gain_drift_db(list(gains), list(gains.values())),
+        "noise_floor_dbm_hz": float(model.dbm(noise_out**2 / 50)),
+        "noise_figure_db": float(10 * np.log10(noise_in**2 / (4 * BOLTZMANN * kelvin * 50))),
+    }
+    codes = [float(value) for value in re.findall(r"^trim_code\s*=\s*([-+0-9.eE]+)", stages_log, re.M)]
+    trimmed = [float(value) for value in re.findall(r"^iq_vcco_ma\s*=\s*([-+0-9.eE]+)", stages_log, re.M)]
+    if len(codes) != 3 or len(trimmed) != 3 or codes[2] != codes[0] + 1:
+        raise BenchError(f"model_stages gave codes {codes} and currents {trimmed}, not a trim, a 27 C trim and one step up")
+    figures["dac_step_pct"] = 100 * (trimmed[2] - trimmed[0]) / TARGET_MA
+    low, high = model.calibration_residual(figures["dac_step_pct"])
+    figures["trim_residual_low_pct"], figures["trim_residual_high_pct"] = low, high
+    if corner == "tt":
+        figures["gain_drift_db"] = figures["model_gain_drift_db"]
+
+    record = {"corner": corner, "figures": figures,
+              "driver": {"law": vars(driver.law), "s": pairs(driver.s_at())},
+              "output": {"law": vars(output.law), "s": pairs(output.s_at())},
+              "sweeps": {"driver": [list(map(float, column)) for column in driver_sweep],
+                         "output": [list(map(float, column)) for column in output_sweep]},
+              "temperature": {"gain_db": gains, "output_current_ma": currents},
+              "code_27": printed(stages_log, "code_27", "model_stages"),
+              "step_pct": figures["dac_step_pct"]}
+    (folder / "model.json").write_text(json.dumps(record, indent=1))
+
+    print(f"driver stage: Rapp Psat {figures['driver_psat_dbm']:.2f} dBm, p {driver.law.smoothness:.2f}, misfit {driver_misfit:.3f} dB")
+    print(f"output stage: Rapp Psat {figures['output_psat_dbm']:.2f} dBm, p {output.law.smoothness:.2f}, misfit {output_misfit:.3f} dB")
+    print(f"gain against temperature with the 27 C code: " + ", ".join(f"{t} C {g:.2f} dB" for t, g in gains.items()))
+    print("noise is the small-signal .noise about the operating point, an estimate")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+
+def pairs(s):
+    return [[[float(value.real), float(value.imag)] for value in row] for row in s]
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError, KeyError) as error:
+        raise SystemExit(f"model: {error}")

@@ -1,0 +1,30 @@
+* model_sweeps: drive sweep of each stage of the split path, each from its own generator at 24.125 GHz
+* The model bench runs it with the split fixture and writes sweep.inc: the two generators' level tables
+* and the stand-ins, which are the output stage's input impedance as the driver's load and the driver's
+* output impedance as the output stage's source, both from model_stages at the same corner.
+.include benches/rf_fixture.inc
+.param hold=4 dwell=2n
+.options rshunt=1e12
+.include sweep.inc
+.csparam sweep_stop={(hold + levels)*dwell}
+
+* driver stage: 50 Ohm generator through the bond wire, the stand-in load at B2
+BRF1 SRC1 0 V = v(amp1)*sin(6.283185307*24.125e9*time)
+RSRC1 SRC1 P1 50
+LB1 P1 RFIN {lbond}
+RDC1 B2 0 10meg
+
+* output stage: generator with the driver's output impedance, through a DC block into B2C
+BRF2 SRC2 0 V = v(amp2)*sin(6.283185307*24.125e9*time)
+CDC2 S2B B2C 10n
+LB2 RFOUT P4 {lbond}
+RLOAD P4 0 50
+
+.save v(amp1) v(amp2) v(b2) v(sl) v(p4) i(vvcc) i(vvcco)
+
+.control
+.include benches/trim_search.inc
+tran 1p $&sweep_stop 0 2p
+wrdata sweeps.txt v(amp1) v(amp2) v(b2) v(sl) v(p4) i(vvcc) i(vvcco)
+.endc
+.end

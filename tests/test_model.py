@@ -1,0 +1,131 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from alpine_beacon import model
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches/model_bench.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def matched_stage(name, gain, law=None):
+    """A stage matched to 50 Ohm at both ports, with the given power gain."""
+    frequency = skrf.Frequency(23, 25, 5, "GHz")
+    s = np.zeros((5, 2, 2), dtype=complex)
+    s[:, 1, 0] = np.sqrt(gain)
+    s[:, 0, 1] = 1e-4
+    return model.Stage(name, skrf.Network(frequency=frequency, s=s, z0=50), law)
+
+
+def test_rapp_p1db_in_closed_form():
+    law = model.Rapp(gain=100.0, psat_w=0.02, smoothness=2.0)
+    # gain 1 dB down where (1 + x^p)^(1/p) = 10^0.1
+    x = np.sqrt(10**0.2 - 1)
+    expected = x * 0.02 / 10**0.1
+    assert law.op1db_w() == pytest.approx(expected, rel=1e-12)
+    pin = law.op1db_w() * 10**0.1 / 100.0
+    assert model.dbm(law.pout(pin)) - model.dbm(100.0 * pin) == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_fit_recovers_a_known_law():
+    truth = model.Rapp(gain=10**2.5, psat_w=0.012, smoothness=1.6)
+    pin = np.arange(-45.0, -10.0, 1.0)
+    law, misfit = model.fit_rapp(pin, model.dbm(truth.pout(model.watt(pin))), most_compression_db=6)
+    assert misfit < 1e-3
+    assert law.psat_w == pytest.approx(0.012, rel=1e-2)
+    assert law.smoothness == pytest.approx(1.6, rel=1e-2)
+
+
+def test_fit_refuses_a_sweep_short_of_compression():
+    pin = np.arange(-60.0, -50.0, 1.0)
+    with pytest.raises(ValueError, match="short of its 1 dB point"):
+        model.fit_rapp(pin, pin + 20)
+
+
+def test_fit_refuses_a_garbled_sweep():
+    with pytest.raises(ValueError):
+        model.fit_rapp([-30, -20, np.nan, -10, 0], [0, 10, 20, 28, 30])
+    with pytest.raises(ValueError):
+        model.fit_rapp([-30, -20], [0, 10])
+
+
+def test_linear_driver_leaves_compression_to_the_output_stage():
+    output_law = model.Rapp(gain=100.0, psat_w=0.01, smoothness=2.0)
+    path = model.Path(matched_stage("driver", 20.0, model.Rapp(20.0, 1e3, 2.0)), matched_stage("output", 100.0, output_law))
+    pin, pout = path.p1db()
+    assert path.gain_db() == pytest.approx(10 * np.log10(2000.0), abs=1e-6)
+    assert pout == pytest.approx(float(model.dbm(output_law.op1db_w())), abs=1e-3)
+    assert pin == pytest.approx(pout - path.gain_db() + 1.0, abs=1e-6)
+
+
+def test_two_stages_share_the_decibel():
+    # Each Rapp stage with p = 2 is 0.5 dB down where x^2 = 10^0.1 - 1, so placing both stages there
+    # puts the cascade's 1 dB point at that drive.
+    x = np.sqrt(10**0.1 - 1)
+    g1, g2, psat1 = 10.0, 100.0, 1.0
+    pin = x * psat1 / g1
+    p1 = g1 * pin / 10**0.05
+    psat2 = g2 * p1 / x
+    path = model.Path(matched_stage("driver", g1, model.Rapp(g1, psat1, 2.0)),
+                      matched_stage("output", g2, model.Rapp(g2, psat2, 2.0)))
+    found_pin, found_pout = path.p1db()
+    assert found_pin == pytest.approx(float(model.dbm(pin)), abs=1e-4)
+    assert found_pout == pytest.approx(float(model.dbm(g1 * g2 * pin / 10**0.1)), abs=1e-4)
+
+
+def test_cascade_gain_is_the_networks_gain_with_mismatch():
+    rng = np.random.default_rng(7)
+    frequency = skrf.Frequency(24, 24.25, 3, "GHz")
+    stages = []
+    for name in ("driver", "output"):
+        s = 0.3 * (rng.normal(size=(3, 2, 2)) + 1j * rng.normal(size=(3, 2, 2)))
+        s[:, 1, 0] *= 20
+        stages.append(model.Stage(name, skrf.Network(frequency=frequency, s=s, z0=50)))
+    link = model.interface(*stages)
+    assert link.mismatch < 1
+    assert 10 * np.log10(link.driver_gain * link.output_gain / link.mismatch) == pytest.approx(
+        model.small_signal_gain_db(*stages), abs=1e-9)
+
+
+def test_calibration_residual_range():
+    assert model.calibration_residual(4.0) == pytest.approx((-2.0, 2.0))
+    assert model.calibration_residual(3.0, offset_steps=0.0) == pytest.approx((-3.0, 0.0))
+    assert model.calibration_residual(4.0, ratio_sigma_pct=1.0, comparator_pct=1.0) == pytest.approx((-6.0, 6.0))
+    with pytest.raises(ValueError):
+        model.calibration_residual(0.0)
+
+
+def test_gain_drift_needs_the_calibration_point():
+    assert model.gain_drift_db([-40, 27, 105], [31.0, 30.0, 28.5]) == pytest.approx(1.5)
+    with pytest.raises(ValueError):
+        model.gain_drift_db([-40, 105], [31.0, 28.5])
+
+
+def test_missing_block_record_fails(tmp_path):
+    bench = load_bench()
+    with pytest.raises(OSError):
+        bench.networks(tmp_path / "stages.txt")
+
+
+def test_garbled_block_record_fails(tmp_path):
+    bench = load_bench()
+    record = tmp_path / "stages.txt"
+    record.write_text("2.4e10 0.1 0.2 0.3\n2.41e10 0.1 oops 0.3\n")
+    with pytest.raises(ValueError):
+        bench.networks(record)
+
+
+def test_temperature_runs_must_cover_the_range(tmp_path):
+    bench = load_bench()
+    (tmp_path / "run.log").write_text("temperature 27 C: output-stage current 16.0 mA\n")
+    with pytest.raises(bench.BenchError):
+        bench.temperature_gains(tmp_path)
