@@ -3,7 +3,7 @@ TABLES := build/tables
 CONFIG := signoff/alpine_beacon.toml
 CONFIGS := signoff/pa_core.toml $(CONFIG)
 
-.PHONY: setup rtl tables layout layout-plot flow build main test signoff mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell crossings driver-sweep clean
+.PHONY: setup rtl tables layout layout-plot flow build main test signoff mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell crossings driver-sweep touchstone clean
 
 setup:
 	scripts/setup.sh
@@ -116,6 +116,17 @@ pcomp-dwell: build
 # every bench once at the crossings of the ranges that the corners leave out
 crossings: build
 	signoff sim benches/crossings.toml sparam pcomp calib whole startup --corner fast_hot_low,tt_passives_wcs,tt_passives_bcs --samples 0
+
+# two-port of the transmit path at every corner of the specification, as .s2p files for system simulation
+TOUCHSTONE := build/touchstone
+LBOND := 0.35n
+LBYP := 50p
+
+touchstone: build
+	rm -f $(TOUCHSTONE)/*.s2p
+	corners=$$($(PYTHON) scripts/touchstone.py corners signoff/alpine_beacon.limits.toml) && \
+	signoff sim $(CONFIG) sparam --corner $$corners --at lbond=$(LBOND) --at lbyp=$(LBYP) -j 4 --out $(TOUCHSTONE)/runs && \
+	$(PYTHON) scripts/touchstone.py write $(TOUCHSTONE)/runs $(TOUCHSTONE) $$corners --lbond $(LBOND) --lbyp $(LBYP)
 
 # self-checking Icarus testbench of the SAR controller
 logic-tb: rtl

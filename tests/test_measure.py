@@ -410,6 +410,13 @@ def test_matched_loss_of_attenuator_and_lossless_network():
         measure.matched_loss_db(0.9, 0.1, 3.0, 0.9)
 
 
+def test_matched_loss_of_heavy_attenuator():
+    # K - sqrt(K^2 - 1) cancels at a large K, so the gain is taken as 1 / (K + sqrt(K^2 - 1))
+    for loss_db in (60.0, 80.0):
+        t = 10 ** (-loss_db / 20)
+        assert measure.matched_loss_db(0, t, t, 0) == pytest.approx(loss_db, abs=1e-6)
+
+
 # gain peak
 
 GRID = np.logspace(8, np.log10(60e9), 112)

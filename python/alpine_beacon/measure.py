@@ -3,6 +3,7 @@
 import re
 
 import numpy as np
+import skrf
 
 SAMPLES_PER_PERIOD = 512
 
@@ -132,6 +133,11 @@ def compression_point(input_dbm, output_dbm, compression_db=1.0):
 
 # two-port stability
 
+def _two_port(s11, s12, s21, s22):
+    s = np.moveaxis(np.array([[s11, s12], [s21, s22]], dtype=complex), -1, 0)
+    return skrf.Network(s=s, z0=50)
+
+
 def rollett(s11, s12, s21, s22):
     """Rollett factor K and |Delta| of a two-port, point by point."""
     s11 = _vector("s11", s11, complex_values=True)
@@ -140,14 +146,9 @@ def rollett(s11, s12, s21, s22):
     s22 = _vector("s22", s22, complex_values=True)
     _same_length(s11=s11, s12=s12, s21=s21, s22=s22)
 
-    delta = s11 * s22 - s12 * s21
-    numerator = 1.0 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2
-    feedback = 2.0 * np.abs(s12 * s21)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        k = numerator / feedback
-    # A unilateral point has no loop to oscillate, so its K is taken as infinite.
-    k[feedback == 0] = np.inf
-    return k, np.abs(delta)
+    # A unilateral point has no loop to oscillate, and scikit-rf already returns an infinite K there.
+    network = _two_port(s11, s12, s21, s22)
+    return network.stability, np.abs(np.linalg.det(network.s))
 
 
 def worst_stability(freq, s11, s12, s21, s22, f_low=0.1e9, f_high=60e9):
@@ -391,9 +392,10 @@ def matched_loss_db(s11, s12, s21, s22):
     s11, s12, s21, s22 = (complex(value) for value in (s11, s12, s21, s22))
     if not all(np.isfinite([s11, s12, s21, s22])) or abs(s21) == 0 or abs(s12) == 0:
         raise ValueError("the two-port needs finite, non-zero transmission both ways")
-    k, _ = rollett(np.array([s11]), np.array([s12]), np.array([s21]), np.array([s22]))
-    k = float(k[0])
+    network = _two_port([s11], [s12], [s21], [s22])
+    k = float(network.stability[0])
+    # Below K = 1 scikit-rf's max_gain falls back to the maximum stable gain, so such a network is
+    # refused first.
     if k < 1:
         raise ValueError(f"K = {k:.3f} is below 1, so the network is not passive")
-    gain = abs(s21) / abs(s12) * (k - np.sqrt(k * k - 1))
-    return float(-db10(gain))
+    return float(-db10(network.max_gain[0]))
