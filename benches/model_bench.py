@@ -281,6 +281,8 @@ def main():
     if len(codes) != 3 or len(trimmed) != 3 or codes[2] != codes[0] + 1:
         raise BenchError(f"model_stages gave codes {codes} and currents {trimmed}, not a trim, a 27 C trim and one step up")
     figures["dac_step_pct"] = 100 * (trimmed[2] - trimmed[0]) / TARGET_MA
+    up = model.interface(*networks(folder / "stages" / "step_up.txt"))
+    figures["output_gain_per_pct_db"] = 10 * np.log10(up.output_gain / link.output_gain) / figures["dac_step_pct"]
     low, high = model.calibration_residual(figures["dac_step_pct"])
     figures["trim_residual_low_pct"], figures["trim_residual_high_pct"] = low, high
     if corner == "tt":
@@ -291,7 +293,10 @@ def main():
               "output": {"law": vars(output.law), "s": pairs(output.s_at())},
               "sweeps": {"driver": [list(map(float, column)) for column in driver_sweep],
                          "output": [list(map(float, column)) for column in output_sweep]},
-              "temperature": {"gain_db": gains, "output_current_ma": currents},
+              "temperature": {"gain_db": gains, "output_current_ma": currents,
+                              "s": {t: [pairs(stage.s_at()) for stage in networks(folder / "stages" / f"temperature_{t}.txt")]
+                                    for t in gains}},
+              "output_current_ma": trimmed[0],
               "code_27": printed(stages_log, "code_27", "model_stages"),
               "step_pct": figures["dac_step_pct"]}
     (folder / "model.json").write_text(json.dumps(record, indent=1))

@@ -51,5 +51,7 @@ alterparam cal=1
 alterparam trim_offset=1
 reset
 .include benches/trim_search.inc
+sp lin 5 24.0G 24.25G 0
+wrdata step_up.txt s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
 .endc
 .end

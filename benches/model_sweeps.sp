@@ -21,6 +21,7 @@ LB2 RFOUT P4 {lbond}
 RLOAD P4 0 50
 
 .save v(amp1) v(amp2) v(b2) v(sl) v(p4) i(vvcc) i(vvcco)
+.save v(xdut.repc) v(iref) v(c4l) v(c3l) v(c2l) v(c1l) v(c0l) v(offn)
 
 .control
 .include benches/trim_search.inc

@@ -1,5 +1,7 @@
-"""Datasheet curves from a signoff run: output power and PAE against input power, and S-parameters."""
+"""Datasheet curves from a signoff run: power sweeps, S-parameters, and the model's curves."""
 import argparse
+import csv
+import json
 import re
 import sys
 from pathlib import Path
@@ -11,7 +13,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from alpine_beacon import measure  # noqa: E402
+from alpine_beacon import measure, model  # noqa: E402
+import skrf  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 STEP = re.compile(r"^step +\d+: pin +(\S+) dBm +pout +(\S+) dBm +pdc +(\S+) mW")
@@ -37,9 +40,9 @@ def main():
     for corner in CORNERS:
         pin, pout, pdc = sweep(spec / "pcomp" / f"{corner}_lbond_0.35n_lbyp_50p")
         power.plot(pin, pout, marker=".", label=corner)
-        efficiency.plot(pout, 100 * (measure.watt(pout) - measure.watt(pin)) / (1e-3 * pdc), marker=".", label=corner)
+        efficiency.plot(pin, 100 * (measure.watt(pout) - measure.watt(pin)) / (1e-3 * pdc), marker=".", label=corner)
     power.set(xlabel="available input power (dBm)", ylabel="output power (dBm)", title="Pout against Pin, 24.125 GHz")
-    efficiency.set(xlabel="output power (dBm)", ylabel="PAE (%)", title="PAE against Pout")
+    efficiency.set(xlabel="available input power (dBm)", ylabel="PAE (%)", title="PAE against Pin")
     for axis in (power, efficiency):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
@@ -60,6 +63,64 @@ def main():
     figure.suptitle(f"Drawn core extracted, other blocks schematic, {args.label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "datasheet_sparam.png", dpi=80)
+
+    model_curves(spec, args.label, out)
+
+
+def stage_at(record, name, s=None):
+    """A stage of the model from the bench's record, its two-port at 24.125 GHz alone."""
+    pairs = np.array(s if s is not None else record[name]["s"])
+    matrix = pairs[..., 0] + 1j * pairs[..., 1]
+    frequency = skrf.Frequency.from_f([model.F0 - 1e6, model.F0 + 1e6], unit="Hz")
+    network = skrf.Network(frequency=frequency, s=np.stack([matrix, matrix]), z0=50)
+    return model.Stage(name, network, model.Rapp(**record[name]["law"]))
+
+
+def mismatch_extremes(spec):
+    """Least and greatest calibrated current error over the run's mismatch samples, in percent."""
+    with open(spec / "values.csv") as handle:
+        values = [float(row["value"]) for row in csv.DictReader(handle) if row["row"] == "iq_calibrated_mismatch"]
+    if len(values) < 2:
+        raise SystemExit(f"{spec}: no mismatch samples of iq_calibrated_mismatch in values.csv")
+    return min(values), max(values)
+
+
+def model_curves(spec, label, out):
+    records = {corner: json.loads((spec / "model" / corner / "model.json").read_text()) for corner in CORNERS}
+
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner, record in records.items():
+        gains = {int(t): g for t, g in record["temperature"]["gain_db"].items()}
+        temperatures = sorted(gains)
+        axis.plot(temperatures, [gains[t] for t in temperatures], marker=".", label=corner)
+    axis.set(xlabel="temperature (C)", ylabel="S21 at 24.125 GHz (dB)",
+             title="Gain against temperature, code held from a 27 C calibration")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.suptitle(f"Model (stage two-ports from the schematic with the extracted core), {label}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "datasheet_temperature.png", dpi=80)
+
+    record = records["tt"]
+    low, high = mismatch_extremes(spec)
+    pin = np.linspace(-45, -10, 141)
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for temperature, style in ((-40, ":"), (27, "-"), (105, "--")):
+        stages = record["temperature"]["s"][str(temperature)]
+        current = record["temperature"]["output_current_ma"][str(temperature)] / record["output_current_ma"]
+        for error, colour in ((low, "tab:blue"), (0.0, "black"), (high, "tab:red")):
+            driver = stage_at(record, "driver", stages[0])
+            output = model.with_gain_change(stage_at(record, "output", stages[1]), error * record["figures"]["output_gain_per_pct_db"])
+            path = model.Path(driver, output, output_current_ratio=current * (1 + error / 100))
+            axis.plot(pin, model.dbm(path.pout_w(model.watt(pin))), linestyle=style, color=colour,
+                      label=f"{temperature} C, Iq {error:+.1f} %")
+    axis.set(xlabel="available input power (dBm)", ylabel="output power (dBm)",
+             title="Pout against Pin at tt after calibration, over temperature and mismatch")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=6, ncol=3)
+    figure.suptitle(f"Model, {label}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "datasheet_model_power.png", dpi=80)
 
 
 if __name__ == "__main__":

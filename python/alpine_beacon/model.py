@@ -1,5 +1,5 @@
 """Behavioural model of the transmit path: stage two-ports, AM-AM laws, gain over temperature, trim residual."""
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 import skrf
@@ -157,15 +157,14 @@ class Path:
     from the two-ports, so the small-signal gain of the model is that of the cascaded networks."""
     driver: Stage
     output: Stage
-    output_current_scale: float = 1.0
-    extra: dict = field(default_factory=dict)
+    # The output stage's swing is current-limited, so its Psat follows the square of its quiescent
+    # current, here as a ratio to the current of its drive sweep.
+    output_current_ratio: float = 1.0
 
     def laws(self, frequency=F0):
         link = interface(self.driver, self.output, frequency)
         first = Rapp(link.driver_gain, self.driver.law.psat_w, self.driver.law.smoothness)
-        # the output stage's swing is current-limited, so its Psat follows its quiescent current squared
-        second = Rapp(link.output_gain * self.output_current_scale ** 2,
-                      self.output.law.psat_w * self.output_current_scale ** 2, self.output.law.smoothness)
+        second = Rapp(link.output_gain, self.output.law.psat_w * self.output_current_ratio**2, self.output.law.smoothness)
         return first, second, link
 
     def pout_w(self, pin_w, frequency=F0):
@@ -216,3 +215,11 @@ def calibration_residual(step_pct, offset_steps=0.5, ratio_sigma_pct=0.0, compar
         raise ValueError("the step must be positive and the offset between 0 and 1 step")
     spread = sigmas * ratio_sigma_pct + comparator_pct
     return float(-(1 - offset_steps) * step_pct - spread), float(offset_steps * step_pct + spread)
+
+
+def with_gain_change(stage, gain_db):
+    """The stage with its forward transmission scaled, for a quiescent current off its trimmed value."""
+    s = stage.network.s.copy()
+    s[:, 1, 0] *= 10 ** (gain_db / 20)
+    network = skrf.Network(frequency=stage.network.frequency, s=s, z0=stage.network.z0)
+    return Stage(stage.name, network, stage.law)
