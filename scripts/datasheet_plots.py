@@ -115,7 +115,7 @@ def model_curves(spec, label, out):
             axis.plot(pin, model.dbm(path.pout_w(model.watt(pin))), linestyle=style, color=colour,
                       label=f"{temperature} C, Iq {error:+.1f} %")
     axis.set(xlabel="available input power (dBm)", ylabel="output power (dBm)",
-             title="Pout against Pin at tt after calibration, over temperature and mismatch")
+             title="Pout against Pin at tt after calibration")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=6, ncol=3)
     figure.suptitle(f"Model, {label}", fontsize=9)
