@@ -2,8 +2,11 @@ PYTHON ?= python3
 TABLES := build/tables
 CONFIG := signoff/alpine_beacon.toml
 CONFIGS := signoff/pa_core.toml $(CONFIG)
+# signoff shares its jobs equally among the planted faults, so with one job a core the longest fault
+# ran on two cores after the others had finished. Twice as many jobs as cores keeps the cores busy.
+JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 
-.PHONY: setup rtl tables layout layout-plot flow build main test signoff mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell crossings driver-sweep touchstone clean
+.PHONY: setup rtl tables layout layout-plot flow build main test signoff mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell crossings driver-sweep touchstone clean
 
 setup:
 	scripts/setup.sh
@@ -41,10 +44,10 @@ main: setup build
 # both configurations run even when the first fails, so CI shows every verdict
 test: setup build
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 signoff: build
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
 
 # design review DR1: 20 mismatch samples of the output stage and replica alone
 mismatch-core: build
@@ -65,6 +68,13 @@ calib-20mhz: build
 # design review DR6: PAE at slow_hot with the trim code one step high
 pae-code-high: build
 	signoff sim $(CONFIG) pcomp --corner slow_hot --at trim_offset=1
+
+# the model bench at slow_hot with every step of its power sweeps doubled, against CI's steps
+model-dwell: build
+	mkdir -p build/model_dwell
+	-signoff sim $(CONFIG) model --corner slow_hot --out build/model_dwell/ci > build/model_dwell/ci.log 2>&1
+	-MODEL_DWELL=4n signoff sim $(CONFIG) model --corner slow_hot --out build/model_dwell/long > build/model_dwell/long.log 2>&1
+	grep -h '^model slow_hot' build/model_dwell/ci.log build/model_dwell/long.log
 
 # design review DR5: the driver alone into a stand-in of the output-stage input, against the cascade's P1dB
 # The cascade's figures at each corner are kept, so a rerun with another DWELL only reruns the driver.

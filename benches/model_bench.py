@@ -20,11 +20,15 @@ TARGET_MA = 16.0
 BOLTZMANN = 1.380649e-23
 
 # drive levels of both stage sweeps, in dB from the input at which the linear path gives 8 dBm
-OFFSETS_DB = np.array([-20, -12, -8, -5, -3, -2, -1, 0, 1, 2, 3, 4, 6, 8, 11, 14.0])
-LINEAR_STEPS = 3
+OFFSETS_DB = np.array([-20, -14, -8, -4, -2, -1, 0, 1, 2, 3, 5, 8, 12.0])
+LINEAR_STEPS = 2
 CURRENT_FLATNESS = 0.002
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+
+# MODEL_DWELL lengthens every step of both power sweeps, for a check that the figures have settled
+DWELL = os.environ.get("MODEL_DWELL", "2n")
+HOLD = 4
 
 
 class BenchError(Exception):
@@ -91,7 +95,7 @@ def write_deck(folder, template, fixture, extra=""):
     body = body.replace(".include benches/rf_fixture.inc", f".include {fixture}")
     body = re.sub(r"^\.end\s*$", "", body, flags=re.M).rstrip()
     text = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f"{body}\n{extra}\n{params}\n.end\n")
+            f"{body}\n{extra}\n{params}\n.param dwell={DWELL}\n.end\n")
     (folder / "run.sp").write_text(text)
 
 
@@ -167,7 +171,8 @@ def sweep_include(folder, link, pref_dbm):
     return driver_levels, output_levels
 
 
-def sweep_results(folder, z_load_re, driver_levels, output_levels, dwell=2e-9, hold=4):
+def sweep_results(folder, z_load_re, driver_levels, output_levels):
+    dwell, hold = measure.spice_number(DWELL), HOLD
     time, v = measure.parse_wrdata(folder / "sweeps.txt", ["amp1", "amp2", "b2", "sl", "p4", "icc", "icco"])
     count = len(driver_levels)
     if time[-1] < (hold + count) * dwell * (1 - 1e-3):
@@ -225,8 +230,7 @@ def main():
 
     def stages():
         run = folder / "stages"
-        extra = f".csparam corner_temp={temperature}"
-        text = simulate(run, "benches/model_stages.sp", "fixture_split.inc", extra)
+        text = simulate(run, "benches/model_stages.sp", "fixture_split.inc")
         driver, output = networks(run / "stages.txt")
         link = model.interface(driver, output)
         pref = 8 - model.small_signal_gain_db(driver, output)
@@ -237,8 +241,12 @@ def main():
         driver_out, output_out = sweep_results(sweeps, link.z_in_output.real, driver_levels, output_levels)
         return driver, output, link, (driver_levels, driver_out), (output_levels, output_out), text
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs = {name: pool.submit(job) for name, job in (("transistors", transistors), ("stages", stages), ("noise", noise))}
+    def over_temperature():
+        return simulate(folder / "temperature", "benches/model_temperature.sp", "fixture_split.inc")
+
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        jobs = {name: pool.submit(job) for name, job in (("transistors", transistors), ("stages", stages),
+                                                        ("temperature", over_temperature), ("noise", noise))}
         results = {}
         for name, job in jobs.items():
             try:
@@ -252,7 +260,8 @@ def main():
     output.law, output_misfit = model.fit_rapp(*output_sweep)
     path = model.Path(driver, output)
     model_ip1db, model_op1db = path.p1db()
-    gains, currents = temperature_gains(folder / "stages")
+    gains, currents = temperature_gains(folder / "temperature")
+    temperature_log = results["temperature"]
     noise_out, noise_in = results["noise"]
     kelvin = temperature + 273.15
 
@@ -276,12 +285,14 @@ def main():
         "noise_floor_dbm_hz": float(model.dbm(noise_out**2 / 50)),
         "noise_figure_db": float(10 * np.log10(noise_in**2 / (4 * BOLTZMANN * kelvin * 50))),
     }
-    codes = [float(value) for value in re.findall(r"^trim_code\s*=\s*([-+0-9.eE]+)", stages_log, re.M)]
-    trimmed = [float(value) for value in re.findall(r"^iq_vcco_ma\s*=\s*([-+0-9.eE]+)", stages_log, re.M)]
-    if len(codes) != 3 or len(trimmed) != 3 or codes[2] != codes[0] + 1:
-        raise BenchError(f"model_stages gave codes {codes} and currents {trimmed}, not a trim, a 27 C trim and one step up")
-    figures["dac_step_pct"] = 100 * (trimmed[2] - trimmed[0]) / TARGET_MA
-    up = model.interface(*networks(folder / "stages" / "step_up.txt"))
+    codes, trimmed = [], []
+    for log in (stages_log, temperature_log):
+        codes += [float(value) for value in re.findall(r"^trim_code\s*=\s*([-+0-9.eE]+)", log, re.M)]
+        trimmed += [float(value) for value in re.findall(r"^iq_vcco_ma\s*=\s*([-+0-9.eE]+)", log, re.M)]
+    if len(codes) != 3 or len(trimmed) != 3 or codes[1] != codes[0] + 1:
+        raise BenchError(f"the stage runs gave codes {codes} and currents {trimmed}, not a trim, one step up and a 27 C trim")
+    figures["dac_step_pct"] = 100 * (trimmed[1] - trimmed[0]) / TARGET_MA
+    up = model.interface(*networks(folder / "temperature" / "step_up.txt"))
     figures["output_gain_per_pct_db"] = 10 * np.log10(up.output_gain / link.output_gain) / figures["dac_step_pct"]
     low, high = model.calibration_residual(figures["dac_step_pct"])
     figures["trim_residual_low_pct"], figures["trim_residual_high_pct"] = low, high
@@ -294,10 +305,10 @@ def main():
               "sweeps": {"driver": [list(map(float, column)) for column in driver_sweep],
                          "output": [list(map(float, column)) for column in output_sweep]},
               "temperature": {"gain_db": gains, "output_current_ma": currents,
-                              "s": {t: [pairs(stage.s_at()) for stage in networks(folder / "stages" / f"temperature_{t}.txt")]
+                              "s": {t: [pairs(stage.s_at()) for stage in networks(folder / "temperature" / f"temperature_{t}.txt")]
                                     for t in gains}},
               "output_current_ma": trimmed[0],
-              "code_27": printed(stages_log, "code_27", "model_stages"),
+              "code_27": printed(temperature_log, "code_27", "model_temperature"),
               "step_pct": figures["dac_step_pct"]}
     (folder / "model.json").write_text(json.dumps(record, indent=1))
 

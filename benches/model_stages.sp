@@ -1,4 +1,4 @@
-* model_stages: two-port of each stage, the path split at the output-stage base, at the corner and over temperature
+* model_stages: two-port of each stage, the path split at the output-stage base, at the corner's own trim
 * The model bench runs it with the split fixture, in which XDUT brings out B2 (match_inter's side) and
 * B2C (the output stage's base and its bias feed).
 .include benches/rf_fixture.inc
@@ -14,44 +14,8 @@ VP4 P4 0 dc 0 ac 0 portnum 4 z0 50
 LB2 RFOUT P4 {lbond}
 
 .control
-* at the corner's own temperature, trimmed there
 .include benches/trim_search.inc
 sp lin 33 20.125G 28.125G 0
 wrdata stages.txt s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
-
-* one trim at 27 C, then the code held from -40 to 105 C
-alterparam b4=1
-alterparam b3=0
-alterparam b2=0
-alterparam b1=0
-alterparam b0=0
-alterparam cal=1
-option temp=27
-reset
-.include benches/trim_search.inc
-let code_27 = trim_code
-print code_27
-foreach temperature -40 -20 0 27 50 75 105
-  option temp=$temperature
-  sp lin 5 24.0G 24.25G 0
-  wrdata temperature_{$temperature}.txt s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
-  op
-  let iq_ma = -1000*i(vvcco)
-  echo temperature $temperature C: output-stage current $&iq_ma mA
-end
-
-* one code step up from the corner's own trim, for the calibration residual
-option temp=$&corner_temp
-alterparam b4=1
-alterparam b3=0
-alterparam b2=0
-alterparam b1=0
-alterparam b0=0
-alterparam cal=1
-alterparam trim_offset=1
-reset
-.include benches/trim_search.inc
-sp lin 5 24.0G 24.25G 0
-wrdata step_up.txt s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
 .endc
 .end

@@ -1,0 +1,46 @@
+* model_temperature: the stage two-ports one trim step up, and over temperature with the code of a 27 C trim
+* The model bench runs it with the split fixture, in which XDUT brings out B2 (match_inter's side) and
+* B2C (the output stage's base and its bias feed).
+.include benches/rf_fixture.inc
+
+* driver stage from RFIN to B2, output stage from B2C to RFOUT
+VP1 P1 0 dc 0 ac 1 portnum 1 z0 50
+LB1 P1 RFIN {lbond}
+VP2 B2 0 dc 0 ac 0 portnum 2 z0 50
+* the output-stage base keeps its bias behind an ideal DC block, 0.7 mOhm at 24 GHz
+VP3 P3 0 dc 0 ac 0 portnum 3 z0 50
+CDC3 P3 B2C 10n
+VP4 P4 0 dc 0 ac 0 portnum 4 z0 50
+LB2 RFOUT P4 {lbond}
+
+.control
+* one code step up from the corner's own trim, for the trim residual and the gain's current sensitivity
+alterparam trim_offset=1
+reset
+.include benches/trim_search.inc
+sp lin 5 24.0G 24.25G 0
+wrdata step_up.txt s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
+
+* one trim at 27 C, then the code held from -40 to 105 C
+alterparam b4=1
+alterparam b3=0
+alterparam b2=0
+alterparam b1=0
+alterparam b0=0
+alterparam cal=1
+alterparam trim_offset=0
+option temp=27
+reset
+.include benches/trim_search.inc
+let code_27 = trim_code
+print code_27
+foreach temperature -40 -20 0 27 50 75 105
+  option temp=$temperature
+  sp lin 5 24.0G 24.25G 0
+  wrdata temperature_{$temperature}.txt s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
+  op
+  let iq_ma = -1000*i(vvcco)
+  echo temperature $temperature C: output-stage current $&iq_ma mA
+end
+.endc
+.end

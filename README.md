@@ -114,6 +114,11 @@ netlist. `signoff/alpine_beacon.toml` (kind models) holds every row of the whole
 `pa_core` is simulated from its extracted layout (capacitance only) and every other block from its
 schematic. The build draws the core with `layout/pa_core.py` (gdstk) into `build/gds/pa_core.gds`, and
 no GDS is committed.
+The `model` bench of the models configuration builds the Python model of the transmit path
+(`python/alpine_beacon/model.py`: stage two-ports through scikit-rf, Rapp compression fitted to each
+stage's own drive sweep, gain against temperature, the trim residual) from block runs at each corner,
+runs one power sweep of the whole path on the transistors, and prints the difference of their output
+P1dB, with the noise floor from `.noise` as an estimate.
 The build also takes the SAR controller through the stock OpenROAD flow (`make flow`, about a
 minute with two threads) into `build/flow/`. The `flow` bench times the routed block one Liberty corner at a
 time, and the `logic` bench runs the testbench on the RTL and on the routed netlist.
@@ -121,7 +126,7 @@ time, and the `logic` bench runs the testbench on the RTL and on the routed netl
 Both install what they need first (`scripts/setup.sh`: Debian's make and rsync where missing, and the
 Python packages of `requirements.txt`). Longer runs are make targets whose results are recorded in
 `doc/design_review.rst`: `mismatch-core`, `comparator`, `bias-chain`, `logic-tb`, `calib-20mhz`, `crossings`,
-`pae-code-high`, `pcomp-dwell` and `driver-sweep`. `make layout-plot` draws `doc/pa_core_layout.png`
+`pae-code-high`, `pcomp-dwell`, `model-dwell` and `driver-sweep`. `make layout-plot` draws `doc/pa_core_layout.png`
 from the built GDS (`scripts/layout_plot.py`). `make touchstone` runs the `sparam` bench at every corner
 with 0.35 nH of bond wire and 50 pH of bypass inductance, and writes the two-port of the transmit path
 from 0.1 to 60 GHz as `build/touchstone/alpine_beacon_CORNER.s2p` for system simulation
@@ -135,6 +140,6 @@ from 0.1 to 60 GHz as `build/touchstone/alpine_beacon_CORNER.s2p` for system sim
 | `rtl/` | the SAR controller and its Icarus testbench |
 | `flow/` | the SAR controller's settings and constraints for the stock OpenROAD flow |
 | `benches/` | ngspice decks of the sign-off benches and their post scripts |
-| `python/alpine_beacon/` | measurement code of the benches, and the table generator |
+| `python/alpine_beacon/` | the model of the transmit path, measurement code of the benches, and the table generator |
 | `signoff/` | the two configurations, the locked limits and the open list |
 | `doc/` | design review, failure notes and plots |

@@ -1,13 +1,40 @@
 # alpine-beacon datasheet
 
-24.125 GHz transmit power amplifier for FMCW radar on IHP SG13G2, with power-up calibration of its
-output-stage bias. Two npn13G2 cascodes (6 + 6 units at 4 mA, 16 + 16 units at 16 mA) sit between lumped
-L-C matches, and a 5-bit SAR loop sets the output stage to 16.0 mA against a 100 uA reference current.
+alpine-beacon is a 24.125 GHz transmit power amplifier for an automotive FMCW radar on IHP SG13G2. It
+takes the chirp from the synthesiser at about -26 dBm and delivers 8 dBm at its 1 dB compression
+point into 50 Ohm, from a 2.5 V supply, over -40 to 105 C. Two npn13G2 cascodes sit between lumped
+L-C matches: a driver of 6 + 6 units at 4 mA and an output stage of 16 + 16 units at 16 mA. The
+output stage sets its own quiescent current at power-up. A 5-bit SAR loop trims a current DAC until a
+1:8 replica of the output cascode draws the current that the system's 100 uA reference sets through a
+pair of matched resistors, so the output stage runs at 16.0 mA whatever the process and temperature
+at power-up.
 
-Every figure on this page comes from the `signoff run` of commit e8a9083 made by `.ci/run` on a clean
-clone, with the kit's corners, 0.35 nH bond wires and a 50 pH bypass lead unless a range is given. The
-output core (`pa_core`) is simulated from its drawn and extracted layout (capacitance only), and every
-other block from its schematic with estimated wire loads. No figure here comes from a model.
+```
+ RFIN -bond- match_in -> pa_driver -> match_inter -> pa_core (output cascode) -> match_out -bond- RFOUT
+                              ^                          ^        | replica collector
+                              |        bias_mirror ------+        v
+  ptat_ref -> cal_dac ------> +                             sense_res (Rs, Rref) <- IREF
+                 ^                                                |
+             level_up x7  <-  sar_ctrl (1.2 V)  <-  level_down  <- comparator (preamp, StrongARM)
+                              CLK  RST_N  DONE  CODE[4:0]
+```
+
+Unless a line says otherwise, every figure on this page comes from the `signoff run` of commit
+COMMIT made by `.ci/run` on a clean clone, at the kit's corners with 0.35 nH bond wires and a 50 pH
+bypass lead. Its source is given with it: "extracted" means the whole path with the output core
+`pa_core` simulated from its drawn and extracted layout (capacitance only) and every other block from
+its schematic, and "model" means the Python model of the transmit path, whose parameters come from
+block simulations at the same corner.
+
+## Operation
+
+Hold RST_N low while the supplies come up, with CLK running and IREF sinking 100 uA. The reference and
+bias start within 0.2 us of the supplies, and the output stage first runs at the current of the reset
+code 10000. After RST_N rises, the logic powers the replica and comparator at the first rising CLK edge,
+holds the code for one cycle and then takes one decision at each of the next five rising edges. DONE
+rises on the seventh edge after the release, the replica and comparator are switched off, and the code
+holds until the next reset. The RF input can be driven from then on. A new calibration needs a new
+reset, for example after a large change of temperature, since the code is held while the die warms.
 
 ## Operating conditions
 
@@ -15,81 +42,90 @@ other block from its schematic with estimated wire loads. No figure here comes f
 |---|---|---|---|---|
 | VCC, VCCO | 2.375 | 2.5 | 2.625 | V |
 | VDDD | 1.14 | 1.2 | 1.26 | V |
-| Junction temperature range of the corners | -40 | 27 | 105 | C |
+| Junction temperature | -40 | 27 | 105 | C |
 | IREF, sunk by the system | | 100 | | uA |
-| CLK | | 10 | 20 | MHz |
+| CLK during calibration | | 10 | 20 | MHz |
 | Bond wire at each RF port | 0.2 | 0.35 | 0.5 | nH |
 | Bypass lead inductance | 0 | 50 | 100 | pH |
+| Source and load impedance | | 50 | | Ohm |
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| RFIN | input | RF | 50 Ohm input, reached through 0.2 to 0.5 nH of bond wire |
+| RFOUT | output | RF | 50 Ohm output, through the same bond wire range |
+| VCC | supply | 2.5 V | driver, bias, DAC, replica, comparator and the level shifters' high side |
+| VCCO | supply | 2.5 V | output-stage collector feed, on its own pad |
+| VDDD | supply | 1.2 V | SAR logic and the level shifters' low side |
+| VSS | ground | | common ground |
+| IREF | input | 2.5 V | 100 uA sunk by the system from the foot of Rref |
+| CLK | input | 1.2 V | calibration clock |
+| RST_N | input | 1.2 V | active-low reset, calibration starts at its release |
+| DONE | output | 1.2 V | high once the trim code is final |
+| CODE[4:0] | output | 1.2 V | trim code, for test |
+| BYPD, BYPO | passive | | feet of the driver's and the output stage's base bypass capacitors, grounded through their lead |
 
 ## Performance by corner
 
-The corners are tt (2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C), slow_hot (ss, 2.375 V, 105 C) and
-fast_cold (ff, 2.625 V, -40 C). Small-signal rows give the range over the nine bond and lead pairs.
+The corners are tt (tt, 2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C), slow_hot (ss, 2.375 V, 105 C)
+and fast_cold (ff, 2.625 V, -40 C). Small-signal rows give the range over the nine pairs of bond wire
+(0.2, 0.35, 0.5 nH) and bypass lead (0, 50, 100 pH).
 
-| Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
-|---|---|---|---|---|---|
-| Small-signal gain at 24.125 GHz (dB) | 35.0 to 36.5 | 33.9 to 35.4 | 28.9 to 30.1 | 40.4 to 41.7 | at least 12 |
-| Frequency of the highest gain (GHz) | 23.3 to 24.0 | 22.8 to 23.4 | 22.7 to 23.1 | 23.7 to 24.8 | 22 to 26.5 |
-| Highest gain less the gain at 24.125 GHz (dB) | 0.08 | 0.76 | 0.66 | 0.17 | at most 2 |
-| Worst S11, 24.0 to 24.25 GHz (dB) | -11.3 | -11.1 | -11.3 | -11.4 | at most -8 |
-| Least Rollett K, 0.1 to 60 GHz | 17.9 | 14.3 | 34.9 | 10.1 | above 1.5 |
-| Greatest \|Delta\| | 0.970 | 0.971 | 0.968 | 0.973 | below 1 |
-| Least loop resistance at the output-stage base (Ohm) | 28.5 | 25.5 | 28.0 | 25.9 | above 0 |
-| Output P1dB (dBm) | 8.31 | 9.02 | 7.27 | 8.01 | at least 6 |
-| Input P1dB (dBm) | -26.3 | -24.3 | -20.8 | -32.0 | |
-| PAE at P1dB (%) | 12.3 | 15.4 | 10.3 | 11.0 | at least 8 |
-| DC power at P1dB (mW) | 54.9 | 51.9 | 51.8 | 57.3 | |
-| Peak Vcb of any HBT at P1dB (V) | 1.64 | 1.58 | 1.44 | 1.82 | at most 4 |
-| Gain at -20 dBm in, after calibration (dB) | 30.9 | 30.5 | 28.1 | 31.9 | at least 12 |
-| Output-stage current after calibration, error (%) | +0.97 | +1.48 | +0.48 | +0.34 | within ±8 |
-| Output-stage current at the reset code, error (%) | -1.5 | -17.2 | -8.5 | +5.7 | |
-| Trim code after calibration | 17 | 25 | 20 | 14 | |
-| Clock cycles from reset release to DONE | 7 | 7 | 7 | 7 | at most 8 |
-| Start-up, supply at 90% to bias within 5% (us) | 0.11 | 0.12 | 0.12 | 0.10 | at most 2 |
-
-Saturated output power at tt is 11.5 dBm, and the supply power after calibration with no RF input is
-54.3 mW at tt. Over 20 fixed-seed mismatch samples at tt, the calibrated current error runs from -1.8%
-to +5.0% and every sample finishes in 7 cycles, while the current at the reset code spreads from -19.2%
-to +17.4%. The frequency of the highest gain, its excess and the loop resistance at the output-stage
-base are rows of the project's own.
+PERFORMANCE
 
 Note that the gain at fast_cold is high enough (40 dB and more) that -20 dBm at the input already
-drives the output stage well past its 1 dB point there, so the whole-circuit gain at that drive reads
-about 9 dB under the small-signal gain.
+drives the output stage past its 1 dB point, so the whole-circuit gain at that drive reads about 9 dB
+under the small-signal gain. The transistors' power sweeps use steps of at most 2 ps, which read the
+output stage's gain 0.32 to 0.36 dB under its small-signal value (failure note "Gain lost to the
+transient's step size"), so the P1dB, PAE and Psat figures are on the low side by about that much.
+
+## Calibration
+
+CALIBRATION
+
+## Model
+
+The model (`python/alpine_beacon/model.py`) treats the path as two stages split at the output-stage
+base. Each stage is a scikit-rf two-port from its own S-parameters at the corner, with the other stage
+still biased, and a Rapp law, Pout = G Pin / (1 + (G Pin / Psat)^p)^(1/p), fitted to its own drive
+sweep. The driver stage is swept into a stand-in of the output stage's input impedance, and the output
+stage from a source with the driver's output impedance, both at 24.125 GHz. In the cascade the driver
+delivers into the output stage's input, which takes its share of the power available from the driver,
+so the model's small-signal gain is exactly that of the cascaded two-ports. The `model` bench of the
+run makes these block runs at each corner, and also one power sweep of the whole path on the
+transistors, against which the model's output P1dB is judged.
+
+MODEL
+
+Gain against temperature comes from the stage two-ports at -40 to 105 C with the trim code held from a
+calibration at 27 C. For the curves over mismatch the output stage's gain follows its current by the
+sensitivity that the bench measures one code step up, and its Psat follows the square of its current,
+since its swing is current-limited. The model was checked against the transistors only on output
+P1dB at each corner's own calibrated bias.
+
+NOISE
 
 ## Curves
 
-![Output power and PAE against input power at the four corners](datasheet_power.png)
-
 ![S21 and S11 from 0.1 to 60 GHz at the four corners](datasheet_sparam.png)
 
+![Output power and PAE against input power at the four corners](datasheet_power.png)
+
+![Gain against temperature after one calibration at 27 C (model)](datasheet_temperature.png)
+
+![Output power against input power over temperature and mismatch after calibration (model)](datasheet_model_power.png)
+
 The small-signal gain peaks inside the band at every corner, bond and lead. The bump near 2 GHz is the
-ballast bypass corner. The plots are written by `scripts/datasheet_plots.py` from the run's folder.
+ballast bypass corner. Every plot is written by `scripts/datasheet_plots.py` from the folder of the run
+named above, and each names its source in its title.
 
 ## Drawn output core
 
 ![Layout of pa_core](pa_core_layout.png)
 
-The core holds the 16 + 16 output units and the 2 + 2 replica units in two mirrored rows of 11
-columns at a 15 um pitch, with a dummy column at each end and the replica in the middle column of
-both rows. The 2 pF emitter bypass capacitors sit in a field above and below the rows. It measures
-177.5 x 298.6 um (53,009 um2), passes the kit's DRC and LVS, and its extraction adds 37.9, 30.1 and 47.7 fF (`signoff extract signoff/pa_core.toml pa_core`) to VSS at
-IN, OUT and CBB. The replica-to-output ratio error of the core alone is within 0.01% at every corner,
-and 20 mismatch samples at tt give 2.14% sigma and +6.03% worst (`signoff run signoff/pa_core.toml`,
-same run).
-
-## Calibration
-
-After RST_N rises, the logic raises `cal_en` at the first rising clock edge, holds the reset code 10000
-for one cycle, then takes five decisions on successive rising edges, each from a comparator strobe on
-the falling edge before it. DONE rises on the seventh edge after release, and the code holds until the
-next reset. Half an LSB of replica current is sourced into the replica collector while comparing, so
-the truncation error is centred. The DAC's LSB is 2.5% of the target at tt (`make bias-chain` on
-commit a66a828, with stand-in stage loads), and the final codes of the four corners are 14 to 25 of 31.
+CORE
 
 ## Open items
 
-PAE at five times the sweep's dwell reads 0.17 points higher at slow_hot than CI's sweep. The Python
-model (AM-AM, gain against temperature, calibration error, noise floor) and the synthesis of the SAR
-logic through the stock flow are not built. These and the other open cases are on the open list,
-`signoff/pending`.
+OPEN
