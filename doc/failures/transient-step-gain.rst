@@ -31,7 +31,7 @@ These were 10 ns transients of ``model_sweeps`` at the first drive level, run by
 bench's tt folder.
 
 We kept the 2 ps step in ``pcomp`` and in the model bench, because 1 ps doubles the two longest runs
-of CI. The output stage's own sweep reads 0.32 to 0.36 dB under its two-port at the four corners
-(``output_sweep_gain_error_db`` of the model bench), so the transistors' output P1dB, PAE and
+of CI. The output stage's own sweep reads 0.31 to 0.35 dB under its two-port at the four corners
+(``output_sweep_gain_error_db`` of the model bench in the clean-clone CI run of commit f025399), so the transistors' output P1dB, PAE and
 saturated power in CI should read low by about that much, which is on the safe side of their limits. The
-model's ``p1db_error_db`` came out at +0.03 to +0.40 dB over the four corners in the same runs.
+model's ``p1db_error_db`` came out at +0.04 to +0.41 dB over the four corners in the same run.

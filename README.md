@@ -18,17 +18,18 @@ cascode draws the current that the system's reference current sets (16.0 mA). Th
 
 ## Results
 
-The table is `build/signoff/alpine_beacon/spec/table.md` of the `signoff run` of commit e8a9083 made
-by `.ci/run` on a clean clone (51.7 minutes on 8 cores for both configurations). The output core
+The table is `build/signoff/alpine_beacon/spec/table.md` of the `signoff run` of commit f025399 made
+by `.ci/run` on a clean clone (exit 0 in 1455 s on 8 cores, for both configurations). The output core
 `pa_core` is simulated there from its drawn and extracted layout (capacitance only), and every other
-block from its schematic, which signoff's status column calls "on the schematic". The drawn core's own
-configuration, `signoff/pa_core.toml`, ended in SIGNOFF PASS in the same run: DRC clean, LVS match, and
-the replica-to-output ratio within limits at every corner and in 20 mismatch samples on its
-extraction. The Python model and the flow of the SAR logic are not built yet, so their rows are not
-measured and stand on the open list. Of the planted faults, the layout fault (replica ballast), the
-logic fault and the sense-resistor fault were caught, and `core_bypass_1pf` is a listed miss, since the
-present design tolerates a 1 pF bypass. The run took longer than the 30 minutes aimed at, which is on
-the open list.
+block from its schematic, which signoff's status column calls "on the schematic". The model rows come
+from the model bench, whose block runs use the same netlists. Every binding row is met at every corner.
+The stretch row on gain drift is missed (2.23 dB at tt against 2 dB) and stands on the open list. The
+drawn core's own configuration, `signoff/pa_core.toml`, ended in SIGNOFF PASS in the same run: DRC
+clean, LVS match, and the replica-to-output ratio within limits at every corner and in 20 mismatch
+samples on its extraction. Of the planted faults, the layout fault (replica ballast), the logic fault
+and both circuit faults (sense resistor, output-stage feed resistor) were caught, and `core_bypass_1pf`
+is a listed miss, since the present design tolerates a 1 pF bypass. The models configuration therefore
+ends in SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,17 +53,17 @@ the open list.
 | Supply power from every 2.5 V and 1.2 V rail after calibration, no RF input | at most 80 | 54.327 | mW | tt | 54.327 | 54.327 | met on the schematic |
 | Whole circuit with logic: gain at 24.125 GHz, -20 dBm in, after power-up calibration, typical corner | at least 12 | 30.927 | dB | tt | 30.927 | 30.927 | met on the schematic |
 | Whole circuit with logic: gain at 24.125 GHz, -20 dBm in, after power-up calibration | at least 12 | 28.061 | dB | slow_hot | 28.061 | 31.922 | met on the schematic |
-| Model output P1dB less the transistors' output P1dB at the same corner | at least -1, at most 1 |  | dB |  |  |  | not measured |
-| Model gain drift from -40 to 105 C after one calibration at 27 C | at most 2 |  | dB |  |  |  | not measured (stretch) |
+| Model output P1dB less the transistors' output P1dB at the same corner | at least -1, at most 1 | 0.4086 | dB | tt | 0.0415 | 0.4086 | met on the schematic |
+| Model gain drift from -40 to 105 C after one calibration at 27 C | at most 2 | 2.2338 | dB | tt | 2.2338 | 2.2338 | missed on the schematic (stretch) |
 | Self-checking SAR bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: output bits unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack after routing, slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack after routing, fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing DRC violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack after routing, slow Liberty corner, 5% derate | at least 0 | 14.497 | ns | tt | 14.497 | 14.497 | met |
+| Worst hold slack after routing, fast Liberty corner, 5% derate | at least 0 | 0.17919 | ns | tt | 0.17919 | 0.17919 | met |
+| Routing DRC violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Start-up of the reference and bias with supplies rising in 1 ms: end of the ramp to output-stage current within 5% of its settled value | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Least loop resistance at a resonance of the output-stage base, output stage against the interstage match with the driver behind it, 0.1 to 60 GHz | at least 0 | 25.475 | Ohm | slow_cold lbond=0.5n lbyp=100p | 25.475 | 31.189 | met on the schematic |
-| Frequency of the highest small-signal gain S21 from 0.1 to 60 GHz | at least 22, at most 26.5 | 22.671 | GHz | slow_hot lbond=0.5n lbyp=0 | 22.671 | 24.788 | met on the schematic |
-| Highest small-signal gain S21 from 0.1 to 60 GHz less S21 at 24.125 GHz | at most 2 | 0.7636 | dB | slow_cold lbond=0.2n lbyp=0 | 0.0005 | 0.7636 | met on the schematic |
+| Frequency of the highest small-signal gain S21 from 0.1 to 60 GHz | at least 22, at most 26.5 | 22.678 | GHz | slow_hot lbond=0.5n lbyp=0 | 22.678 | 24.79 | met on the schematic |
+| Highest small-signal gain S21 from 0.1 to 60 GHz less S21 at 24.125 GHz | at most 2 | 0.7628 | dB | slow_cold lbond=0.2n lbyp=0 | 0.0006 | 0.7628 | met on the schematic |
 
 The datasheet (`doc/datasheet.md`) has these figures by corner and the curves behind them.
 

@@ -1,8 +1,8 @@
 # alpine-beacon datasheet
 
-alpine-beacon is a 24.125 GHz transmit power amplifier for an automotive FMCW radar on IHP SG13G2. It
-takes the chirp from the synthesiser at about -26 dBm and delivers 8 dBm at its 1 dB compression
-point into 50 Ohm, from a 2.5 V supply, over -40 to 105 C. Two npn13G2 cascodes sit between lumped
+alpine-beacon is a 24.125 GHz transmit power amplifier for an automotive FMCW radar on IHP SG13G2. At tt it
+has 36 dB of small-signal gain and reaches its output 1 dB compression point of 8.3 dBm into 50 Ohm
+at -26 dBm in, from a 2.5 V supply, and it works over -40 to 105 C. Two npn13G2 cascodes sit between lumped
 L-C matches: a driver of 6 + 6 units at 4 mA and an output stage of 16 + 16 units at 16 mA. The
 output stage sets its own quiescent current at power-up. A 5-bit SAR loop trims a current DAC until a
 1:8 replica of the output cascode draws the current that the system's 100 uA reference sets through a
@@ -20,7 +20,7 @@ at power-up.
 ```
 
 Unless a line says otherwise, every figure on this page comes from the `signoff run` of commit
-COMMIT made by `.ci/run` on a clean clone, at the kit's corners with 0.35 nH bond wires and a 50 pH
+f025399 made by `.ci/run` on a clean clone, at the kit's corners with 0.35 nH bond wires and a 50 pH
 bypass lead. Its source is given with it: "extracted" means the whole path with the output core
 `pa_core` simulated from its drawn and extracted layout (capacitance only) and every other block from
 its schematic, and "model" means the Python model of the transmit path, whose parameters come from
@@ -72,17 +72,59 @@ The corners are tt (tt, 2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C), slow_hot (
 and fast_cold (ff, 2.625 V, -40 C). Small-signal rows give the range over the nine pairs of bond wire
 (0.2, 0.35, 0.5 nH) and bypass lead (0, 50, 100 pH).
 
-PERFORMANCE
+| Figure | tt | slow_cold | slow_hot | fast_cold | Limit | Source |
+|---|---|---|---|---|---|---|
+| Small-signal gain at 24.125 GHz (dB) | 35.0 to 36.5 | 33.9 to 35.4 | 28.9 to 30.1 | 40.4 to 41.7 | at least 12 | extracted |
+| Frequency of the highest gain (GHz) | 23.3 to 24.0 | 22.8 to 23.4 | 22.7 to 23.1 | 23.7 to 24.8 | 22 to 26.5 | extracted |
+| Highest gain less the gain at 24.125 GHz (dB) | 0.08 | 0.76 | 0.66 | 0.17 | at most 2 | extracted |
+| Worst S11, 24.0 to 24.25 GHz (dB) | -11.3 | -11.1 | -11.3 | -11.4 | at most -8 | extracted |
+| Least Rollett K, 0.1 to 60 GHz | 17.9 | 14.3 | 34.9 | 10.1 | above 1.5 | extracted |
+| Greatest \|Delta\| | 0.970 | 0.971 | 0.968 | 0.973 | below 1 | extracted |
+| Least loop resistance at the output-stage base (Ohm) | 28.5 | 25.5 | 28.0 | 25.9 | above 0 | extracted |
+| Output P1dB (dBm) | 8.31 | 9.02 | 7.27 | 8.01 | at least 6 | extracted |
+| Output P1dB of the model (dBm) | 8.72 | 9.06 | 7.37 | 8.27 | | model |
+| Model P1dB less the transistors' (dB) | +0.41 | +0.04 | +0.10 | +0.26 | within ±1 | model |
+| Input P1dB (dBm) | -26.3 | -24.3 | -20.8 | -32.0 | | extracted |
+| PAE at P1dB (%) | 12.3 | 15.4 | 10.3 | 11.0 | at least 8 | extracted |
+| DC power at P1dB (mW) | 54.9 | 51.9 | 51.8 | 57.3 | | extracted |
+| Peak Vcb of any HBT at P1dB (V) | 1.64 | 1.58 | 1.44 | 1.82 | at most 4 | extracted |
+| Gain at -20 dBm in, after calibration (dB) | 30.9 | 30.5 | 28.1 | 31.9 | at least 12 | extracted |
+| Gain change from -40 to 105 C after a 27 C calibration, largest (dB) | 2.23 | 2.90 | 2.62 | 2.14 | at most 2 (stretch, tt) | model |
+| Output noise at 24.125 GHz (dBm/Hz) | -133.4 | -135.3 | -138.0 | -129.7 | | estimate from .noise |
+| Noise figure at 24.125 GHz (dB) | 4.5 | 4.8 | 5.2 | 4.0 | | estimate from .noise |
+| Start-up, supply at 90% to bias within 5% (us) | 0.11 | 0.12 | 0.12 | 0.10 | at most 2 | extracted |
+
+Saturated output power at tt is 11.5 dBm (stretch row, at least 10), and the supply power after
+calibration with no RF input is 54.3 mW at tt (at most 80). The frequency of the highest gain, its
+excess and the loop resistance at the output-stage base are rows of the project's own.
 
 Note that the gain at fast_cold is high enough (40 dB and more) that -20 dBm at the input already
 drives the output stage past its 1 dB point, so the whole-circuit gain at that drive reads about 9 dB
 under the small-signal gain. The transistors' power sweeps use steps of at most 2 ps, which read the
-output stage's gain 0.32 to 0.36 dB under its small-signal value (failure note "Gain lost to the
+output stage's gain 0.31 to 0.35 dB under its small-signal value (failure note "Gain lost to the
 transient's step size"), so the P1dB, PAE and Psat figures are on the low side by about that much.
 
 ## Calibration
 
-CALIBRATION
+The search takes exactly seven clock cycles from the release of RST_N to DONE at every corner and in
+every mismatch sample. The table gives the final code and the output-stage current after
+calibration (`calib` bench, extracted), and the DAC step from that code to the next and the window that truncation
+leaves with the half-step offset (model bench, extracted).
+
+| Corner | Final code | Current error after calibration (%) | Current error at the reset code (%) | DAC step (% of target) | Truncation window (%) |
+|---|---|---|---|---|---|
+| tt | 17 | +0.97 | -1.5 | 2.49 | ±1.25 |
+| slow_cold | 25 | +1.48 | -17.2 | 2.06 | ±1.03 |
+| slow_hot | 20 | +0.48 | -8.5 | 2.24 | ±1.12 |
+| fast_cold | 14 | +0.34 | +5.7 | 2.70 | ±1.35 |
+
+Over 20 fixed-seed mismatch samples at tt the calibrated current error runs from -1.78 to +4.98%,
+while at the reset code it spreads from -19.2 to +17.4%. The model puts the residual together from
+its terms (`calibration_residual` in the model): the truncation window above, the replica-to-output
+ratio of the drawn core (2.14% sigma over 20 samples of `pa_core` alone, taken at three sigma) and the
+comparator threshold (at most 0.30 mV against the 400 mV across Rs, `make comparator`, so 0.08%).
+At tt that gives -7.75 to +7.75%, inside the ±8% of the specification, with the ratio spread as
+the largest term.
 
 ## Model
 
@@ -96,7 +138,18 @@ so the model's small-signal gain is exactly that of the cascaded two-ports. The 
 run makes these block runs at each corner, and also one power sweep of the whole path on the
 transistors, against which the model's output P1dB is judged.
 
-MODEL
+| Corner | Transistors' output P1dB (dBm) | Model output P1dB (dBm) | Difference (dB) | Output stage Psat, p | Driver stage Psat, p |
+|---|---|---|---|---|---|
+| tt | 8.31 | 8.72 | +0.41 | 11.55 dBm, 1.78 | -3.36 dBm, 1.26 |
+| slow_cold | 9.02 | 9.06 | +0.04 | 10.92 dBm, 2.22 | -2.13 dBm, 1.51 |
+| slow_hot | 7.27 | 7.37 | +0.10 | 11.14 dBm, 1.52 | -0.38 dBm, 1.26 |
+| fast_cold | 8.01 | 8.27 | +0.26 | 11.05 dBm, 1.80 | -16.91 dBm, 1.13 |
+
+The Rapp laws fit their sweeps within 0.1 dB up to 4 dB of compression. The driver's Psat is the
+power that it delivers into the output stage's input, which at fast_cold takes only a small share of
+what the driver has available, so that figure is low there. The model reads high at every corner.
+Part of that is the transistors' transient sweep, which loses 0.31 to 0.35 dB of the output stage's
+gain to its 2 ps steps, as the note under Performance says.
 
 Gain against temperature comes from the stage two-ports at -40 to 105 C with the trim code held from a
 calibration at 27 C. For the curves over mismatch the output stage's gain follows its current by the
@@ -104,7 +157,17 @@ sensitivity that the bench measures one code step up, and its Psat follows the s
 since its swing is current-limited. The model was checked against the transistors only on output
 P1dB at each corner's own calibrated bias.
 
-NOISE
+The output noise at 24.125 GHz comes from `.noise` of the whole path about its trimmed operating point
+with 50 Ohm at both ports, and the noise figure takes the source resistor at the corner's
+temperature. ngspice has no periodic noise analysis, so these are estimates that leave out noise
+folded by the large-signal swing.
+
+| Corner | Output noise (dBm/Hz) | Noise figure (dB) |
+|---|---|---|
+| tt | -133.4 | 4.5 |
+| slow_cold | -135.3 | 4.8 |
+| slow_hot | -138.0 | 5.2 |
+| fast_cold | -129.7 | 4.0 |
 
 ## Curves
 
@@ -117,15 +180,33 @@ NOISE
 ![Output power against input power over temperature and mismatch after calibration (model)](datasheet_model_power.png)
 
 The small-signal gain peaks inside the band at every corner, bond and lead. The bump near 2 GHz is the
-ballast bypass corner. Every plot is written by `scripts/datasheet_plots.py` from the folder of the run
-named above, and each names its source in its title.
+ballast bypass corner. The model's Pout curves at tt take -40, 27 and 105 C with the code of the 27 C
+calibration, each at the calibrated current error of the mismatch samples' extremes (-1.8 and +5.0%)
+and at none. With the code held, the gain falls by 4.2 to 5.2 dB from -40 to 105 C over the corners.
+Every plot is written by `scripts/datasheet_plots.py` from the folder of the run named above, and
+each names its source in its title.
 
 ## Drawn output core
 
 ![Layout of pa_core](pa_core_layout.png)
 
-CORE
+The core holds the 16 + 16 output units and the 2 + 2 replica units in two mirrored rows of 11
+columns at a 15 um pitch, with a dummy column at each end and the replica in the middle column of
+both rows. The 2 pF emitter bypass capacitors sit in a field above and below the rows. It measures
+177.5 x 298.6 um (53,009 um2), passes the kit's DRC and LVS, and its extraction adds 37.9, 30.1 and
+47.7 fF to VSS at IN, OUT and CBB (`signoff extract signoff/pa_core.toml pa_core`). The
+replica-to-output ratio error of the core alone is within 0.01% at every corner, and 20 mismatch
+samples at tt give 2.14% sigma and +6.03% worst (`signoff run signoff/pa_core.toml` of the same run).
 
 ## Open items
 
-OPEN
+Every row of the specification is met at every corner except the stretch row on gain drift. The
+open cases, each with its full reason in the open list `signoff/pending`, are these:
+
+| Item | State |
+|---|---|
+| Gain drift after one calibration at 27 C (stretch row) | 2.23 dB at tt against 2 dB (model). The code is held, and the output-stage current rises from 15.25 to 17.24 mA over the range, which does not hold the gain. |
+| Planted fault `core_bypass_1pf` | a listed miss, since the present design tolerates a 1 pF bypass (least K 2.45 over its 36 points) |
+| PAE at five times the power sweep's dwell | 0.17 points higher at slow_hot than with CI's 2 ns steps, against the 0.1 asked |
+| Start-up at the crossing of fast passives and slow bipolars | the 1 ms ramp stalls in the solver, at a point that moves with the step size |
+| A start-up test that needs the start-up circuit | not built: the copy with its start-up device held off also starts in the ramp |
