@@ -32,7 +32,7 @@ First review
        samples of the extracted ``pa_core`` alone at tt: 2.14% sigma and +6.03% worst (commit
        514a339). The draws follow the order of the devices in the extracted netlist, and 100 samples
        give 1.71% sigma, so the 20-sample figure sits a little over the plan's 2%. The ``calib``
-       bench with 20 samples of the whole circuit gives ``iq_error_pct`` of -1.78% to +4.98% (CI run of commit 0659ddc).
+       bench with 20 samples of the whole circuit gives ``iq_error_pct`` of -1.78% to +4.98% (CI run of commit f025399).
    * - DR2
      - With the strobe on the edge that also loads the next trial code, every decision is about the
        previous code, and the MSB is judged before the replica is powered.
@@ -166,7 +166,7 @@ Third review
 
 The third review read the netlists, the records of the first whole sign-off run and the datasheet
 curves of the schematic design, before the output core was drawn. Its cases, and the case found while
-refining the stability sweep, are below. Figures marked CI are from the ``signoff run`` of commit 0659ddc made by ``.ci/run`` on a clean
+refining the stability sweep, are below. Figures marked CI are from the ``signoff run`` of commit f025399 made by ``.ci/run`` on a clean
 clone, with the drawn core simulated from its extracted layout.
 
 .. list-table::
@@ -187,7 +187,7 @@ clone, with the drawn core simulated from its extracted layout.
        24 GHz (485 pH in place of 78 pH) and its feed is damped by 260 Ohm.
      - ``sparam`` prints ``gain_peak_ghz`` and ``gain_peak_excess_db``, held by the project's own
        rows ``gain_peak_frequency`` (22 to 26.5 GHz) and ``gain_peak_excess`` (at most 2 dB) at every
-       corner, bond and lead. CI run of commit 0659ddc: the peak lies between 22.67 and 24.79 GHz and at most 0.76 dB above S21 at 24.125 GHz, and the gain runs from 28.9 to 41.7 dB.
+       corner, bond and lead. CI run of commit f025399: the peak lies between 22.68 and 24.79 GHz and at most 0.76 dB above S21 at 24.125 GHz, and the gain runs from 28.9 to 41.7 dB.
    * - R3.2
      - slow_hot had no margin: 6.03 dBm against 6 for P1dB and 7.76% against 8% for PAE, with the
        gain 0.4 dB down already at -20 dBm available.
@@ -222,7 +222,7 @@ clone, with the drawn core simulated from its extracted layout.
      - Blocks ``rollett_k``
      - The dip sat at the old gain peak and went with it when the matches were refitted. ``sparam``
        now sweeps 160 points a decade and refines the deepest dip with 241 points.
-     - CI run of commit 0659ddc: least K 10.05 (fast_cold, 0.2 nH, 100 pH), ``nyquist_output_base`` at least 25.5 Ohm.
+     - CI run of commit f025399: least K 10.05 (fast_cold, 0.2 nH, 100 pH), ``nyquist_output_base`` at least 25.5 Ohm.
    * - R3.5
      - The drawn core adds capacitance at exactly the nodes that set P1dB. The first floorplan, one
        long array set by the 37 um bypass capacitors, extracted 80, 65 and 105 fF at IN, OUT and
@@ -245,6 +245,37 @@ clone, with the drawn core simulated from its extracted layout.
      - As above
      - The Nyquist test, the driver-only sweep and the start-up stall are in their rows above.
      - See R2.2, DR5 and R2.3.
+
+Found while building the model
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - M1
+     - The transistors' power sweeps take steps of at most 2 ps, about 20 a period, and the Gear
+       method loses 0.31 to 0.35 dB of the output stage's gain there against its small-signal
+       value, so the transient reads P1dB, PAE and Psat low and the model, built on S-parameters,
+       reads high against it.
+     - Biases ``op1db``, ``pae``, ``psat``, ``model_p1db``
+     - The 2 ps step stays, because 1 ps doubles the two longest runs of CI and the bias is on the
+       safe side of the limits (failure note 'Gain lost to the transient's step size').
+     - CI run of commit f025399: ``p1db_error_db`` +0.04 to +0.41 dB, and the output stage's sweep
+       0.31 to 0.35 dB under its two-port at every corner.
+   * - M2
+     - A model fitted to sweeps that have not settled would move with the dwell.
+     - Blocks ``model_p1db``
+     - The stage sweeps hold their first level for 4 dwells and refuse a record whose supply current
+       moves more than 0.2% over the two lowest steps.
+     - ``make model-dwell`` on commit f025399, slow_hot: with 2 ns and 4 ns steps the model's output
+       P1dB is 7.367 and 7.393 dBm, the transistors' 7.269 and 7.296 dBm, and ``p1db_error_db``
+       +0.098 and +0.097 dB.
 
 Crossings of the ranges
 -----------------------
