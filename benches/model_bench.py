@@ -171,8 +171,10 @@ def sweep_include(folder, link, pref_dbm):
     return driver_levels, output_levels
 
 
-def sweep_results(folder, z_load_re, driver_levels, output_levels):
+def sweep_results(folder, link, driver_levels, output_levels):
+    """Power out of each stage at every step, after checking that each generator sat at its table's level."""
     dwell, hold = measure.spice_number(DWELL), HOLD
+    z_load_re, z_source_re = link.z_in_output.real, link.z_out_driver.real
     time, v = measure.parse_wrdata(folder / "sweeps.txt", ["amp1", "amp2", "b2", "sl", "p4", "icc", "icco"])
     count = len(driver_levels)
     if time[-1] < (hold + count) * dwell * (1 - 1e-3):
@@ -181,6 +183,11 @@ def sweep_results(folder, z_load_re, driver_levels, output_levels):
     for k in range(count):
         end = (hold + k + 1) * dwell
         inside = time <= end + 1e-15
+        window = (time > end - PERIODS / FREQUENCY) & inside
+        for name, resistance, levels in (("amp1", 50.0, driver_levels), ("amp2", z_source_re, output_levels)):
+            level = float(model.dbm(np.median(v[name][window]) ** 2 / (8 * resistance)))
+            if abs(level - levels[k]) > 0.05:
+                raise BenchError(f"step {k} of {name} is at {level:.2f} dBm in the record, {levels[k]:.2f} dBm in its table")
         driver_out.append(measure.fundamental_power_dbm(time[inside], (v["b2"] - v["sl"])[inside], FREQUENCY, z_load_re, PERIODS))
         output_out.append(measure.fundamental_power_dbm(time[inside], v["p4"][inside], FREQUENCY, 50, PERIODS))
         current.append(-measure.average_over_periods(time[inside], v["icc"][inside] + v["icco"][inside], FREQUENCY, PERIODS))
@@ -238,7 +245,7 @@ def main():
         sweeps.mkdir(parents=True, exist_ok=True)
         driver_levels, output_levels = sweep_include(sweeps, link, pref)
         simulate(sweeps, "benches/model_sweeps.sp", "fixture_split.inc")
-        driver_out, output_out = sweep_results(sweeps, link.z_in_output.real, driver_levels, output_levels)
+        driver_out, output_out = sweep_results(sweeps, link, driver_levels, output_levels)
         return driver, output, link, (driver_levels, driver_out), (output_levels, output_out), text
 
     def over_temperature():

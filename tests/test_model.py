@@ -129,3 +129,30 @@ def test_temperature_runs_must_cover_the_range(tmp_path):
     (tmp_path / "run.log").write_text("temperature 27 C: output-stage current 16.0 mA\n")
     with pytest.raises(bench.BenchError):
         bench.temperature_gains(tmp_path)
+
+
+def synthetic_sweep(folder, bench, link, driver_levels, output_levels, offset_db=0.0):
+    """A sweeps.txt whose generators follow the tables, the second one offset_db off, with linear stages."""
+    dwell, hold, frequency = 2e-9, bench.HOLD, model.F0
+    time = np.arange(0, (hold + len(driver_levels)) * dwell + 1e-15, 2e-12)
+    step = np.clip(((time - 1e-15) // dwell).astype(int) - hold, 0, len(driver_levels) - 1)
+    amp1 = np.sqrt(8 * 50 * model.watt(driver_levels[step]))
+    amp2 = np.sqrt(8 * link.z_out_driver.real * model.watt(output_levels[step] + offset_db))
+    tone = np.sin(2 * np.pi * frequency * time)
+    columns = {"amp1": amp1, "amp2": amp2, "b2": 0.1 * amp1 * tone, "sl": 0 * time,
+               "p4": 10 * amp2 * tone, "icc": -0.02 + 0 * time, "icco": -0.016 + 0 * time}
+    rows = np.column_stack([value for name in columns for value in (time, columns[name])])
+    np.savetxt(folder / "sweeps.txt", rows)
+
+
+def test_sweep_step_off_its_table_fails(tmp_path):
+    bench = load_bench()
+    link = model.Interface(z_out_driver=30 + 7j, z_in_output=4 - 15j, driver_gain=10.0, output_gain=130.0, mismatch=0.4)
+    driver_levels = -40 + bench.OFFSETS_DB
+    output_levels = driver_levels + 14
+    synthetic_sweep(tmp_path, bench, link, driver_levels, output_levels)
+    driver_out, output_out = bench.sweep_results(tmp_path, link, driver_levels, output_levels)
+    assert len(driver_out) == len(output_out) == len(driver_levels)
+    synthetic_sweep(tmp_path, bench, link, driver_levels, output_levels, offset_db=0.3)
+    with pytest.raises(bench.BenchError, match="in its table"):
+        bench.sweep_results(tmp_path, link, driver_levels, output_levels)

@@ -121,7 +121,7 @@ stage's own drive sweep, gain against temperature, the trim residual) from block
 runs one power sweep of the whole path on the transistors, and prints the difference of their output
 P1dB, with the noise floor from `.noise` as an estimate.
 The build also takes the SAR controller through the stock OpenROAD flow (`make flow`, about a
-minute with two threads) into `build/flow/`. The `flow` bench times the routed block one Liberty corner at a
+minute with two threads: 55 s in the clean-clone CI run of commit f025399) into `build/flow/`. The `flow` bench times the routed block one Liberty corner at a
 time, and the `logic` bench runs the testbench on the RTL and on the routed netlist.
 
 Both install what they need first (`scripts/setup.sh`: Debian's make and rsync where missing, and the
