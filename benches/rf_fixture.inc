@@ -2,12 +2,18 @@
 .include spice/alpine_beacon.spice
 
 .param lbond=0.35n lbyp=50p
+* lgnd is the inductance common to every return: the paddle's downbonds, shared by the RF ports,
+* the supplies and the bypass leads
+.param lgnd=10p
 .param vdd=2.5 vddd=1.2
 .param b4=1 b3=0 b2=0 b1=0 b0=0 cal=1
 * trim_offset moves the code after the search, for runs with a deliberately wrong trim
 .param trim_offset=0
 
-XDUT RFIN RFOUT VCC VCCO VDDD 0 IREF BYPD BYPO CALL STRL C4L C3L C2L C1L C0L CMPL alpine_beacon_analog
+XDUT RFIN RFOUT VCC VCCO VDDD PADDLE IREF BYPD BYPO CALL STRL C4L C3L C2L C1L C0L CMPL alpine_beacon_analog
+
+* the die's ground reaches the board only through the paddle
+LGND PADDLE 0 {lgnd}
 
 * supplies through their bond wires, static unless a bench sets a ramp from a start fraction
 .param start=1 ramp=1n
@@ -42,5 +48,5 @@ VOFF OFFN 0 {trim_offset}
 ROFF OFFN 0 1k
 
 * bypass leads
-LBD BYPD 0 {lbyp}
-LBO BYPO 0 {lbyp}
+LBD BYPD PADDLE {lbyp}
+LBO BYPO PADDLE {lbyp}

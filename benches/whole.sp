@@ -6,7 +6,11 @@
 * supplies start from 1 mV, since an HBT with self-heating stalls at exactly zero current
 .param static=0
 
-XDUT RFIN RFOUT VCC VCCO VDDD 0 IREF CLK RST_N DONE CODE4 CODE3 CODE2 CODE1 CODE0 BYPD BYPO alpine_beacon
+XDUT RFIN RFOUT VCC VCCO VDDD PADDLE IREF CLK RST_N DONE CODE4 CODE3 CODE2 CODE1 CODE0 BYPD BYPO alpine_beacon
+
+* the die's ground reaches the board only through the paddle, lgnd common to every return
+.param lgnd=10p
+LGND PADDLE 0 {lgnd}
 
 * supplies ramp through their bond wires
 VVCC VCCP 0 PWL(0 {vdd*(static + (1-static)*4e-4)} {ramp} {vdd})
@@ -40,8 +44,8 @@ LB1 P1 RFIN 0.35n
 * load through the output bond wire, bypass leads
 LB2 RFOUT P2 0.35n
 RP2 P2 0 50
-LBD BYPD 0 50p
-LBO BYPO 0 50p
+LBD BYPD PADDLE 50p
+LBO BYPO PADDLE 50p
 
 * output loads of the test pins
 CDONE DONE 0 50f
