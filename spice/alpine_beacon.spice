@@ -43,15 +43,20 @@ XLD0 VCC VDDD VSS CMP CMP_L level_down
 
 * supply decoupling, 20 pF on each 2.5 V rail
 * half of each bank sits behind about 5 Ohm to damp it against the supply bond wire
-XDC1 VCC VSS cap_cmim w=82u l=82u
-XDC2 VCC DV1 cap_cmim w=82u l=82u
-XDR1 DV1 VSS VSS rppd w=20u l=0.1u
-XDC3 VCCO VSS cap_cmim w=82u l=82u
-XDC4 VCCO DV2 cap_cmim w=82u l=82u
-XDR2 DV2 VSS VSS rppd w=20u l=0.1u
+* A 2.5 V bank is drawn as two 58 um squares a half, since one MIM may not exceed 5625 um2.
+XDC1A VCC VSS cap_cmim w=58u l=58u
+XDC1B VCC VSS cap_cmim w=58u l=58u
+XDC2A VCC DV1 cap_cmim w=58u l=58u
+XDC2B VCC DV1 cap_cmim w=58u l=58u
+XDR1 DV1 VSS VSS rppd w=41.4u l=0.5u
+XDC3A VCCO VSS cap_cmim w=58u l=58u
+XDC3B VCCO VSS cap_cmim w=58u l=58u
+XDC4A VCCO DV2 cap_cmim w=58u l=58u
+XDC4B VCCO DV2 cap_cmim w=58u l=58u
+XDR2 DV2 VSS VSS rppd w=41.4u l=0.5u
 XDC5 VDDD VSS cap_cmim w=58u l=58u
 XDC6 VDDD DV3 cap_cmim w=58u l=58u
-XDR3 DV3 VSS VSS rppd w=20u l=0.1u
+XDR3 DV3 VSS VSS rppd w=41.4u l=0.5u
 .ends alpine_beacon_analog
 
 .subckt alpine_beacon RFIN RFOUT VCC VCCO VDDD VSS IREF CLK RST_N DONE CODE4 CODE3 CODE2 CODE1 CODE0 BYPD BYPO

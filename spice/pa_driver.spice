@@ -39,8 +39,8 @@ XQC6 OUT CBB X6 VSS npn13G2
 * common-base bias near 1.8 V, 0.1 mA divider
 XRT VCC MID VSS rppd w=1u l=22.9u
 XRB MID VSS VSS rppd w=1u l=67.5u
-* R1 30 Ohm and C1 0.6 pF keep the real part into the bypass port above 20 Ohm over the lead sweep
-XR1 MID CBB VSS rppd w=4u l=0.1u
+* R1 24 Ohm and C1 0.6 pF keep the real part into the bypass port above 20 Ohm over the lead sweep
+XR1 MID CBB VSS rppd w=8.27u l=0.5u
 XC1 MID BYP cap_cmim w=20u l=20u
 
 * wire loads, estimated
