@@ -6,7 +6,7 @@ CONFIGS := signoff/pa_core.toml $(CONFIG)
 # ran on two cores after the others had finished. Twice as many jobs as cores keeps the cores busy.
 JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 
-.PHONY: setup rtl tables layout layout-plot flow build main test signoff mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell crossings driver-sweep touchstone clean
+.PHONY: setup rtl tables layout layout-plot flow build main test signoff ground-sweep mismatch-corners mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell crossings driver-sweep touchstone clean
 
 setup:
 	scripts/setup.sh
@@ -52,6 +52,16 @@ signoff: build
 # design review DR1: 20 mismatch samples of the output stage and replica alone
 mismatch-core: build
 	signoff sim signoff/pa_core.toml core --corner tt --samples 20
+
+# the two-port against the common ground inductance, at each corner's bond and lead of least K
+GROUND_CORNERS ?= tt,slow_cold,slow_hot,fast_cold
+ground-sweep: build
+	$(PYTHON) scripts/ground_sweep.py $(CONFIG) --corners $(GROUND_CORNERS) --lgnd 0,5p,15p --out build/ground_sweep
+
+# the calibration's 20 mismatch samples at the three extreme corners
+mismatch-corners: build
+	-signoff sim $(CONFIG) calib --corner slow_cold,slow_hot,fast_cold --samples 20 -j $(JOBS) --out build/mismatch_corners
+	$(PYTHON) scripts/mismatch_corners.py build/mismatch_corners
 
 # design review DR3: comparator threshold through the real Rs and Rref, 10 and 20 MHz strobes
 comparator:
