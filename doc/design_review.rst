@@ -144,15 +144,18 @@ Second review
      - A fast supply ramp can start a reference whose start-up circuit is dead, so no row shows that
        it starts without the current that the ramp injects.
      - Blocks ``bias_startup``
-     - Partly fixed. The project's own row ``bias_startup_slow`` runs the ``startup`` bench at every
-       corner with every supply rising in 1 ms, with steps of at most 0.5 us (failure note 'Solver
-       stall in the slow start-up bench'). The start-up circuit of ``ptat_ref`` now senses the core
-       current with a copy of its mirror, so no HBT sits in saturation (failure note 'Settling of the
-       power sweep'). The failure first recorded for a copy with the start-up device held off was the
-       solver stall. With the stall mended, that copy also starts in the 1 ms ramp, so the bench does
-       not show that the start-up circuit is needed.
-     - ``startup``: settled at the end of the ramp at all four corners (0 us). The case is on the open
-       list (``review_r2_3``) until a start that holds the reference at zero current is built.
+     - Fixed. The project's own row ``bias_startup_zero`` runs the ``startup_zero`` bench at every
+       corner. It starts from an all-zero state with ``uic`` and the supplies at full value behind
+       their bond wires from t = 0, and times the output-stage current at the reset code to within 5%
+       of its settled value, at most 2 us. The planted fault ``ptat_no_startup`` removes the start-up
+       device ``xmsu`` in a copy and must fail that row. ``bias_startup_slow`` stays as the slow-ramp
+       row (failure note 'Solver stall in the slow start-up bench'). The start-up circuit senses the
+       core current with a copy of its mirror, so no HBT sits in saturation (failure note 'Settling of
+       the power sweep').
+     - ``signoff sim signoff/alpine_beacon.toml startup_zero`` on commit 48690c3, schematic with the
+       extracted core: 0.107 to 0.174 us at the four corners. The copy without ``xmsu`` reads 4 us at
+       every corner, since its current stays under 0.84 mA after the first 0.1 us (failure note
+       'Start-up runs of the reference', section 'Start from the zero state').
    * - R2.4
      - A half-LSB current added to the replica current doubles the truncation offset instead of
        centring it.

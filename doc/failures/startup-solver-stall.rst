@@ -62,9 +62,9 @@ stall. The design review counted that as the row failing. With 0.5 us steps the 
 end and the output stage settles to 15.710 mA, the value of the intact circuit. The same holds at
 ``tt_passives_wcs`` (14.818 mA). So the reference starts on a 1 ms ramp without its start-up circuit,
 and ``bias_startup_slow`` passes whether the start-up circuit works or not. Both copies were run by
-hand with ngspice on the decks that signoff wrote for commit 664a938. The row needs a harder start (for
-example a ramp slow enough that the injected current stays below the leakage) before it can show that
-the start-up circuit is needed.
+hand with ngspice on the decks that signoff wrote for commit 664a938. The start from an all-zero state
+with static supplies (failure note 'Start-up runs of the reference', section 'Start from the zero
+state') is the bench that shows the start-up circuit is needed.
 
 On the final circuits
 ---------------------
