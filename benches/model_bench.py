@@ -30,6 +30,12 @@ OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 DWELL = os.environ.get("MODEL_DWELL", "2n")
 HOLD = 4
 
+# MODEL_JOBS caps the decks that run at once, for a shared machine
+JOBS = int(os.environ.get("MODEL_JOBS", "4"))
+
+# CPU seconds of every ngspice run, by run folder
+CPU_SECONDS = {}
+
 
 class BenchError(Exception):
     pass
@@ -106,11 +112,14 @@ def simulate(folder, template, fixture, extra=""):
         (folder / name).write_text((folder.parent / name).read_text())
     write_deck(folder, template, fixture, extra)
     with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[folder.name] = usage.ru_utime + usage.ru_stime
     text = (folder / "run.log").read_text(errors="replace")
     errors = [line for line in text.splitlines() if re.match(r"\s*(Error|error:|ERROR)", line)]
-    if done.returncode != 0 or errors or "Simulation interrupted" in text:
-        raise BenchError(f"{template} failed in {folder} (exit {done.returncode}): {'; '.join(errors[:3])}")
+    if process.returncode != 0 or errors or "Simulation interrupted" in text:
+        raise BenchError(f"{template} failed in {folder} (exit {process.returncode}): {'; '.join(errors[:3])}")
     return text
 
 
@@ -251,7 +260,7 @@ def main():
     def over_temperature():
         return simulate(folder / "temperature", "benches/model_temperature.sp", "fixture_split.inc")
 
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = {name: pool.submit(job) for name, job in (("transistors", transistors), ("stages", stages),
                                                         ("temperature", over_temperature), ("noise", noise))}
         results = {}
@@ -316,13 +325,16 @@ def main():
                                     for t in gains}},
               "output_current_ma": trimmed[0],
               "code_27": printed(temperature_log, "code_27", "model_temperature"),
-              "step_pct": figures["dac_step_pct"]}
+              "step_pct": figures["dac_step_pct"],
+              "cpu_seconds": CPU_SECONDS}
     (folder / "model.json").write_text(json.dumps(record, indent=1))
 
     print(f"driver stage: Rapp Psat {figures['driver_psat_dbm']:.2f} dBm, p {driver.law.smoothness:.2f}, misfit {driver_misfit:.3f} dB")
     print(f"output stage: Rapp Psat {figures['output_psat_dbm']:.2f} dBm, p {output.law.smoothness:.2f}, misfit {output_misfit:.3f} dB")
     print(f"gain against temperature with the 27 C code: " + ", ".join(f"{t} C {g:.2f} dB" for t, g in gains.items()))
     print("noise is the small-signal .noise about the operating point, an estimate")
+    print("CPU time of the block runs: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in sorted(CPU_SECONDS.items()))
+          + f", {sum(CPU_SECONDS.values()) / 60:.2f} min in all")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
