@@ -36,6 +36,15 @@ JOBS = int(os.environ.get("MODEL_JOBS", "4"))
 # CPU seconds of every ngspice run, by run folder
 CPU_SECONDS = {}
 
+# stage sweeps with the code of a 27 C trim held, at the ends of the range
+# They start settled from their own operating point (the supply current of the first nanosecond is
+# within 0.01% of the first step's at tt), so they take one dwell of hold and leave out the -8 and -2 dB
+# steps. Both cuts moved the P1dB by under 0.02 dB and the PAE by under 0.1 point on the full sweeps at tt.
+HELD = (-40, 105)
+HELD_HOLD = 1
+HELD_OFFSETS_DB = np.array([-20, -14, -4, -1, 0, 2, 3, 5, 8, 12.0])
+TRIM = ".include benches/trim_search.inc"
+
 
 class BenchError(Exception):
     pass
@@ -92,25 +101,30 @@ def top_levels(folder):
     (folder / "fixture_split.inc").write_text(fixture.replace(dut.group(0), split_dut))
 
 
-def write_deck(folder, template, fixture, extra=""):
+def write_deck(folder, template, fixture, extra="", trim=None):
     """The bench's deck under the corner's header and netlist, with the header's parameters again at its end,
-    since the fixture's defaults come later and the last .param wins."""
+    since the fixture's defaults come later and the last .param wins. A trim include, if given, takes the
+    place of the deck's own trim search."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     params = "\n".join(line for line in header.splitlines() if line.startswith(".param"))
     title, body = (ROOT / template).read_text().split("\n", 1)
     body = body.replace(".include benches/rf_fixture.inc", f".include {fixture}")
+    if trim:
+        if body.count(TRIM) != 1:
+            raise BenchError(f"{template} does not include its trim search exactly once, so {trim} cannot replace it")
+        body = body.replace(TRIM, f".include {trim}")
     body = re.sub(r"^\.end\s*$", "", body, flags=re.M).rstrip()
     text = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
             f"{body}\n{extra}\n{params}\n.param dwell={DWELL}\n.end\n")
     (folder / "run.sp").write_text(text)
 
 
-def simulate(folder, template, fixture, extra=""):
+def simulate(folder, template, fixture, extra="", trim=None):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     for name in ("top.spice", "fixture_whole.inc", "fixture_split.inc"):
         (folder / name).write_text((folder.parent / name).read_text())
-    write_deck(folder, template, fixture, extra)
+    write_deck(folder, template, fixture, extra, trim)
     with open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -164,13 +178,13 @@ def pwl(name, node, levels_dbm, resistance):
     return f"V{name} {node} 0 PWL(\n" + "\n".join(f"+ {point}" for point in points) + " )"
 
 
-def sweep_include(folder, link, pref_dbm):
+def sweep_include(folder, link, pref_dbm, offsets=OFFSETS_DB):
     z_load, z_source = link.z_in_output, link.z_out_driver
     if z_load.real <= 0 or z_source.real <= 0:
         raise BenchError(f"a stand-in needs a positive resistance: load {z_load:.3f}, source {z_source:.3f} Ohm")
-    driver_levels = pref_dbm + OFFSETS_DB
+    driver_levels = pref_dbm + offsets
     output_levels = driver_levels + 10 * np.log10(link.driver_gain / link.mismatch)
-    lines = [f".param levels={OFFSETS_DB.size}",
+    lines = [f".param levels={offsets.size}",
              "* driver generator, 50 Ohm", pwl("AMP1", "AMP1", driver_levels, 50),
              "* output-stage generator, the driver's output impedance", pwl("AMP2", "AMP2", output_levels, z_source.real),
              "* stand-ins at 24.125 GHz",
@@ -180,15 +194,16 @@ def sweep_include(folder, link, pref_dbm):
     return driver_levels, output_levels
 
 
-def sweep_results(folder, link, driver_levels, output_levels):
-    """Power out of each stage at every step, after checking that each generator sat at its table's level."""
-    dwell, hold = measure.spice_number(DWELL), HOLD
+def sweep_results(folder, link, driver_levels, output_levels, hold=HOLD):
+    """Power out of each stage and the current of each supply (VCC, VCCO) at every step, after checking that
+    each generator sat at its table's level."""
+    dwell = measure.spice_number(DWELL)
     z_load_re, z_source_re = link.z_in_output.real, link.z_out_driver.real
     time, v = measure.parse_wrdata(folder / "sweeps.txt", ["amp1", "amp2", "b2", "sl", "p4", "icc", "icco"])
     count = len(driver_levels)
     if time[-1] < (hold + count) * dwell * (1 - 1e-3):
         raise BenchError(f"the sweep record ends at {time[-1] * 1e9:.2f} ns, short of its {count} steps")
-    driver_out, output_out, current = [], [], []
+    driver_out, output_out, supply, current = [], [], [], []
     for k in range(count):
         end = (hold + k + 1) * dwell
         inside = time <= end + 1e-15
@@ -199,12 +214,18 @@ def sweep_results(folder, link, driver_levels, output_levels):
                 raise BenchError(f"step {k} of {name} is at {level:.2f} dBm in the record, {levels[k]:.2f} dBm in its table")
         driver_out.append(measure.fundamental_power_dbm(time[inside], (v["b2"] - v["sl"])[inside], FREQUENCY, z_load_re, PERIODS))
         output_out.append(measure.fundamental_power_dbm(time[inside], v["p4"][inside], FREQUENCY, 50, PERIODS))
-        current.append(-measure.average_over_periods(time[inside], v["icc"][inside] + v["icco"][inside], FREQUENCY, PERIODS))
-    current = np.array(current[:LINEAR_STEPS])
+        supply.append([-measure.average_over_periods(time[inside], v[name][inside], FREQUENCY, PERIODS) for name in ("icc", "icco")])
+    current = np.sum(supply[:LINEAR_STEPS], axis=1)
     spread = (current.max() - current.min()) / current.mean()
     if spread > CURRENT_FLATNESS:
         raise BenchError(f"supply current moves {100 * spread:.3f} % over the first {LINEAR_STEPS} steps, so the sweep has not settled")
-    return np.array(driver_out), np.array(output_out)
+    return np.array(driver_out), np.array(output_out), np.array(supply).T
+
+
+def feeds(driver_levels, output_levels, supply, vdd):
+    """VCC feeds the driver and the bias, VCCO the output stage alone. The output stage's base current comes
+    from VCC and is counted with the driver, a share of well under 1% of the DC power."""
+    return model.Feed(driver_levels, vdd * supply[0]), model.Feed(output_levels, vdd * supply[1])
 
 
 # temperature
@@ -222,10 +243,49 @@ def temperature_gains(folder):
     return gains, currents
 
 
+def held_sweep(folder, temperature):
+    """The stage sweeps at one temperature with the code of a 27 C trim, about that temperature's own two-ports."""
+    driver, output = networks(folder / "temperature" / f"temperature_{temperature}.txt")
+    link = model.interface(driver, output)
+    run = folder / f"held_{temperature}"
+    run.mkdir(parents=True, exist_ok=True)
+    levels = sweep_include(run, link, 8 - model.small_signal_gain_db(driver, output), HELD_OFFSETS_DB)
+    text = simulate(run, "benches/model_sweeps.sp", "fixture_split.inc",
+                    extra=f".param hold={HELD_HOLD}\n.csparam held_temp={temperature}", trim="benches/trim_held.inc")
+    driver_out, output_out, supply = sweep_results(run, link, *levels, hold=HELD_HOLD)
+    return driver, output, link, levels, (driver_out, output_out, supply), text
+
+
+def held_current(text, temperature):
+    found = re.findall(rf"^held at (-?[0-9.eE+]+) C: output-stage current ([-+0-9.eE]+) mA", text, re.M)
+    if len(found) != 1 or not np.isclose(float(found[0][0]), temperature):
+        raise BenchError(f"the held sweep at {temperature} C printed {found} for its temperature and current")
+    return float(found[0][1])
+
+
+def held_figures(folder, temperature, result, code_27, currents, vdd):
+    """Model of the path at one temperature with the 27 C code, checked against the temperature runs."""
+    driver, output, link, (driver_levels, output_levels), (driver_out, output_out, supply), text = result
+    code = printed(text, "code_27", f"the held sweep at {temperature} C")
+    current = held_current(text, temperature)
+    if code != code_27 or abs(current / currents[temperature] - 1) > 0.005:
+        raise BenchError(f"the held sweep at {temperature} C has code {code:.0f} and {current:.3f} mA, the temperature "
+                         f"runs code {code_27:.0f} and {currents[temperature]:.3f} mA")
+    driver.law, driver_misfit = model.fit_rapp(driver_levels, driver_out)
+    output.law, output_misfit = model.fit_rapp(output_levels, output_out)
+    path = model.Path(driver, output)
+    _, op1db = path.p1db()
+    pae, pdc = path.pae_at_p1db(*feeds(driver_levels, output_levels, supply, vdd))
+    return {"p1db_dbm": op1db, "pae_pct": pae, "pdc_mw": 1e3 * pdc, "gain_db": path.gain_db(), "code": code,
+            "output_current_ma": current, "misfit_db": max(driver_misfit, output_misfit),
+            "driver": vars(driver.law), "output": vars(output.law)}
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "2.5"))
     folder.mkdir(parents=True, exist_ok=True)
     top_levels(folder)
 
@@ -238,7 +298,7 @@ def main():
         (run / "post.log").write_text(post.stdout + post.stderr)
         if post.returncode != 0:
             raise BenchError(f"the transistors' power sweep failed: {post.stderr.strip()[-300:]}")
-        return printed(post.stdout, "op1db_dbm", "pcomp"), printed(post.stdout, "ip1db_dbm", "pcomp")
+        return tuple(printed(post.stdout, name, "pcomp") for name in ("op1db_dbm", "ip1db_dbm", "pae_pct"))
 
     def noise():
         text = simulate(folder / "noise", "benches/model_noise.sp", "fixture_whole.inc")
@@ -254,28 +314,35 @@ def main():
         sweeps.mkdir(parents=True, exist_ok=True)
         driver_levels, output_levels = sweep_include(sweeps, link, pref)
         simulate(sweeps, "benches/model_sweeps.sp", "fixture_split.inc")
-        driver_out, output_out = sweep_results(sweeps, link, driver_levels, output_levels)
-        return driver, output, link, (driver_levels, driver_out), (output_levels, output_out), text
+        driver_out, output_out, supply = sweep_results(sweeps, link, driver_levels, output_levels)
+        return driver, output, link, (driver_levels, driver_out), (output_levels, output_out), supply, text
 
     def over_temperature():
         return simulate(folder / "temperature", "benches/model_temperature.sp", "fixture_split.inc")
 
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        jobs = {name: pool.submit(job) for name, job in (("transistors", transistors), ("stages", stages),
-                                                        ("temperature", over_temperature), ("noise", noise))}
-        results = {}
-        for name, job in jobs.items():
-            try:
-                results[name] = job.result()
-            except (BenchError, OSError, ValueError) as error:
-                raise BenchError(f"{name}: {error}") from error
+    held = list(HELD)
 
-    transistor_op1db, transistor_ip1db = results["transistors"]
-    driver, output, link, driver_sweep, output_sweep, stages_log = results["stages"]
+    def outcome(name, job):
+        try:
+            return job.result()
+        except (BenchError, OSError, ValueError) as error:
+            raise BenchError(f"{name}: {error}") from error
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        jobs = {name: pool.submit(job) for name, job in (("temperature", over_temperature), ("transistors", transistors),
+                                                        ("stages", stages), ("noise", noise))}
+        outcome("temperature", jobs["temperature"])
+        for t in held:
+            jobs[t] = pool.submit(held_sweep, folder, t)
+        results = {name: outcome(f"held sweep at {name} C" if name in held else name, job) for name, job in jobs.items()}
+
+    transistor_op1db, transistor_ip1db, transistor_pae = results["transistors"]
+    driver, output, link, driver_sweep, output_sweep, supply, stages_log = results["stages"]
     driver.law, driver_misfit = model.fit_rapp(*driver_sweep)
     output.law, output_misfit = model.fit_rapp(*output_sweep)
     path = model.Path(driver, output)
     model_ip1db, model_op1db = path.p1db()
+    model_pae, model_pdc = path.pae_at_p1db(*feeds(driver_sweep[0], output_sweep[0], supply, vdd))
     gains, currents = temperature_gains(folder / "temperature")
     temperature_log = results["temperature"]
     noise_out, noise_in = results["noise"]
@@ -288,6 +355,10 @@ def main():
         "model_ip1db_dbm": model_ip1db,
         "transistor_ip1db_dbm": transistor_ip1db,
         "model_gain_db": path.gain_db(),
+        "model_pae_pct": model_pae,
+        "transistor_pae_pct": transistor_pae,
+        "pae_error_pct": model_pae - transistor_pae,
+        "model_pdc_p1db_mw": 1e3 * model_pdc,
         "driver_psat_dbm": float(model.dbm(driver.law.psat_w)),
         "driver_smoothness": driver.law.smoothness,
         "driver_fit_misfit_db": driver_misfit,
@@ -308,6 +379,17 @@ def main():
     if len(codes) != 3 or len(trimmed) != 3 or codes[1] != codes[0] + 1:
         raise BenchError(f"the stage runs gave codes {codes} and currents {trimmed}, not a trim, one step up and a 27 C trim")
     figures["dac_step_pct"] = 100 * (trimmed[1] - trimmed[0]) / TARGET_MA
+    code_27 = printed(temperature_log, "code_27", "model_temperature")
+    held_path = {t: held_figures(folder, t, results[t], code_27, currents, vdd) for t in held}
+    if temperature == 27:
+        held_path[27] = {"p1db_dbm": model_op1db, "pae_pct": model_pae, "pdc_mw": 1e3 * model_pdc,
+                         "gain_db": path.gain_db(), "code": codes[0], "output_current_ma": trimmed[0],
+                         "misfit_db": max(driver_misfit, output_misfit), "driver": vars(driver.law), "output": vars(output.law)}
+    figures["model_p1db_cold_held_dbm"] = held_path[-40]["p1db_dbm"]
+    figures["model_pae_hot_held_pct"] = held_path[105]["pae_pct"]
+    figures["model_pae_cold_held_pct"] = held_path[-40]["pae_pct"]
+    figures["model_p1db_hot_held_dbm"] = held_path[105]["p1db_dbm"]
+    figures["held_fit_misfit_db"] = max(entry["misfit_db"] for entry in held_path.values())
     up = model.interface(*networks(folder / "temperature" / "step_up.txt"))
     figures["output_gain_per_pct_db"] = 10 * np.log10(up.output_gain / link.output_gain) / figures["dac_step_pct"]
     low, high = model.calibration_residual(figures["dac_step_pct"])
@@ -324,7 +406,8 @@ def main():
                               "s": {t: [pairs(stage.s_at()) for stage in networks(folder / "temperature" / f"temperature_{t}.txt")]
                                     for t in gains}},
               "output_current_ma": trimmed[0],
-              "code_27": printed(temperature_log, "code_27", "model_temperature"),
+              "code_27": code_27,
+              "held": {t: held_path[t] for t in sorted(held_path)},
               "step_pct": figures["dac_step_pct"],
               "cpu_seconds": CPU_SECONDS}
     (folder / "model.json").write_text(json.dumps(record, indent=1))
@@ -333,6 +416,9 @@ def main():
     print(f"output stage: Rapp Psat {figures['output_psat_dbm']:.2f} dBm, p {output.law.smoothness:.2f}, misfit {output_misfit:.3f} dB")
     print(f"gain against temperature with the 27 C code: " + ", ".join(f"{t} C {g:.2f} dB" for t, g in gains.items()))
     print("noise is the small-signal .noise about the operating point, an estimate")
+    print("model, with the code of a 27 C trim held: " + ", ".join(
+        f"{t} C P1dB {held_path[t]['p1db_dbm']:.2f} dBm PAE {held_path[t]['pae_pct']:.2f} % "
+        f"({held_path[t]['output_current_ma']:.2f} mA, code {held_path[t]['code']:.0f})" for t in sorted(held_path)))
     print("CPU time of the block runs: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in sorted(CPU_SECONDS.items()))
           + f", {sum(CPU_SECONDS.values()) / 60:.2f} min in all")
     for name, value in figures.items():

@@ -32,9 +32,14 @@ def main():
     parser.add_argument("run", help="signoff output folder, such as build/signoff/alpine_beacon")
     parser.add_argument("label", help="name of the run for the titles")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--held-only", action="store_true", help="only the model's curves with the 27 C code held")
+    parser.add_argument("--corners", nargs="+", default=CORNERS, help="corners of the held-code curves")
     args = parser.parse_args()
     spec = Path(args.run) / "spec"
     out = Path(args.out)
+    held_curves(spec, args.label, out, args.corners)
+    if args.held_only:
+        return
 
     figure, (power, efficiency) = plt.subplots(1, 2, figsize=(9, 3.6))
     for corner in CORNERS:
@@ -121,6 +126,34 @@ def model_curves(spec, label, out):
     figure.suptitle(f"Model, {label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "datasheet_model_power.png", dpi=80)
+
+
+def held_curves(spec, label, out, corners):
+    """Gain, output P1dB and PAE at P1dB against temperature, the code of a 27 C calibration held."""
+    figure, (gain, power, efficiency) = plt.subplots(1, 3, figsize=(10, 3.4))
+    for corner in corners:
+        path = spec / "model" / corner / "model.json"
+        if not path.exists():
+            raise SystemExit(f"{path} is missing, so the held-code curves of {corner} cannot be drawn")
+        record = json.loads(path.read_text())
+        if "held" not in record:
+            raise SystemExit(f"{path} has no held-code figures")
+        gains = {int(t): g for t, g in record["temperature"]["gain_db"].items()}
+        held = {int(t): figures for t, figures in record["held"].items()}
+        line, = gain.plot(sorted(gains), [gains[t] for t in sorted(gains)], marker=".", label=corner)
+        for axis, name in ((power, "p1db_dbm"), (efficiency, "pae_pct")):
+            axis.plot(sorted(held), [held[t][name] for t in sorted(held)], marker="o", color=line.get_color(), label=corner)
+    power.axhline(6, color="grey", linestyle="--", linewidth=0.8)
+    efficiency.axhline(8, color="grey", linestyle="--", linewidth=0.8)
+    gain.set(xlabel="temperature (C)", ylabel="S21 at 24.125 GHz (dB)", title="Small-signal gain")
+    power.set(xlabel="temperature (C)", ylabel="output P1dB (dBm)", title="Output P1dB (limit dashed)")
+    efficiency.set(xlabel="temperature (C)", ylabel="PAE at P1dB (%)", title="PAE at P1dB (limit dashed)")
+    for axis in (gain, power, efficiency):
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    figure.suptitle(f"Model with the code of a 27 C calibration held, {label}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / "datasheet_held.png", dpi=80)
 
 
 if __name__ == "__main__":

@@ -131,9 +131,9 @@ def test_temperature_runs_must_cover_the_range(tmp_path):
         bench.temperature_gains(tmp_path)
 
 
-def synthetic_sweep(folder, bench, link, driver_levels, output_levels, offset_db=0.0):
+def synthetic_sweep(folder, bench, link, driver_levels, output_levels, offset_db=0.0, hold=None):
     """A sweeps.txt whose generators follow the tables, the second one offset_db off, with linear stages."""
-    dwell, hold, frequency = 2e-9, bench.HOLD, model.F0
+    dwell, hold, frequency = 2e-9, bench.HOLD if hold is None else hold, model.F0
     time = np.arange(0, (hold + len(driver_levels)) * dwell + 1e-15, 2e-12)
     step = np.clip(((time - 1e-15) // dwell).astype(int) - hold, 0, len(driver_levels) - 1)
     amp1 = np.sqrt(8 * 50 * model.watt(driver_levels[step]))
@@ -151,8 +151,80 @@ def test_sweep_step_off_its_table_fails(tmp_path):
     driver_levels = -40 + bench.OFFSETS_DB
     output_levels = driver_levels + 14
     synthetic_sweep(tmp_path, bench, link, driver_levels, output_levels)
-    driver_out, output_out = bench.sweep_results(tmp_path, link, driver_levels, output_levels)
+    driver_out, output_out, supply = bench.sweep_results(tmp_path, link, driver_levels, output_levels)
     assert len(driver_out) == len(output_out) == len(driver_levels)
+    assert supply[0] == pytest.approx(0.02) and supply[1] == pytest.approx(0.016)
     synthetic_sweep(tmp_path, bench, link, driver_levels, output_levels, offset_db=0.3)
     with pytest.raises(bench.BenchError, match="in its table"):
+        bench.sweep_results(tmp_path, link, driver_levels, output_levels)
+
+
+def test_pae_at_p1db_known_answer():
+    # A matched, linear driver hands the output stage exactly g1 times the input, so the output feed is
+    # read at that level and the driver feed at the input.
+    output_law = model.Rapp(gain=100.0, psat_w=0.01, smoothness=2.0)
+    path = model.Path(matched_stage("driver", 20.0, model.Rapp(20.0, 1e3, 2.0)), matched_stage("output", 100.0, output_law))
+    pin, pout = path.p1db()
+    drive = pin + 10 * np.log10(20.0)
+    assert path.output_drive_dbm(pin) == pytest.approx(drive, abs=1e-3)
+    driver_feed = model.Feed([-60.0, 0.0], [0.015, 0.015])
+    output_feed = model.Feed([drive - 10, drive + 10], [0.030, 0.050])
+    pae, pdc = path.pae_at_p1db(driver_feed, output_feed)
+    assert pdc == pytest.approx(0.015 + 0.040, rel=1e-4)
+    assert pae == pytest.approx(100 * (model.watt(pout) - model.watt(pin)) / 0.055, rel=1e-6)
+    assert 10 < pae < 20
+
+
+def test_feed_refuses_garbled_steps_and_levels_outside():
+    with pytest.raises(ValueError):
+        model.Feed([-30.0, -20.0, np.nan], [0.05, 0.05, 0.05])
+    with pytest.raises(ValueError):
+        model.Feed([-20.0, -30.0], [0.05, 0.05])
+    with pytest.raises(ValueError):
+        model.Feed([-30.0, -20.0], [0.05])
+    with pytest.raises(ValueError):
+        model.Feed([-30.0, -20.0], [0.05, -0.01])
+    with pytest.raises(ValueError, match="outside"):
+        model.Feed([-30.0, -20.0], [0.05, 0.06]).at(-10.0)
+
+
+def test_held_sweep_needs_its_temperature_and_current(tmp_path):
+    bench = load_bench()
+    assert bench.held_current("held at -4.000000e+01 C: output-stage current 15.25 mA\n", -40) == pytest.approx(15.25)
+    with pytest.raises(bench.BenchError):
+        bench.held_current("held at 105 C: output-stage current 17.2 mA\n", -40)
+    with pytest.raises(bench.BenchError):
+        bench.held_current("code_27 = 17\n", 105)
+
+
+def test_held_sweep_without_its_record_fails(tmp_path):
+    bench = load_bench()
+    with pytest.raises(OSError):
+        bench.held_sweep(tmp_path, -40)
+
+
+def test_trim_include_must_be_found(tmp_path, monkeypatch):
+    bench = load_bench()
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=2.5\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    bench.write_deck(tmp_path, "benches/model_sweeps.sp", "fixture_split.inc", trim="benches/trim_held.inc")
+    deck = (tmp_path / "run.sp").read_text()
+    assert ".include benches/trim_held.inc" in deck and "trim_search.inc" not in deck
+    garbled = tmp_path / "garbled.sp"
+    garbled.write_text("* deck\n.control\n.include benches/trim_serach.inc\ntran 1p 1n\n.endc\n.end\n")
+    with pytest.raises(bench.BenchError, match="exactly once"):
+        bench.write_deck(tmp_path, garbled, "fixture_split.inc", trim="benches/trim_held.inc")
+
+
+def test_held_sweep_reads_its_own_hold(tmp_path):
+    bench = load_bench()
+    link = model.Interface(z_out_driver=30 + 7j, z_in_output=4 - 15j, driver_gain=10.0, output_gain=130.0, mismatch=0.4)
+    driver_levels = -40 + bench.HELD_OFFSETS_DB
+    output_levels = driver_levels + 14
+    synthetic_sweep(tmp_path, bench, link, driver_levels, output_levels, hold=bench.HELD_HOLD)
+    driver_out, _, _ = bench.sweep_results(tmp_path, link, driver_levels, output_levels, hold=bench.HELD_HOLD)
+    assert driver_out - driver_levels == pytest.approx(np.full(driver_levels.size, driver_out[0] - driver_levels[0]), abs=0.01)
+    with pytest.raises(bench.BenchError):
         bench.sweep_results(tmp_path, link, driver_levels, output_levels)

@@ -1,4 +1,4 @@
-"""Behavioural model of the transmit path: stage two-ports, AM-AM laws, gain over temperature, trim residual."""
+"""Behavioural model of the transmit path: stage two-ports, AM-AM laws, DC power, gain over temperature, trim residual."""
 from dataclasses import dataclass
 
 import numpy as np
@@ -187,6 +187,46 @@ class Path:
             raise ValueError("the path does not reach 1 dB compression between -80 and 40 dBm")
         pin = optimize.brentq(compression, low, high, xtol=1e-6)
         return float(pin), float(dbm(self.pout_w(watt(pin), frequency)))
+
+    def output_drive_dbm(self, pin_dbm, frequency=F0):
+        """Power available to the output stage from the driver, for an available input power."""
+        first, _, link = self.laws(frequency)
+        return float(dbm(first.pout(watt(pin_dbm)) / link.mismatch))
+
+    def pae_at_p1db(self, driver_feed, output_feed, frequency=F0):
+        """Power-added efficiency in percent at the output 1 dB point, and the DC power there in W.
+
+        Each stage draws the DC power of its own drive sweep at the power available at its input, the
+        driver from the generator and the output stage from the driver.
+        """
+        pin_dbm, pout_dbm = self.p1db(frequency)
+        pdc = driver_feed.at(pin_dbm) + output_feed.at(self.output_drive_dbm(pin_dbm, frequency))
+        return float(100 * (watt(pout_dbm) - watt(pin_dbm)) / pdc), pdc
+
+
+# DC power of a stage under drive
+
+@dataclass
+class Feed:
+    """DC power drawn for one stage against the power available at its input, step by step from its sweep."""
+    levels_dbm: np.ndarray
+    power_w: np.ndarray
+
+    def __post_init__(self):
+        self.levels_dbm = np.asarray(self.levels_dbm, dtype=float)
+        self.power_w = np.asarray(self.power_w, dtype=float)
+        if self.levels_dbm.shape != self.power_w.shape or self.levels_dbm.ndim != 1 or self.levels_dbm.size < 2:
+            raise ValueError("a feed needs at least two steps, each with a level and a DC power")
+        if not (np.all(np.isfinite(self.levels_dbm)) and np.all(np.isfinite(self.power_w))):
+            raise ValueError("a feed's levels and DC powers must be finite")
+        if np.any(np.diff(self.levels_dbm) <= 0) or np.any(self.power_w <= 0):
+            raise ValueError("a feed's levels must rise and its DC power must be positive")
+
+    def at(self, level_dbm):
+        if not self.levels_dbm[0] <= level_dbm <= self.levels_dbm[-1]:
+            raise ValueError(f"{level_dbm:.2f} dBm lies outside the sweep's {self.levels_dbm[0]:.2f} to "
+                             f"{self.levels_dbm[-1]:.2f} dBm")
+        return float(np.interp(level_dbm, self.levels_dbm, self.power_w))
 
 
 # gain over temperature after one calibration

@@ -1,0 +1,10 @@
+* trim search at 27 C, then the code held at the temperature held_temp of the deck
+option temp=27
+reset
+.include benches/trim_search.inc
+let code_27 = trim_code
+print code_27
+option temp=$&held_temp
+op
+let iq_ma = -1000*i(vvcco)
+echo held at $&held_temp C: output-stage current $&iq_ma mA
