@@ -2,6 +2,9 @@
 * The model bench runs it with the split fixture, in which XDUT brings out B2 (match_inter's side) and
 * B2C (the output stage's base and its bias feed).
 .include benches/rf_fixture.inc
+* 1 TOhm from every node to ground, as in the sweeps. Without it the trim search's operating point
+* fails at slow_cold, after gmin and source stepping.
+.options rshunt=1e12
 
 * driver stage from RFIN to B2, output stage from B2C to RFOUT
 VP1 P1 0 dc 0 ac 1 portnum 1 z0 50

@@ -119,7 +119,9 @@ The `model` bench of the models configuration builds the Python model of the tra
 (`python/alpine_beacon/model.py`: stage two-ports through scikit-rf, Rapp compression fitted to each
 stage's own drive sweep, gain against temperature, the trim residual) from block runs at each corner,
 runs one power sweep of the whole path on the transistors, and prints the difference of their output
-P1dB, with the noise floor from `.noise` as an estimate.
+P1dB, with the noise floor from `.noise` as an estimate. It also repeats the stage sweeps at -40 and
+105 C with the code of a 27 C trim held, for the model's P1dB and PAE after one calibration (rows
+`op1db_cold_held` and `pae_hot_held`). `MODEL_JOBS` caps how many of its decks run at once (4 unless set).
 The build also takes the SAR controller through the stock OpenROAD flow (`make flow`, about a
 minute with two threads: 55 s in the clean-clone CI run of commit f025399) into `build/flow/`. The `flow` bench times the routed block one Liberty corner at a
 time, and the `logic` bench runs the testbench on the RTL and on the routed netlist.

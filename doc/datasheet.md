@@ -157,6 +157,45 @@ sensitivity that the bench measures one code step up, and its Psat follows the s
 since its swing is current-limited. The model was checked against the transistors only on output
 P1dB at each corner's own calibrated bias.
 
+The code found at power-up is held while the die warms or cools, so the model also gives the output
+P1dB and the PAE at P1dB at -40 and 105 C with the code that a calibration at 27 C finds at the
+corner's process and supply. For each of the two temperatures the bench reruns the stage sweep deck,
+which first trims at 27 C and then holds the code at that temperature, with stand-ins and levels from
+that temperature's own two-ports. These sweeps start from their own operating point, so they hold the
+first level for one dwell instead of four and leave out the -8 and -2 dB steps. On the full sweeps at
+tt the cuts moved the P1dB by under 0.02 dB and the PAE by under 0.1 point. The DC power under drive
+comes from the same sweeps. VCC feeds the driver and the bias, VCCO the output stage alone, so the
+model takes the driver's DC power at the input level and the output stage's at the power that the
+driver hands it. At the corner's own temperature the same reading gives the model's PAE, which is
+set against the transistors' in the table. The bench checks that each held sweep found the code of
+the temperature runs and draws the output-stage current that they give at its temperature.
+
+| Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
+|---|---|---|---|---|---|
+| Output P1dB at -40 C, code held (dBm) | 8.87 | not run | 8.68 | 8.25 | at least 6 |
+| Output P1dB at 105 C, code held (dBm) | 8.18 | not run | 7.39 | 7.29 | |
+| PAE at P1dB at -40 C, code held (%) | 14.82 | not run | 15.61 | 11.67 | |
+| PAE at P1dB at 105 C, code held (%) | 11.16 | not run | 10.47 | 8.06 | at least 8 |
+| Output-stage current at -40 and 105 C, code held (mA) | 15.25, 17.24 | not run | 14.58, 16.08 | 16.05, 18.67 | |
+| Model PAE at the corner (%) | 13.51 | not run | 10.44 | 11.72 | |
+| Transistors' PAE at the corner (%) | 12.36 | not run | 10.33 | 11.04 | |
+
+These figures come from the model, on stage runs with the drawn core extracted and the other blocks
+from their schematics, except the transistors' PAE, which is the bench's own power sweep of the whole
+path (extracted). They were made by `signoff sim signoff/alpine_beacon.toml model --corner CORNER
+--at lgnd=0 -j 1` with `MODEL_JOBS=2`, on commit 1a6d48a at tt and fast_cold and on commit 91aa1c9
+at slow_hot, and not by the CI run named at the top. The later commit only adds 1 TOhm shunts to the
+temperature deck, without which the -40 C operating point fails at slow_hot. At slow_cold the stage
+deck's operating point failed in the same way on commit 91aa1c9, so that corner has no bench figures
+yet. The same shunts were then added to the stage deck, and slow_cold was not rerun.
+The ground inductance `lgnd` was set to 0 because the present RF path is not stable at every corner
+with its 10 pH default, and at tt the driver's sweep expands instead of compressing with it (failure
+note "Driver sweep short of compression with the 10 pH ground"). The figures will move with the
+rework of the RF path. The model's PAE reads 1.1 points high at tt and 0.7 points high at fast_cold, in step with its
+P1dB. At fast_cold the PAE at 105 C clears its 8% by less than that error, so the transistors may
+well miss it there. The two held sweeps cost 7.4 CPU-minutes at tt, against 12.2 for the
+bench's other runs.
+
 The output noise at 24.125 GHz comes from `.noise` of the whole path about its trimmed operating point
 with 50 Ohm at both ports, and the noise figure takes the source resistor at the corner's
 temperature. ngspice has no periodic noise analysis, so these are estimates that leave out noise
@@ -179,12 +218,15 @@ folded by the large-signal swing.
 
 ![Output power against input power over temperature and mismatch after calibration (model)](datasheet_model_power.png)
 
+![Gain, output P1dB and PAE against temperature with the code of a 27 C calibration held, at tt (model, `signoff sim signoff/alpine_beacon.toml model --corner tt --at lgnd=0` on commit 1a6d48a)](datasheet_held.png)
+
 The small-signal gain peaks inside the band at every corner, bond and lead. The bump near 2 GHz is the
 ballast bypass corner. The model's Pout curves at tt take -40, 27 and 105 C with the code of the 27 C
 calibration, each at the calibrated current error of the mismatch samples' extremes (-1.8 and +5.0%)
 and at none. With the code held, the gain falls by 4.2 to 5.2 dB from -40 to 105 C over the corners.
 Every plot is written by `scripts/datasheet_plots.py` from the folder of the run named above, and
-each names its source in its title.
+each names its source in its title, except the held-code plot, which comes from the tt run named in
+its caption (`scripts/datasheet_plots.py RUN LABEL --held-only --corners tt_lgnd_0.0`).
 
 ## Drawn output core
 
@@ -207,6 +249,7 @@ open cases, each with its full reason in the open list `signoff/pending`, are th
 |---|---|
 | Gain drift after one calibration at 27 C (stretch row) | 2.23 dB at tt against 2 dB (model). The code is held, and the output-stage current rises from 15.25 to 17.24 mA over the range, which does not hold the gain. |
 | Planted fault `core_bypass_1pf` | a listed miss, since the present design tolerates a 1 pF bypass (least K 2.45 over its 36 points) |
+| PAE at 105 C with the 27 C code held, fast_cold | 8.06% against 8% (model), a margin smaller than the model's PAE error at that corner (+0.68 points). Not yet a CI figure. |
 | PAE at five times the power sweep's dwell | 0.17 points higher at slow_hot than with CI's 2 ns steps, against the 0.1 asked |
 | Start-up at the crossing of fast passives and slow bipolars | the 1 ms ramp stalls in the solver, at a point that moves with the step size |
 | A start-up test that needs the start-up circuit | not built: the copy with its start-up device held off also starts in the ramp |
