@@ -59,8 +59,9 @@ ground-sweep: build
 	$(PYTHON) scripts/ground_sweep.py $(CONFIG) --corners $(GROUND_CORNERS) --lgnd 0,5p,15p --out build/ground_sweep
 
 # the calibration's 20 mismatch samples at the three extreme corners
+MISMATCH_JOBS ?= $(JOBS)
 mismatch-corners: build
-	-signoff sim $(CONFIG) calib --corner slow_cold,slow_hot,fast_cold --samples 20 -j $(JOBS) --out build/mismatch_corners
+	-signoff sim $(CONFIG) calib --corner slow_cold,slow_hot,fast_cold --samples 20 -j $(MISMATCH_JOBS) --out build/mismatch_corners
 	$(PYTHON) scripts/mismatch_corners.py build/mismatch_corners
 
 # design review DR3: comparator threshold through the real Rs and Rref, 10 and 20 MHz strobes

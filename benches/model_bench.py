@@ -84,12 +84,15 @@ def top_levels(folder):
         elif tokens and tokens[0].upper() == "XMIR" and tokens[6] == "B2":
             tokens[6] = "B2C"
             line, _ = " ".join(tokens), moved.add("feed")
+        elif tokens and tokens[0].upper() == "XFBO" and tokens[2] == "B2":
+            tokens[2] = "B2C"
+            line, _ = " ".join(tokens), moved.add("feedback")
         elif tokens and tokens[0].startswith("X") and "B2" in tokens[1:] and tokens[0].upper() != "XMINT":
             raise BenchError(f"the split does not know the line '{line}' on B2")
         split_lines.append(line)
     split = "\n".join(split_lines).replace(".ends alpine_beacon_analog", ".ends alpine_beacon_split")
-    if moved != {"core", "feed"} or "B2 B2C" not in split:
-        raise BenchError("the top level no longer has XCORE and XMIR on B2 as the split expects")
+    if moved != {"core", "feed", "feedback"} or "B2 B2C" not in split:
+        raise BenchError("the top level no longer has XCORE, XMIR and XFBO on B2 as the split expects")
     (folder / "top.spice").write_text(whole + "\n\n" + split + "\n")
 
     fixture = (ROOT / "benches/rf_fixture.inc").read_text().replace(".include spice/alpine_beacon.spice", ".include top.spice")
@@ -188,7 +191,7 @@ def sweep_include(folder, link, pref_dbm, offsets=OFFSETS_DB):
              "* driver generator, 50 Ohm", pwl("AMP1", "AMP1", driver_levels, 50),
              "* output-stage generator, the driver's output impedance", pwl("AMP2", "AMP2", output_levels, z_source.real),
              "* stand-ins at 24.125 GHz",
-             f"RSL B2 SL {z_load.real:.6e}", reactance_line("SL", "SL", "0", z_load.imag),
+             f"RSL B2 SL {z_load.real:.6e}", reactance_line("SL", "SL", "PADDLE", z_load.imag),
              f"RS2 SRC2 S2A {z_source.real:.6e}", reactance_line("S2", "S2A", "S2B", z_source.imag)]
     (folder / "sweep.inc").write_text("\n".join(lines) + "\n")
     return driver_levels, output_levels

@@ -12,10 +12,10 @@
 BRF1 SRC1 0 V = v(amp1)*sin(6.283185307*24.125e9*time)
 RSRC1 SRC1 P1 50
 LB1 P1 RFIN {lbond}
-RDC1 B2 0 10meg
+RDC1 B2 PADDLE 10meg
 
 * output stage: generator with the driver's output impedance, through a DC block into B2C
-BRF2 SRC2 0 V = v(amp2)*sin(6.283185307*24.125e9*time)
+BRF2 SRC2 PADDLE V = v(amp2)*sin(6.283185307*24.125e9*time)
 CDC2 S2B B2C 10n
 LB2 RFOUT P4 {lbond}
 RLOAD P4 0 50

@@ -7,11 +7,12 @@
 .options rshunt=1e12
 
 * driver stage from RFIN to B2, output stage from B2C to RFOUT
+* The ports between the stages sit on the die, so they return to its ground PADDLE.
 VP1 P1 0 dc 0 ac 1 portnum 1 z0 50
 LB1 P1 RFIN {lbond}
-VP2 B2 0 dc 0 ac 0 portnum 2 z0 50
+VP2 B2 PADDLE dc 0 ac 0 portnum 2 z0 50
 * the output-stage base keeps its bias behind an ideal DC block, 0.7 mOhm at 24 GHz
-VP3 P3 0 dc 0 ac 0 portnum 3 z0 50
+VP3 P3 PADDLE dc 0 ac 0 portnum 3 z0 50
 CDC3 P3 B2C 10n
 VP4 P4 0 dc 0 ac 0 portnum 4 z0 50
 LB2 RFOUT P4 {lbond}

@@ -5,6 +5,7 @@
 .include match_inter.spice
 .include pa_core.spice
 .include match_out.spice
+.include out_feedback.spice
 .include bias_mirror.spice
 .include ptat_ref.spice
 .include cal_dac.spice
@@ -23,6 +24,7 @@ XDRV B1 C1 VCC VSS BYPD pa_driver
 XMINT C1 B2 VCC VSS match_inter
 XCORE B2 C2 VCC VSS BYPO BREP REPC pa_core
 XMOUT C2 RFOUT VCCO VSS match_out
+XFBO C2 B2 VSS out_feedback
 
 * bias and trim
 XREF VCC VSS VBP ptat_ref

@@ -2,8 +2,9 @@
 .subckt match_inter IN OUT VCC VSS
 * collector feed from VCC, resonating the driver's output capacitance in the band
 XLC IN VCC ind_q15 l=0.612n
-* 260 Ohm across the feed damps the interstage, which keeps K above 4 at every corner and lead
-XRDMP IN VCC VSS rppd w=2u l=1.74u
+* 600 Ohm across the feed damps the interstage. 260 Ohm asked 15% more current swing of the driver
+* for the same output power.
+XRDMP IN VCC VSS rppd w=2u l=4.397u
 * 0.72 pF DC block, with the 118 fF shunt below it turning the driver load down to the 16-unit input
 XCS IN N1 cap_cmim w=21.87u l=21.87u
 * low-frequency loss across the DC block, 440 Ohm behind 4 times its capacitance

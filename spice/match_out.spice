@@ -9,4 +9,9 @@ XCS IN PAD cap_cmim w=5.84u l=5.84u
 XRD IN ND VSS rppd w=1u l=19.6u
 XCD ND PAD cap_cmim w=11.68u l=11.68u
 XWP PAD VSS cparasitic c=10f
+* 50 Ohm behind 3 nH terminates the pad below the band, where the series capacitor leaves the port
+* almost lossless and K fell under 1 near 15 GHz with 10 pH of common ground. In the band it takes
+* about 0.1 dB.
+XRAB PAD AB VSS rppd w=3.97u l=0.5u
+XLAB AB VSS ind_q15 l=3n
 .ends match_out
