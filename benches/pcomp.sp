@@ -7,17 +7,25 @@
 * The first level is held for 4 dwells before its own. A hold of 24 dwells gave the same P1dB at
 * slow_hot within 0.003 dB. The hold scales with the dwell, so that a slower copy of the sweep is
 * slower throughout.
-.param hold=4 dwell=2n pref=-20
+.param hold=4 dwell=2n pref=-20 gain_ac=0
 
 * 1 TOhm from every node to ground. Without it the first operating point of the trim search at
 * fast_cold fails, after gmin and source stepping, on a NaN from the HBTs' thermal limiting.
 .options rshunt=1e12
+
+* trapezoidal integration, steps of at most 0.5 ps
+* Gear damps the 24 GHz tone unless its steps are far shorter, and trap with 2 ps steps shifts the matches'
+* resonances. This line follows signoff's own options in the run's deck, so it wins.
+.options method=trap
+
 VSETTLE SETTLE 0 {hold*dwell*1e9}
 RSETTLE SETTLE 0 1k
 VDWELL DWELL 0 {dwell*1e9}
 RDWELL DWELL 0 1k
 VPREF PREF 0 {pref}
 RPREF PREF 0 1k
+VGAINAC GAINAC 0 {gain_ac}
+RGAINAC GAINAC 0 1k
 
 * generator: 50 Ohm source whose EMF steps through the levels, with an AC source for the gain estimate
 VAMP AMP 0 PWL(
@@ -43,7 +51,7 @@ LB1 P1 RFIN {lbond}
 LB2 RFOUT P2 {lbond}
 RLOAD P2 0 50
 
-.save v(p2) v(amp) i(vvcc) i(vvcco) i(vvddd) v(settle) v(dwell) v(pref)
+.save v(p2) v(amp) i(vvcc) i(vvcco) i(vvddd) v(settle) v(dwell) v(pref) v(gainac)
 .save v(xdut.repc) v(iref) v(c4l) v(c3l) v(c2l) v(c1l) v(c0l) v(offn)
 .save v(xdut.b1) v(xdut.c1) v(xdut.b2) v(xdut.c2)
 .save v(xdut.xcore.cbb) v(xdut.xcore.x1) v(xdut.xcore.bi1)
@@ -52,16 +60,19 @@ RLOAD P2 0 50
 .control
 .include benches/trim_search.inc
 
-* levels from the small-signal gain
+* levels from the small-signal gain, which the post script also compares with the lowest step
 ac lin 1 24.125G 24.125G
-let level = 8 - db(2*v(p2))
+let gain_ac_db = db(2*v(p2))
+let level = 8 - gain_ac_db
 set level_value = "$&level"
+set gain_value = "$&gain_ac_db"
 alterparam pref = $level_value
+alterparam gain_ac = $gain_value
 reset
 op
 let stop = 1e-9*(v(settle) + 14*v(dwell))
 set stop_time = "$&stop"
-tran 1p $stop_time 0 2p
-wrdata pcomp.txt v(p2) v(amp) i(vvcc) i(vvcco) i(vvddd) v(xdut.b1) v(xdut.c1) v(xdut.b2) v(xdut.c2) v(xdut.xcore.cbb) v(xdut.xcore.x1) v(xdut.xcore.bi1) v(xdut.xdrv.cbb) v(xdut.xdrv.x1) v(xdut.xdrv.bi1) v(settle) v(dwell) v(pref)
+tran 0.5p $stop_time 0 0.5p
+wrdata pcomp.txt v(p2) v(amp) i(vvcc) i(vvcco) i(vvddd) v(xdut.b1) v(xdut.c1) v(xdut.b2) v(xdut.c2) v(xdut.xcore.cbb) v(xdut.xcore.x1) v(xdut.xcore.bi1) v(xdut.xdrv.cbb) v(xdut.xdrv.x1) v(xdut.xdrv.bi1) v(settle) v(dwell) v(pref) v(gainac)
 .endc
 .end

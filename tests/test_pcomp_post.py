@@ -57,7 +57,7 @@ def test_pdc_spread_needs_two_linear_steps():
 
 # whole post script on a synthetic record
 
-def synthetic_record(folder, drift=0.0, truncate=False):
+def synthetic_record(folder, drift=0.0, truncate=False, gain_ac=20.0):
     """A linear 20 dB stage ahead of a hard clip at 1 V, with an ideal 2.375 V supply."""
     settle, dwell, pref = 4e-9, 1e-9, -20.0
     levels = pref + pcomp.OFFSETS_DB
@@ -77,6 +77,7 @@ def synthetic_record(folder, drift=0.0, truncate=False):
         "core_cbb": 0 * time, "core_x": 0 * time, "core_b": 0 * time,
         "drv_cbb": 0 * time, "drv_x": 0 * time, "drv_b": 0 * time,
         "settle": 0 * time + 1e9 * settle, "dwell": 0 * time + 1e9 * dwell, "pref": 0 * time + pref,
+        "gain_ac": 0 * time + gain_ac,
     }
     table = np.column_stack([np.column_stack([time, columns[name]]) for name in pcomp.NAMES])
     np.savetxt(folder / "pcomp.txt", table)
@@ -98,6 +99,37 @@ def test_post_script_on_a_clipping_stage(tmp_path, capsys):
     assert float(printed["op1db_dbm"]) == pytest.approx(clip_p1db_dbm(), abs=0.15)
     assert float(printed["ip1db_dbm"]) == pytest.approx(clip_p1db_dbm() - 19.0, abs=0.15)
     assert float(printed["pdc_p1db_mw"]) == pytest.approx(2 * 2.375 * 20, rel=1e-3)
+
+
+@pytest.mark.parametrize("gain_ac, error", [(20.0, 0.0), (20.3, -0.3), (19.8, 0.2)])
+def test_post_script_gain_error_against_the_ac_gain(tmp_path, capsys, gain_ac, error):
+    synthetic_record(tmp_path, gain_ac=gain_ac)
+    pcomp.main(tmp_path, 2.375, 1.14)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    # linear resampling of 32 samples a period loses 0.028 dB of the tone
+    assert float(printed["gain_ac_db"]) == pytest.approx(gain_ac, abs=1e-4)
+    assert float(printed["step_gain_db"]) == pytest.approx(20.0 - 0.028, abs=0.005)
+    assert float(printed["gain_error_db"]) == pytest.approx(error - 0.028, abs=0.005)
+
+
+def test_gain_error_from_the_lowest_step():
+    gain, error = pcomp.gain_error(np.array([-40.0, -30.0]), np.array([-14.5, -5.0]), 25.3)
+    assert gain == pytest.approx(25.5)
+    assert error == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("gain_ac", [0.0, float("nan")])
+def test_gain_error_needs_the_ac_gain(gain_ac):
+    with pytest.raises(ValueError, match="no small-signal gain"):
+        pcomp.gain_error(np.array([-40.0]), np.array([-20.0]), gain_ac)
+
+
+def test_post_script_refuses_a_record_without_the_ac_gain(tmp_path):
+    synthetic_record(tmp_path)
+    table = np.loadtxt(tmp_path / "pcomp.txt")
+    np.savetxt(tmp_path / "pcomp.txt", table[:, :-2])
+    with pytest.raises(ValueError):
+        pcomp.main(tmp_path, 2.375, 1.14)
 
 
 def test_post_script_refuses_a_drifting_supply(tmp_path):

@@ -12,7 +12,7 @@ FREQUENCY = 24.125e9
 PERIODS = 24
 SUPPLIES = ("icc", "icco", "iddd")
 NAMES = ["p2", "amp", "icc", "icco", "iddd", "b1", "c1", "b2", "c2",
-         "core_cbb", "core_x", "core_b", "drv_cbb", "drv_x", "drv_b", "settle", "dwell", "pref"]
+         "core_cbb", "core_x", "core_b", "drv_cbb", "drv_x", "drv_b", "settle", "dwell", "pref", "gain_ac"]
 
 # levels of the deck's generator, in dB from its reference level pref
 OFFSETS_DB = np.array([-22, -19, -16, -4, -2, -1, 0, 1, 2, 3, 5, 8, 12, 16.0])
@@ -41,10 +41,21 @@ def pdc_spread(pin, pdc, pin_p1db, backoff=LINEAR_BACKOFF_DB):
     return float((values.max() - values.min()) / values.mean()), int(linear.sum())
 
 
+def gain_error(pin, pout, gain_ac):
+    """Gain of the lowest step, and how far it lies from the small-signal gain."""
+    if not np.isfinite(gain_ac) or gain_ac == 0:
+        raise ValueError(f"the deck passed no small-signal gain ({gain_ac})")
+    gain = float(pout[0] - pin[0])
+    return gain, gain - gain_ac
+
+
 def main(folder, vdd, vddd):
     time, v = measure.parse_wrdata(folder / "pcomp.txt", NAMES)
     settle, dwell = 1e-9 * np.median(v["settle"]), 1e-9 * np.median(v["dwell"])
     levels = np.median(v["pref"]) + OFFSETS_DB
+    gain_ac = float(np.median(v["gain_ac"]))
+    if np.ptp(v["gain_ac"]) > 1e-9:
+        raise ValueError("the small-signal gain probe is not constant over the record")
     ends = step_ends(time, settle, dwell, levels.size)
     print(f"sweep: {levels[0]:.2f} to {levels[-1]:.2f} dBm available, settle {1e9 * settle:.1f} ns, dwell {1e9 * dwell:.1f} ns")
 
@@ -88,6 +99,10 @@ def main(folder, vdd, vddd):
     print(f"pae_pct = {pae:.4f}")
     print(f"pdc_p1db_mw = {1e3 * pdc_p1db:.4f}")
     print(f"psat_dbm = {pout.max():.4f}")
+    step_gain, error = gain_error(pin, pout, gain_ac)
+    print(f"gain_ac_db = {gain_ac:.4f}")
+    print(f"step_gain_db = {step_gain:.4f}")
+    print(f"gain_error_db = {error:.4f}")
     print(f"driver_compression_db = {20 * np.log10(np.interp(pin_p1db, pin, driver) / driver[0]):.4f}")
 
     # the driver's own 1 dB point against the cascade's, both as available input power
