@@ -69,7 +69,7 @@ calib-20mhz: build
 pae-code-high: build
 	signoff sim $(CONFIG) pcomp --corner slow_hot --at trim_offset=1
 
-# the model bench at slow_hot with every step of its power sweeps doubled, against CI's steps
+# the model bench at slow_hot with every step of its stage sweeps doubled, against CI's steps
 model-dwell: build
 	mkdir -p build/model_dwell
 	-signoff sim $(CONFIG) model --corner slow_hot --out build/model_dwell/ci > build/model_dwell/ci.log 2>&1
@@ -104,19 +104,24 @@ driver-sweep: build $(foreach corner,$(DRIVER_CORNERS),$(DRIVER_RUNS)/cascade_$(
 	done
 
 # pcomp at slow_hot with five times the dwell of each step, beside the sweep that CI runs
-# The slow copy takes about 45 minutes, longer than signoff allows the bench, so it is run as a copy
+# The slow copy takes about an hour, longer than signoff allows the bench, so it is run as a copy
 # of the CI run's deck with the dwell raised.
+PCOMP_DWELL := 4n
+PCOMP_DWELL_LONG := 20n
+
 pcomp-dwell: build
+	grep -q '^\.param hold=[0-9]* dwell=$(PCOMP_DWELL) ' benches/pcomp.sp || \
+	  { echo "pcomp-dwell: benches/pcomp.sp does not step by $(PCOMP_DWELL)"; exit 1; }
 	rm -rf build/pcomp_dwell
 	-signoff sim $(CONFIG) pcomp --corner slow_hot -j 1 --out build/pcomp_dwell/ci
 	run=$$(dirname build/pcomp_dwell/ci/spec/pcomp/*/run.sp); long=build/pcomp_dwell/long; \
 	mkdir -p $$long && cp -P $$run/cells.spice $$run/cosim* $$long/ && cp scripts/spiceinit $$long/.spiceinit && \
-	sed 's/^\.end$$/.param dwell=10n\n.end/' $$run/run.sp > $$long/run.sp && \
+	sed 's/^\.end$$/.param dwell=$(PCOMP_DWELL_LONG)\n.end/' $$run/run.sp > $$long/run.sp && \
 	(cd $$long && ngspice -b run.sp > run.log 2>&1) && \
 	SIGNOFF_DIR=$$long SIGNOFF_VDD=2.375 SIGNOFF_VDDD=1.14 $(PYTHON) benches/post/pcomp.py > $$long/post.log 2>&1; \
 	tail -3 $$long/post.log
-	@printf '%-24s %12s %12s\n' figure "dwell 2 ns" "dwell 10 ns"
-	@for figure in op1db_dbm pae_pct pdc_p1db_mw vcb_peak_v psat_dbm; do \
+	@printf '%-24s %12s %12s\n' figure "dwell $(PCOMP_DWELL)" "dwell $(PCOMP_DWELL_LONG)"
+	@for figure in op1db_dbm pae_pct pdc_p1db_mw vcb_peak_v psat_dbm gain_error_db; do \
 	  ci=$$(grep -h "^$$figure = " build/pcomp_dwell/ci/spec/pcomp/*/post.log | awk '{print $$3}'); \
 	  long=$$(grep -h "^$$figure = " build/pcomp_dwell/long/post.log | awk '{print $$3}'); \
 	  [ -n "$$ci" ] && [ -n "$$long" ] || { echo "pcomp-dwell: $$figure missing"; exit 1; }; \

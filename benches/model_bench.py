@@ -26,9 +26,13 @@ CURRENT_FLATNESS = 0.002
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
-# MODEL_DWELL lengthens every step of both power sweeps, for a check that the figures have settled
+# MODEL_DWELL lengthens every step of the stage sweeps, for a check that the figures have settled
+# The transistors' sweep keeps pcomp's own dwell unless MODEL_DWELL is set.
 DWELL = os.environ.get("MODEL_DWELL", "2n")
 HOLD = 4
+
+# MODEL_JOBS caps the simulations that run at once, for a machine shared with other runs
+JOBS = int(os.environ.get("MODEL_JOBS", "4"))
 
 
 class BenchError(Exception):
@@ -86,7 +90,7 @@ def top_levels(folder):
     (folder / "fixture_split.inc").write_text(fixture.replace(dut.group(0), split_dut))
 
 
-def write_deck(folder, template, fixture, extra=""):
+def write_deck(folder, template, fixture, extra="", dwell=DWELL):
     """The bench's deck under the corner's header and netlist, with the header's parameters again at its end,
     since the fixture's defaults come later and the last .param wins."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -95,16 +99,16 @@ def write_deck(folder, template, fixture, extra=""):
     body = body.replace(".include benches/rf_fixture.inc", f".include {fixture}")
     body = re.sub(r"^\.end\s*$", "", body, flags=re.M).rstrip()
     text = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f"{body}\n{extra}\n{params}\n.param dwell={DWELL}\n.end\n")
+            f"{body}\n{extra}\n{params}\n" + (f".param dwell={dwell}\n" if dwell else "") + ".end\n")
     (folder / "run.sp").write_text(text)
 
 
-def simulate(folder, template, fixture, extra=""):
+def simulate(folder, template, fixture, extra="", dwell=DWELL):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     for name in ("top.spice", "fixture_whole.inc", "fixture_split.inc"):
         (folder / name).write_text((folder.parent / name).read_text())
-    write_deck(folder, template, fixture, extra)
+    write_deck(folder, template, fixture, extra, dwell)
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
@@ -222,14 +226,14 @@ def main():
 
     def transistors():
         run = folder / "transistors"
-        simulate(run, "benches/pcomp.sp", "fixture_whole.inc")
+        simulate(run, "benches/pcomp.sp", "fixture_whole.inc", dwell=os.environ.get("MODEL_DWELL"))
         environment = dict(os.environ, SIGNOFF_DIR=str(run))
         post = subprocess.run([sys.executable, str(ROOT / "benches/post/pcomp.py")], env=environment,
                               capture_output=True, text=True)
         (run / "post.log").write_text(post.stdout + post.stderr)
         if post.returncode != 0:
             raise BenchError(f"the transistors' power sweep failed: {post.stderr.strip()[-300:]}")
-        return printed(post.stdout, "op1db_dbm", "pcomp"), printed(post.stdout, "ip1db_dbm", "pcomp")
+        return tuple(printed(post.stdout, name, "pcomp") for name in ("op1db_dbm", "ip1db_dbm", "gain_error_db"))
 
     def noise():
         text = simulate(folder / "noise", "benches/model_noise.sp", "fixture_whole.inc")
@@ -251,7 +255,7 @@ def main():
     def over_temperature():
         return simulate(folder / "temperature", "benches/model_temperature.sp", "fixture_split.inc")
 
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
         jobs = {name: pool.submit(job) for name, job in (("transistors", transistors), ("stages", stages),
                                                         ("temperature", over_temperature), ("noise", noise))}
         results = {}
@@ -261,7 +265,7 @@ def main():
             except (BenchError, OSError, ValueError) as error:
                 raise BenchError(f"{name}: {error}") from error
 
-    transistor_op1db, transistor_ip1db = results["transistors"]
+    transistor_op1db, transistor_ip1db, transistor_gain_error = results["transistors"]
     driver, output, link, driver_sweep, output_sweep, stages_log = results["stages"]
     driver.law, driver_misfit = model.fit_rapp(*driver_sweep)
     output.law, output_misfit = model.fit_rapp(*output_sweep)
@@ -278,6 +282,7 @@ def main():
         "transistor_op1db_dbm": transistor_op1db,
         "model_ip1db_dbm": model_ip1db,
         "transistor_ip1db_dbm": transistor_ip1db,
+        "transistor_sweep_gain_error_db": transistor_gain_error,
         "model_gain_db": path.gain_db(),
         "driver_psat_dbm": float(model.dbm(driver.law.psat_w)),
         "driver_smoothness": driver.law.smoothness,

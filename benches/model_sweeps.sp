@@ -5,6 +5,9 @@
 .include benches/rf_fixture.inc
 .param hold=4 dwell=2n
 .options rshunt=1e12
+
+* trapezoidal integration with steps of at most 0.5 ps, as in pcomp, and for the same reason
+.options method=trap
 .include sweep.inc
 .csparam sweep_stop={(hold + levels)*dwell}
 
@@ -25,7 +28,7 @@ RLOAD P4 0 50
 
 .control
 .include benches/trim_search.inc
-tran 1p $&sweep_stop 0 2p
+tran 0.5p $&sweep_stop 0 0.5p
 wrdata sweeps.txt v(amp1) v(amp2) v(b2) v(sl) v(p4) i(vvcc) i(vvcco)
 .endc
 .end

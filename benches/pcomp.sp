@@ -4,10 +4,10 @@
 * sweep timing and levels, echoed on probe nodes for the post script
 * pref is the available input power that a linear stage would turn into 8 dBm. It is set from the
 * small-signal gain below, so that the fine steps fall on the compression at every corner.
-* The first level is held for 4 dwells before its own. A hold of 24 dwells gave the same P1dB at
-* slow_hot within 0.003 dB. The hold scales with the dwell, so that a slower copy of the sweep is
-* slower throughout.
-.param hold=4 dwell=2n pref=-20 gain_ac=0
+* Each step lasts 4 ns, because the output-stage current under drive settles with a time constant
+* of about 3 ns, and the first level is held for 2 dwells before its own. The hold scales with the
+* dwell, so that a slower copy of the sweep is slower throughout.
+.param hold=2 dwell=4n pref=-20 gain_ac=0
 
 * 1 TOhm from every node to ground. Without it the first operating point of the trim search at
 * fast_cold fails, after gmin and source stepping, on a NaN from the HBTs' thermal limiting.
