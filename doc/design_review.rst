@@ -264,10 +264,12 @@ Found while building the model
        value, so the transient reads P1dB, PAE and Psat low and the model, built on S-parameters,
        reads high against it.
      - Biases ``op1db``, ``pae``, ``psat``, ``model_p1db``
-     - The 2 ps step stays, because 1 ps doubles the two longest runs of CI and the bias is on the
-       safe side of the limits (failure note 'Gain lost to the transient's step size').
-     - CI run of commit f025399: ``p1db_error_db`` +0.04 to +0.41 dB, and the output stage's sweep
-       0.31 to 0.35 dB under its two-port at every corner.
+     - Fixed. ``pcomp`` and ``model_sweeps`` set trapezoidal integration with steps of at most 0.5 ps.
+       The Gear sweep had read P1dB and PAE high, not low (failure note 'Gain lost to the transient's
+       step size').
+     - CI run of commit f025399: the output stage's sweep 0.31 to 0.35 dB under its two-port. Row
+       ``pcomp_gain_agreement`` (at most 0.05 dB either way): -0.0135 to -0.0224 dB at the four corners,
+       ``signoff sim`` of ``pcomp`` on commits 5b8a072 and 151598c.
    * - M2
      - A model fitted to sweeps that have not settled would move with the dwell.
      - Blocks ``model_p1db``

@@ -50,8 +50,23 @@ sits in saturation. The reference alone, loaded by one DAC copy, moves VBP by le
 of 4 dwells gives the same P1dB at slow_hot as 24 dwells within 0.003 dB, so the sweep now holds for
 4 dwells (8 ns), which halves its run time.
 
-``make pcomp-dwell`` on commit 54435be, with the extracted core and the fixed reference, gives 7.269
-dBm and 10.28% PAE at slow_hot with 2 ns steps and 7.327 dBm and 10.44% with 10 ns steps. The DC
-power at P1dB is 51.82 against 51.65 mW, because the output-stage current falls under drive with a
-time constant of a few ns. P1dB holds within 0.1 dB, PAE does not hold within 0.1 point, and the
-longer dwell that it needs is not in CI yet.
+``make pcomp-dwell`` on commit 54435be, with the extracted core and the fixed reference, gave 7.269
+dBm and 10.28% PAE at slow_hot with 2 ns steps and 7.327 dBm and 10.44% with 10 ns steps, so PAE did
+not hold within 0.1 point.
+
+Steps of 4 ns
+-------------
+
+With trapezoidal steps of 0.5 ps (failure note "Gain lost to the transient's step size") the 2 ns
+sweep at slow_hot still moved. A copy of its deck with 10 ns steps gave 8.024 dBm and 12.27% against
+8.001 dBm and 12.15% (commit 242041b, deck copies run by hand). The DC power at P1dB was 51.57
+against 51.80 mW. Under drive, the DC power of each step jumps at the step and relaxes with a time
+constant of about 3 ns, plus a slower tail. At the step above P1dB of the 10 ns copy it read 51.49,
+51.41, 51.36 and 51.30 mW at 2, 4, 6 and 10 ns into the step. With 2 ns steps the excess of every
+earlier step adds up, and a sum of the 10 ns copy's own responses put the excess at P1dB at about
+0.17 mW for 2 ns steps, 0.11 mW for 3 ns and 0.07 mW for 4 ns.
+
+The sweep now steps every 4 ns and holds its first level for 2 dwells (8 ns, as before).
+``make pcomp-dwell`` compares it with a copy at 20 ns. On commit ebdb6df at slow_hot:
+
+DWELL_TABLE

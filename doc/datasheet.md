@@ -100,9 +100,11 @@ excess and the loop resistance at the output-stage base are rows of the project'
 
 Note that the gain at fast_cold is high enough (40 dB and more) that -20 dBm at the input already
 drives the output stage past its 1 dB point, so the whole-circuit gain at that drive reads about 9 dB
-under the small-signal gain. The transistors' power sweeps use steps of at most 2 ps, which read the
-output stage's gain 0.31 to 0.35 dB under its small-signal value (failure note "Gain lost to the
-transient's step size"), so the P1dB, PAE and Psat figures are on the low side by about that much.
+under the small-signal gain. The figures here come from power sweeps that still ran Gear with steps
+of at most 2 ps, which read the output stage's gain 0.31 to 0.35 dB under its small-signal value.
+That loss is largest at small drive, so it moved the compression up: at slow_hot on commit 242041b
+the same sweep read P1dB 0.14 dB and PAE 0.38 points higher than trapezoidal steps of 0.5 ps, which
+the sweeps now use (failure note "Gain lost to the transient's step size").
 
 ## Calibration
 
@@ -148,8 +150,8 @@ transistors, against which the model's output P1dB is judged.
 The Rapp laws fit their sweeps within 0.1 dB up to 4 dB of compression. The driver's Psat is the
 power that it delivers into the output stage's input, which at fast_cold takes only a small share of
 what the driver has available, so that figure is low there. The model reads high at every corner.
-Part of that is the transistors' transient sweep, which loses 0.31 to 0.35 dB of the output stage's
-gain to its 2 ps steps, as the note under Performance says.
+Part of that is the transistors' transient sweep of that run, which lost 0.31 to 0.35 dB of the output
+stage's gain to its 2 ps Gear steps, as the note under Performance says.
 
 Gain against temperature comes from the stage two-ports at -40 to 105 C with the trim code held from a
 calibration at 27 C. For the curves over mismatch the output stage's gain follows its current by the
