@@ -69,4 +69,28 @@ earlier step adds up, and a sum of the 10 ns copy's own responses put the excess
 The sweep now steps every 4 ns and holds its first level for 2 dwells (8 ns, as before).
 ``make pcomp-dwell`` compares it with a copy at 20 ns. On commit ebdb6df at slow_hot:
 
-DWELL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 4 ns steps
+     - 20 ns steps
+   * - P1dB
+     - 8.012 dBm
+     - 8.028 dBm
+   * - PAE
+     - 12.21%
+     - 12.29%
+   * - DC power at P1dB
+     - 51.68 mW
+     - 51.54 mW
+   * - Psat
+     - 9.82 dBm
+     - 9.75 dBm
+   * - Lowest step less ``ac`` gain
+     - -0.016 dB
+     - -0.016 dB
+
+P1dB holds within 0.02 dB and PAE within 0.08 point. The DC power moved 0.005% and 0.002% over the
+linear steps. The 4 ns sweep took 709 s on one thread, against 430 s with 2 ns steps, and the 20 ns
+copy about 53 minutes. Psat, a stretch row at tt, still falls 0.07 dB with the longer steps.

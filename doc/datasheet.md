@@ -209,6 +209,5 @@ open cases, each with its full reason in the open list `signoff/pending`, are th
 |---|---|
 | Gain drift after one calibration at 27 C (stretch row) | 2.23 dB at tt against 2 dB (model). The code is held, and the output-stage current rises from 15.25 to 17.24 mA over the range, which does not hold the gain. |
 | Planted fault `core_bypass_1pf` | a listed miss, since the present design tolerates a 1 pF bypass (least K 2.45 over its 36 points) |
-| PAE at five times the power sweep's dwell | 0.17 points higher at slow_hot than with CI's 2 ns steps, against the 0.1 asked |
 | Start-up at the crossing of fast passives and slow bipolars | the 1 ms ramp stalls in the solver, at a point that moves with the step size |
 | A start-up test that needs the start-up circuit | not built: the copy with its start-up device held off also starts in the ramp |
