@@ -26,7 +26,8 @@ CURRENT_FLATNESS = 0.002
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
-# MODEL_DWELL lengthens every step of both power sweeps, for a check that the figures have settled
+# MODEL_DWELL lengthens every step of the stage sweeps, for a check that the figures have settled
+# The transistors' sweep keeps pcomp's own dwell unless MODEL_DWELL is set.
 DWELL = os.environ.get("MODEL_DWELL", "2n")
 HOLD = 4
 
@@ -104,7 +105,7 @@ def top_levels(folder):
     (folder / "fixture_split.inc").write_text(fixture.replace(dut.group(0), split_dut))
 
 
-def write_deck(folder, template, fixture, extra="", trim=None):
+def write_deck(folder, template, fixture, extra="", trim=None, dwell=DWELL):
     """The bench's deck under the corner's header and netlist, with the header's parameters again at its end,
     since the fixture's defaults come later and the last .param wins. A trim include, if given, takes the
     place of the deck's own trim search."""
@@ -118,16 +119,16 @@ def write_deck(folder, template, fixture, extra="", trim=None):
         body = body.replace(TRIM, f".include {trim}")
     body = re.sub(r"^\.end\s*$", "", body, flags=re.M).rstrip()
     text = (f"{title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f"{body}\n{extra}\n{params}\n.param dwell={DWELL}\n.end\n")
+            f"{body}\n{extra}\n{params}\n" + (f".param dwell={dwell}\n" if dwell else "") + ".end\n")
     (folder / "run.sp").write_text(text)
 
 
-def simulate(folder, template, fixture, extra="", trim=None):
+def simulate(folder, template, fixture, extra="", trim=None, dwell=DWELL):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     for name in ("top.spice", "fixture_whole.inc", "fixture_split.inc"):
         (folder / name).write_text((folder.parent / name).read_text())
-    write_deck(folder, template, fixture, extra, trim)
+    write_deck(folder, template, fixture, extra, trim, dwell)
     with open(folder / "run.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -294,14 +295,15 @@ def main():
 
     def transistors():
         run = folder / "transistors"
-        simulate(run, "benches/pcomp.sp", "fixture_whole.inc")
+        simulate(run, "benches/pcomp.sp", "fixture_whole.inc", dwell=os.environ.get("MODEL_DWELL"))
         environment = dict(os.environ, SIGNOFF_DIR=str(run))
         post = subprocess.run([sys.executable, str(ROOT / "benches/post/pcomp.py")], env=environment,
                               capture_output=True, text=True)
         (run / "post.log").write_text(post.stdout + post.stderr)
         if post.returncode != 0:
             raise BenchError(f"the transistors' power sweep failed: {post.stderr.strip()[-300:]}")
-        return tuple(printed(post.stdout, name, "pcomp") for name in ("op1db_dbm", "ip1db_dbm", "pae_pct"))
+        return tuple(printed(post.stdout, name, "pcomp")
+                     for name in ("op1db_dbm", "ip1db_dbm", "pae_pct", "gain_error_db"))
 
     def noise():
         text = simulate(folder / "noise", "benches/model_noise.sp", "fixture_whole.inc")
@@ -339,7 +341,7 @@ def main():
             jobs[t] = pool.submit(held_sweep, folder, t)
         results = {name: outcome(f"held sweep at {name} C" if name in held else name, job) for name, job in jobs.items()}
 
-    transistor_op1db, transistor_ip1db, transistor_pae = results["transistors"]
+    transistor_op1db, transistor_ip1db, transistor_pae, transistor_gain_error = results["transistors"]
     driver, output, link, driver_sweep, output_sweep, supply, stages_log = results["stages"]
     driver.law, driver_misfit = model.fit_rapp(*driver_sweep)
     output.law, output_misfit = model.fit_rapp(*output_sweep)
@@ -357,6 +359,7 @@ def main():
         "transistor_op1db_dbm": transistor_op1db,
         "model_ip1db_dbm": model_ip1db,
         "transistor_ip1db_dbm": transistor_ip1db,
+        "transistor_sweep_gain_error_db": transistor_gain_error,
         "model_gain_db": path.gain_db(),
         "model_pae_pct": model_pae,
         "transistor_pae_pct": transistor_pae,
