@@ -46,11 +46,11 @@ XC1 MID BYP cap_cmim w=20u l=20u
 
 * shunt feedback from the collector to every inner base
 * 240 Ohm against the 80 Ohm input arm sets the driver's gain near 3, so the path's gain rests on
-* resistor ratios and not on the HBTs' gm and fT. The 17 fF across it rolls the gain off above the
-* band, which keeps K above 1.5 near 50 GHz with the bypass lead at 100 pH and the nodal loop at the
-* output-stage base positive at fast_cold.
+* resistor ratios and not on the HBTs' gm and fT. The 25 fF across it rolls the gain off above the
+* band. Without it K fell to 1 near 50 GHz with the bypass lead at 100 pH, and with 17 fF the nodal
+* loop at the output-stage base went negative near 26 GHz at fast_cold.
 XRFI OUT FBN VSS rppd w=1u l=0.661u
-XCPF OUT FBN cap_cmim w=3.37u l=3.37u
+XCPF OUT FBN cap_cmim w=4.08u l=4.08u
 * 0.2 pF a unit blocks the collector's DC from each base
 XCF1 FBN BI1 cap_cmim w=11.5u l=11.5u
 XCF2 FBN BI2 cap_cmim w=11.5u l=11.5u
