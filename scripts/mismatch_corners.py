@@ -1,44 +1,52 @@
 """Worst calibrated current and cycles of each corner's mismatch samples, from a signoff sim --out folder."""
-import csv
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
 SAMPLES = 20
-ROWS = {"iq_calibrated_mismatch": "iq_error_pct", "cal_cycles_mismatch": "cal_cycles"}
+FIGURES = ("iq_error_pct", "cal_cycles")
+
+
+def figures(post_log):
+    """The figures of one sample, or the reason it has none."""
+    if not post_log.is_file():
+        log = post_log.parent / "run.log"
+        errors = [line for line in log.read_text().splitlines() if "rror" in line or "too small" in line] if log.is_file() else []
+        return None, errors[0][:160] if errors else "no post log and no error in run.log"
+    text = post_log.read_text()
+    found = {name: re.search(rf"^{name} = (\S+)$", text, re.M) for name in FIGURES}
+    if not all(found.values()):
+        return None, text.strip().splitlines()[-1][:160] if text.strip() else "empty post log"
+    return {name: float(match.group(1)) for name, match in found.items()}, None
 
 
 def main(out):
-    path = Path(out) / "spec" / "values.csv"
-    if not path.is_file():
-        raise SystemExit(f"mismatch-corners: {path} is missing")
-    figures = defaultdict(dict)
-    with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            if row["row"] not in ROWS:
-                continue
-            match = re.fullmatch(r"(\S+) sample (\d+)", row["where"])
-            if not match:
-                raise SystemExit(f"mismatch-corners: cannot read where '{row['where']}'")
-            figures[(match[1], ROWS[row["row"]])][int(match[2])] = float(row["value"])
-    if not figures:
-        raise SystemExit(f"mismatch-corners: no mismatch rows in {path}")
+    runs = Path(out) / "spec" / "calib"
+    folders = sorted(runs.glob("*_sample_*"))
+    if not folders:
+        raise SystemExit(f"mismatch-corners: no sample runs under {runs}")
+    samples = defaultdict(dict)
+    for folder in folders:
+        corner, sample = re.fullmatch(r"(.+)_sample_(\d+)", folder.name).groups()
+        samples[corner][int(sample)] = figures(folder / "post.log")
 
     status = 0
-    for corner in sorted({corner for corner, _ in figures}):
-        errors = figures[(corner, "iq_error_pct")]
-        cycles = figures[(corner, "cal_cycles")]
-        missing = sorted(set(range(1, SAMPLES + 1)) - set(errors) | set(range(1, SAMPLES + 1)) - set(cycles))
-        worst = max(errors, key=lambda sample: abs(errors[sample])) if errors else None
-        line = f"{corner}: {len(errors)} samples"
-        if worst is not None:
+    for corner, runs_of_corner in sorted(samples.items()):
+        good = {sample: values for sample, (values, _) in runs_of_corner.items() if values}
+        failed = {sample: reason for sample, (_, reason) in runs_of_corner.items() if reason}
+        line = f"{corner}: {len(good)} of {SAMPLES} samples"
+        if good:
+            errors = {sample: values["iq_error_pct"] for sample, values in good.items()}
+            cycles = [values["cal_cycles"] for values in good.values()]
+            worst = max(errors, key=lambda sample: abs(errors[sample]))
             line += (f", current error {min(errors.values()):+.2f} to {max(errors.values()):+.2f} % "
-                     f"(worst sample {worst}), cycles {min(cycles.values()):.0f} to {max(cycles.values()):.0f}")
-        if missing:
-            line += f", no figure from samples {missing}"
-            status = 1
+                     f"(worst sample {worst}), cycles {min(cycles):.0f} to {max(cycles):.0f}")
         print(line)
+        for sample, reason in sorted(failed.items()):
+            print(f"  sample {sample} gave no figure: {reason}")
+        if failed or len(runs_of_corner) != SAMPLES:
+            status = 1
     return status
 
 
