@@ -283,6 +283,112 @@ Found while building the model
        P1dB is 7.367 and 7.393 dBm, the transistors' 7.269 and 7.296 dBm, and ``p1db_error_db``
        +0.098 and +0.097 dB.
 
+Review after the specification
+------------------------------
+
+This review read the netlists and the CI records of commit a562238 and ran the path once with its
+ground through an inductance, before the rework below. Figures marked CI are from the ``signoff run``
+of commit @CI_COMMIT@ made by ``.ci/run`` on a clean clone, with the drawn core simulated from its
+extracted layout and every other block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - DR10
+     - With 10 pH between the die's ground and the board, shared by the RF returns, the supplies and
+       the bypass leads, the path oscillates. K is -0.78 and abs(Delta) 12.8 at fast_cold (0.2 nH,
+       100 pH), and -0.58 at tt, since 29 to 42 dB of gain close a loop through the ground.
+     - Blocks a real board
+     - The top level's VSS is the paddle. Every bench reaches node 0 through ``lgnd`` (10 pH by
+       default), with the bypass leads on the die's side of it. The gain now comes from feedback:
+       driver feedback to its inner bases (240 Ohm against 80 Ohm of base resistors), 1 kOhm around
+       the output stage, and 50 Ohm behind 3 nH at the output pad below the band (failure note
+       'Oscillation through the common ground').
+     - Every row judged with ``lgnd`` at 10 pH. ``make ground-sweep`` on commit a544279 at each
+       corner's bond and lead of least K (0.2 nH, 100 pH), for 0, 5, 10 and 15 pH: K 16.6, 9.2,
+       4.03, 2.50 at tt, 15.8, 8.6, 4.01, 2.52 at slow_cold, 21.4, 11.3, 5.61, 3.69 at slow_hot,
+       13.7, 7.25, 2.96, 1.77 at fast_cold. abs(Delta) at most 0.53, ``nyquist_output_base`` at
+       least 23.6 Ohm, gain 13.7 to 19.4 dB over the sweep. CI: @CI_STABILITY@
+   * - DR10a
+     - The output stage's input resistance at 24.125 GHz was -2.0 Ohm at fast_cold (0.2 nH, 100 pH),
+       so that stage was regenerative and its gain rose most at the fast corner.
+     - Degrades stability margin
+     - The 1 kOhm output feedback gives that input a positive real part at every corner. It is safe
+       as long as the input stays positive with margin where the interstage resonates, because the
+       interstage's own loss then cannot be outweighed. ``sparam`` keeps printing
+       ``core_input_re_ohm``.
+     - ``make ground-sweep`` on commit a544279: 5.7 to 17.5 Ohm over every corner and ground value.
+       CI: @CI_CORE_RE@
+   * - DR13
+     - With the 27 C code held the output-stage current rises 13% from -40 to 105 C while gm per unit
+       current falls as 1/T, so the model's gain drifted 2.23 dB at tt, over the 2 dB of the stretch
+       row. A current proportional to T would cost P1dB cold and PAE hot.
+     - Degrades ``gain_drift``
+     - First attempt, feedback: the gain now rests on resistor ratios in both stages. No bias slope
+       was added. The model bench also prints P1dB at -40 C and PAE at 105 C with the 27 C code held,
+       held by the project's rows ``op1db_cold_held`` (6 dBm) and ``pae_hot_held`` (8%).
+     - AC runs of the ``sparam`` fixture at tt with code 17 held, on the final circuits outside the
+       repository: 19.50, 18.58 and 17.54 dB at -40, 27 and 105 C. CI: @CI_DRIFT@
+   * - D1
+     - rppd needs 0.5 um of width and body length and one MIM at most 5625 um2 (the kit's Rppd.a,
+       Rppd.e and MIM.g). R1 of the driver and the three supply dampers were 0.1 um long, and the
+       2.5 V decoupling banks were 82 um squares.
+     - Blocks drawing
+     - Each resistor is drawn wider at 0.5 um with its value kept (24 Ohm, 4.8 Ohm), and each bank is
+       two 58 um squares.
+     - ``tests/test_drawable.py`` reads every file under ``spice/`` and refuses its own case of four
+       undrawable devices.
+   * - D2
+     - The power sweep's 2 ps Gear step lost 0.31 to 0.35 dB of the output stage's gain, and PAE
+       moved 0.17 points with five times the dwell.
+     - Biases ``op1db``, ``pae``, ``model_p1db``
+     - Trapezoidal integration with steps of at most 0.5 ps, 4 ns dwells behind an 8 ns hold (rows
+       M1 and R3.3). The project's row ``pcomp_gain_agreement`` holds the lowest step within 0.05 dB
+       of the ``ac`` gain.
+     - ``make pcomp-dwell`` on commit ebdb6df: 8.012 and 8.028 dBm, 12.21 and 12.29%. CI:
+       @CI_AGREEMENT@
+   * - D3
+     - Trading the gain by interstage loss (60 Ohm across the feed) met K but left the driver short of
+       current: about 6 mA of swing for 7 dBm out, and P1dB near 1.3 dBm at slow_hot.
+     - Blocks ``op1db``, ``pae``
+     - Gain set by feedback at the driver's inner bases, damping raised to 600 Ohm. The driver swings
+       about 2 mA at 7 dBm out, as before the rework.
+     - A ``pcomp`` run at slow_hot of that trial outside the repository. CI: @CI_P1DB@
+   * - D4
+     - With 17 fF across the driver's feedback resistor the interstage, seen from the output-stage
+       base, turned negative from 24 to 28 GHz at fast_cold, and ``nyquist_output_base`` read -145 Ohm
+       at 26.0 GHz (0.2 nH, 100 pH) while K stayed at 2.60.
+     - Blocks ``nyquist_output_base``
+     - 25 fF (failure note 'Negative resistance behind the output-stage base').
+     - ``make ground-sweep``: at least 23.6 Ohm. CI: see DR10.
+   * - D5
+     - The flat response of the feedback path peaks below 22 GHz at the slow corners with long bond
+       wires, up to about 3 dB above the band.
+     - Misses the project's rows ``gain_peak_frequency`` and ``gain_peak_excess``
+     - Five attempts recorded in the failure note 'Gain peak below the band with feedback'. Both rows
+       stay on the open list with their figures.
+     - CI: @CI_PEAK@
+   * - D6
+     - ``make mismatch-corners`` on commit d9f5e67, with the ground plan in place and the earlier RF
+       path, lost 5 of the 20 samples at fast_cold and the corner run itself to 'timestep too small'
+       (at 0.18 us and at 2.28 us, just after the reset release), while that path was unstable on
+       its ground.
+     - Blocks ``iq_calibrated`` at fast_cold
+     - The path is stable on its ground now, see DR10.
+     - slow_cold 20 of 20 samples, -2.42 to +4.89%, slow_hot 20 of 20, -2.05 to +5.31%, fast_cold 15
+       of 20, -2.82 to +3.29%, 7 cycles in every sample (commit d9f5e67). @CI_MISMATCH@
+   * - R2.3
+     - See the second review.
+     - Blocks ``bias_startup``
+     - The ``startup_zero`` bench starts from every node at zero with static supplies.
+     - See R2.3.
+
 Crossings of the ranges
 -----------------------
 

@@ -79,13 +79,22 @@ takes the logic's signals at 1.2 V and is what the RF benches drive with a fixed
 | VCC | supply | 2.5 V | driver, bias, DAC, replica, comparator and the level shifters' high side |
 | VCCO | supply | 2.5 V | output-stage collector feed, on its own pad |
 | VDDD | supply | 1.2 V | SAR logic and the level shifters' low side |
-| VSS | ground | | common ground |
+| VSS | ground | | the exposed paddle, the die's only ground: every return, RF included, reaches the board through its downbonds |
 | IREF | input | 2.5 V | 100 uA sunk by the system from the foot of Rref |
 | CLK | input | 1.2 V | calibration clock, 10 MHz nominal, 20 MHz at most |
 | RST_N | input | 1.2 V | active-low reset; calibration starts at its release |
 | DONE | output | 1.2 V | high once the trim code is final |
 | CODE[4:0] | output | 1.2 V | trim code, for test |
 | BYPD, BYPO | passive | | feet of the driver's and the output stage's base bypass capacitors, grounded through their lead |
+
+## Ground
+
+The part is stable on a real board ground. Every bench places the die's VSS on the board through one
+inductance `lgnd`, common to the RF returns, the supplies and the bypass leads, 10 pH by default, and
+every row is judged there. The gain is set by feedback in both stages (near 14 to 21 dB over the
+corners), so the loop that the ground closes around the path stays well damped. `make ground-sweep`
+on commit a544279 records K at 0, 5, 10 and 15 pH at each corner's bond and lead of least K: the least K at 15 pH is
+1.77 (fast_cold), so the package must keep the common ground inductance at or under 15 pH.
 
 ## Calibration
 
@@ -127,7 +136,8 @@ minute with two threads: 55 s in the clean-clone CI run of commit f025399) into 
 time, and the `logic` bench runs the testbench on the RTL and on the routed netlist.
 
 Both install what they need first (`scripts/setup.sh`: Debian's make and rsync where missing, and the
-Python packages of `requirements.txt`). Longer runs are make targets whose results are recorded in
+Python packages of `requirements.txt`). `make ground-sweep` and `make mismatch-corners` run the two-port against
+the ground inductance and the calibration's 20 mismatch samples at the three extreme corners. Longer runs are make targets whose results are recorded in
 `doc/design_review.rst`: `mismatch-core`, `comparator`, `bias-chain`, `logic-tb`, `calib-20mhz`, `crossings`,
 `pae-code-high`, `pcomp-dwell`, `model-dwell` and `driver-sweep`. `make layout-plot` draws `doc/pa_core_layout.png`
 from the built GDS (`scripts/layout_plot.py`). `make touchstone` runs the `sparam` bench at every corner
