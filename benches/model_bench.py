@@ -129,14 +129,16 @@ def simulate(folder, template, fixture, extra="", trim=None, dwell=DWELL):
     for name in ("top.spice", "fixture_whole.inc", "fixture_split.inc"):
         (folder / name).write_text((folder.parent / name).read_text())
     write_deck(folder, template, fixture, extra, trim, dwell)
-    with open(folder / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    # The solver's notes go to their own file, since on the shared log they split printed figures.
+    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     CPU_SECONDS[folder.name] = usage.ru_utime + usage.ru_stime
     text = (folder / "run.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|error:|ERROR)", line)]
-    if process.returncode != 0 or errors or "Simulation interrupted" in text:
+    both = text + "\n" + (folder / "run.err").read_text(errors="replace")
+    errors = [line for line in both.splitlines() if re.match(r"\s*(Error|error:|ERROR)", line)]
+    if process.returncode != 0 or errors or "Simulation interrupted" in both:
         raise BenchError(f"{template} failed in {folder} (exit {process.returncode}): {'; '.join(errors[:3])}")
     return text
 

@@ -47,6 +47,7 @@ reset, for example after a large change of temperature, since the code is held w
 | CLK during calibration | | 10 | 20 | MHz |
 | Bond wire at each RF port | 0.2 | 0.35 | 0.5 | nH |
 | Bypass lead inductance | 0 | 50 | 100 | pH |
+| Common ground inductance, paddle to board | 0 | 10 | 15 | pH |
 | Source and load impedance | | 50 | | Ohm |
 
 ## Ports
@@ -58,7 +59,7 @@ reset, for example after a large change of temperature, since the code is held w
 | VCC | supply | 2.5 V | driver, bias, DAC, replica, comparator and the level shifters' high side |
 | VCCO | supply | 2.5 V | output-stage collector feed, on its own pad |
 | VDDD | supply | 1.2 V | SAR logic and the level shifters' low side |
-| VSS | ground | | common ground |
+| VSS | ground | | the exposed paddle, the die's only ground, shared by the RF returns, the supplies and the bypass leads |
 | IREF | input | 2.5 V | 100 uA sunk by the system from the foot of Rref |
 | CLK | input | 1.2 V | calibration clock |
 | RST_N | input | 1.2 V | active-low reset, calibration starts at its release |
