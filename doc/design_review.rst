@@ -288,7 +288,7 @@ Review after the specification
 
 This review read the netlists and the CI records of commit a562238 and ran the path once with its
 ground through an inductance, before the rework below. Figures marked CI are from the ``signoff run``
-of commit @CI_COMMIT@ made by ``.ci/run`` on a clean clone, with the drawn core simulated from its
+of commit 5bd7025 made by ``.ci/run`` on a clean clone, with the drawn core simulated from its
 extracted layout and every other block from its schematic.
 
 .. list-table::
@@ -314,7 +314,7 @@ extracted layout and every other block from its schematic.
        corner's bond and lead of least K (0.2 nH, 100 pH), for 0, 5, 10 and 15 pH: K 16.6, 9.2,
        4.03, 2.50 at tt, 15.8, 8.6, 4.01, 2.52 at slow_cold, 21.4, 11.3, 5.61, 3.69 at slow_hot,
        13.7, 7.25, 2.96, 1.77 at fast_cold. abs(Delta) at most 0.53, ``nyquist_output_base`` at
-       least 23.6 Ohm, gain 13.7 to 19.4 dB over the sweep. CI: @CI_STABILITY@
+       least 23.6 Ohm, gain 13.7 to 19.4 dB over the sweep. CI: least K 2.96 (fast_cold, 0.2 nH), abs(Delta) at most 0.902, ``nyquist_output_base`` at least 22.6 Ohm, ``base_re_driver`` at least 10.7 Ohm, ``base_re_output`` at least 45.2 Ohm, gain 13.4 to 20.0 dB, S11 at most -8.43 dB over the 36 points.
    * - DR10a
      - The output stage's input resistance at 24.125 GHz was -2.0 Ohm at fast_cold (0.2 nH, 100 pH),
        so that stage was regenerative and its gain rose most at the fast corner.
@@ -324,7 +324,7 @@ extracted layout and every other block from its schematic.
        interstage's own loss then cannot be outweighed. ``sparam`` keeps printing
        ``core_input_re_ohm``.
      - ``make ground-sweep`` on commit a544279: 5.7 to 17.5 Ohm over every corner and ground value.
-       CI: @CI_CORE_RE@
+       CI: 6.0 to 17.1 Ohm over the 36 points.
    * - DR13
      - With the 27 C code held the output-stage current rises 13% from -40 to 105 C while gm per unit
        current falls as 1/T, so the model's gain drifted 2.23 dB at tt, over the 2 dB of the stretch
@@ -333,8 +333,9 @@ extracted layout and every other block from its schematic.
      - First attempt, feedback: the gain now rests on resistor ratios in both stages. No bias slope
        was added. The model bench also prints P1dB at -40 C and PAE at 105 C with the 27 C code held,
        held by the project's rows ``op1db_cold_held`` (6 dBm) and ``pae_hot_held`` (8%).
-     - AC runs of the ``sparam`` fixture at tt with code 17 held, on the final circuits outside the
-       repository: 19.50, 18.58 and 17.54 dB at -40, 27 and 105 C. CI: @CI_DRIFT@
+     - AC runs of the ``sparam`` fixture at tt with code 17 held, outside the repository, on the
+       feedback path with a 17 fF roll-off: 19.50, 18.58 and 17.54 dB at -40, 27 and 105 C. CI:
+       the model bench gives 1.35 dB at slow_cold and 1.23 dB at slow_hot; the tt figure of the stretch row is in the README's table.
    * - D1
      - rppd needs 0.5 um of width and body length and one MIM at most 5625 um2 (the kit's Rppd.a,
        Rppd.e and MIM.g). R1 of the driver and the three supply dampers were 0.1 um long, and the
@@ -352,14 +353,14 @@ extracted layout and every other block from its schematic.
        M1 and R3.3). The project's row ``pcomp_gain_agreement`` holds the lowest step within 0.05 dB
        of the ``ac`` gain.
      - ``make pcomp-dwell`` on commit ebdb6df: 8.012 and 8.028 dBm, 12.21 and 12.29%. CI:
-       @CI_AGREEMENT@
+       ``pcomp_gain_agreement`` -0.009 to -0.019 dB at the four corners.
    * - D3
      - Trading the gain by interstage loss (60 Ohm across the feed) met K but left the driver short of
        current: about 6 mA of swing for 7 dBm out, and P1dB near 1.3 dBm at slow_hot.
      - Blocks ``op1db``, ``pae``
      - Gain set by feedback at the driver's inner bases, damping raised to 600 Ohm. The driver swings
        about 2 mA at 7 dBm out, as before the rework.
-     - A ``pcomp`` run at slow_hot of that trial outside the repository. CI: @CI_P1DB@
+     - A ``pcomp`` run at slow_hot of that trial outside the repository. CI: P1dB 7.05 to 8.68 dBm, PAE 9.29 to 13.8%, the driver's own 1 dB point 2.9 to 4.2 dB above the cascade's.
    * - D4
      - With 17 fF across the driver's feedback resistor the interstage, seen from the output-stage
        base, turned negative from 24 to 28 GHz at fast_cold, and ``nyquist_output_base`` read -145 Ohm
@@ -373,7 +374,7 @@ extracted layout and every other block from its schematic.
      - Misses the project's rows ``gain_peak_frequency`` and ``gain_peak_excess``
      - Five attempts recorded in the failure note 'Gain peak below the band with feedback'. Both rows
        stay on the open list with their figures.
-     - CI: @CI_PEAK@
+     - CI: the highest gain lies at 19.1 to 23.7 GHz, 27 of the 36 points under 22 GHz, and up to 3.41 dB above the gain at 24.125 GHz (slow_cold, 0.5 nH), 9 points over 2 dB.
    * - D6
      - ``make mismatch-corners`` on commit d9f5e67, with the ground plan in place and the earlier RF
        path, lost 5 of the 20 samples at fast_cold and the corner run itself to 'timestep too small'
@@ -382,7 +383,11 @@ extracted layout and every other block from its schematic.
      - Blocks ``iq_calibrated`` at fast_cold
      - The path is stable on its ground now, see DR10.
      - slow_cold 20 of 20 samples, -2.42 to +4.89%, slow_hot 20 of 20, -2.05 to +5.31%, fast_cold 15
-       of 20, -2.82 to +3.29%, 7 cycles in every sample (commit d9f5e67). @CI_MISMATCH@
+       of 20, -2.82 to +3.29%, 7 cycles in every sample (commit d9f5e67). On the final circuits
+       (commit 5bd7025) ``calib`` at fast_cold gives +0.34% in 7 cycles, and samples 1 to 7 of the
+       same fixed-seed run at fast_cold, samples 2 and 4 included, all finished: -1.91 to +4.26%, 7
+       cycles. The other 13 samples at fast_cold were not run on the final circuits, for lack of
+       time.
    * - R2.3
      - See the second review.
      - Blocks ``bias_startup``

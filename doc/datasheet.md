@@ -1,13 +1,15 @@
 # alpine-beacon datasheet
 
 alpine-beacon is a 24.125 GHz transmit power amplifier for an automotive FMCW radar on IHP SG13G2. At tt it
-has 36 dB of small-signal gain and reaches its output 1 dB compression point of 8.3 dBm into 50 Ohm
-at -26 dBm in, from a 2.5 V supply, and it works over -40 to 105 C. Two npn13G2 cascodes sit between lumped
-L-C matches: a driver of 6 + 6 units at 4 mA and an output stage of 16 + 16 units at 16 mA. The
-output stage sets its own quiescent current at power-up. A 5-bit SAR loop trims a current DAC until a
-1:8 replica of the output cascode draws the current that the system's 100 uA reference sets through a
-pair of matched resistors, so the output stage runs at 16.0 mA whatever the process and temperature
-at power-up.
+has about 17 dB of small-signal gain and reaches its output 1 dB compression point of 8.3 dBm into 50 Ohm,
+from a 2.5 V supply, and it works over -40 to 105 C on a board whose common ground inductance is up to
+15 pH. Two npn13G2 cascodes sit between lumped L-C matches: a driver of 6 + 6 units at 4 mA and an
+output stage of 16 + 16 units at 16 mA. Both stages carry shunt feedback, so the gain rests on
+resistor ratios rather than on the HBTs' gm and fT, and the output pad is terminated below the band.
+The output stage sets its own quiescent current at power-up. A 5-bit SAR loop trims a current DAC
+until a 1:8 replica of the output cascode draws the current that the system's 100 uA reference sets
+through a pair of matched resistors, so the output stage runs at 16.0 mA whatever the process and
+temperature at power-up.
 
 ```
  RFIN -bond- match_in -> pa_driver -> match_inter -> pa_core (output cascode) -> match_out -bond- RFOUT
@@ -20,7 +22,7 @@ at power-up.
 ```
 
 Unless a line says otherwise, every figure on this page comes from the `signoff run` of commit
-f025399 made by `.ci/run` on a clean clone, at the kit's corners with 0.35 nH bond wires and a 50 pH
+5bd7025 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
 bypass lead. Its source is given with it: "extracted" means the whole path with the output core
 `pa_core` simulated from its drawn and extracted layout (capacitance only) and every other block from
 its schematic, and "model" means the Python model of the transmit path, whose parameters come from
@@ -35,6 +37,25 @@ holds the code for one cycle and then takes one decision at each of the next fiv
 rises on the seventh edge after the release, the replica and comparator are switched off, and the code
 holds until the next reset. The RF input can be driven from then on. A new calibration needs a new
 reset, for example after a large change of temperature, since the code is held while the die warms.
+
+## Ground
+
+The die has one ground, the exposed paddle. The RF source and load return on the board, so every RF
+return, the supply decoupling and the bypass leads share the paddle's downbonds. Every figure on this
+page is taken with 10 pH there. The feedback holds the path's gain near 14 to 21 dB over the corners,
+so the loop that this inductance closes around the path stays damped. At each corner's bond and lead
+of least K (0.2 nH, 100 pH), `make ground-sweep` on commit a544279 gives:
+
+| Common ground inductance (pH) | 0 | 5 | 10 | 15 |
+|---|---|---|---|---|
+| Least K, tt | 16.6 | 9.24 | 4.03 | 2.50 |
+| Least K, slow_cold | 15.8 | 8.56 | 4.01 | 2.52 |
+| Least K, slow_hot | 21.4 | 11.3 | 5.61 | 3.69 |
+| Least K, fast_cold | 13.7 | 7.25 | 2.96 | 1.77 |
+
+The package must therefore keep the common ground inductance at or under 15 pH. The same runs put
+abs(Delta) at most 0.53 and the output stage's input resistance at 24.125 GHz at 5.7 to 17.5 Ohm, so
+that stage is no longer regenerative.
 
 ## Operating conditions
 
@@ -75,37 +96,29 @@ and fast_cold (ff, 2.625 V, -40 C). Small-signal rows give the range over the ni
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Small-signal gain at 24.125 GHz (dB) | 35.0 to 36.5 | 33.9 to 35.4 | 28.9 to 30.1 | 40.4 to 41.7 | at least 12 | extracted |
-| Frequency of the highest gain (GHz) | 23.3 to 24.0 | 22.8 to 23.4 | 22.7 to 23.1 | 23.7 to 24.8 | 22 to 26.5 | extracted |
-| Highest gain less the gain at 24.125 GHz (dB) | 0.08 | 0.76 | 0.66 | 0.17 | at most 2 | extracted |
-| Worst S11, 24.0 to 24.25 GHz (dB) | -11.3 | -11.1 | -11.3 | -11.4 | at most -8 | extracted |
-| Least Rollett K, 0.1 to 60 GHz | 17.9 | 14.3 | 34.9 | 10.1 | above 1.5 | extracted |
-| Greatest \|Delta\| | 0.970 | 0.971 | 0.968 | 0.973 | below 1 | extracted |
-| Least loop resistance at the output-stage base (Ohm) | 28.5 | 25.5 | 28.0 | 25.9 | above 0 | extracted |
-| Output P1dB (dBm) | 8.31 | 9.02 | 7.27 | 8.01 | at least 6 | extracted |
-| Output P1dB of the model (dBm) | 8.72 | 9.06 | 7.37 | 8.27 | | model |
-| Model P1dB less the transistors' (dB) | +0.41 | +0.04 | +0.10 | +0.26 | within ±1 | model |
-| Input P1dB (dBm) | -26.3 | -24.3 | -20.8 | -32.0 | | extracted |
-| PAE at P1dB (%) | 12.3 | 15.4 | 10.3 | 11.0 | at least 8 | extracted |
-| DC power at P1dB (mW) | 54.9 | 51.9 | 51.8 | 57.3 | | extracted |
-| Peak Vcb of any HBT at P1dB (V) | 1.64 | 1.58 | 1.44 | 1.82 | at most 4 | extracted |
-| Gain at -20 dBm in, after calibration (dB) | 30.9 | 30.5 | 28.1 | 31.9 | at least 12 | extracted |
-| Gain change from -40 to 105 C after a 27 C calibration, largest (dB) | 2.23 | 2.90 | 2.62 | 2.14 | at most 2 (stretch, tt) | model |
-| Output noise at 24.125 GHz (dBm/Hz) | -133.4 | -135.3 | -138.0 | -129.7 | | estimate from .noise |
-| Noise figure at 24.125 GHz (dB) | 4.5 | 4.8 | 5.2 | 4.0 | | estimate from .noise |
-| Start-up, supply at 90% to bias within 5% (us) | 0.11 | 0.12 | 0.12 | 0.10 | at most 2 | extracted |
+| Small-signal gain at 24.125 GHz (dB) | 16.6 to 17.6 | 15.6 to 16.5 | 13.4 to 14.2 | 18.5 to 20.0 | at least 12 | extracted |
+| Frequency of the highest gain (GHz) | 20.5 to 22.2 | 19.1 to 20.4 | 19.9 to 21.3 | 21.4 to 23.7 | 22 to 26.5 (missed) | extracted |
+| Highest gain less the gain at 24.125 GHz (dB) | 1.85 | 3.41 | 2.69 | 0.76 | at most 2 (missed) | extracted |
+| Worst S11, 24.0 to 24.25 GHz (dB) | -10.9 | -13.0 | -12.5 | -8.43 | at most -8 | extracted |
+| Least Rollett K, 0.1 to 60 GHz | 4.03 | 4.01 | 5.61 | 2.96 | above 1.5 | extracted |
+| Greatest \|Delta\| | 0.884 | 0.898 | 0.902 | 0.858 | below 1 | extracted |
+| Least loop resistance at the output-stage base (Ohm) | 27.5 | 27.3 | 33.3 | 22.6 | above 0 | extracted |
+| Output-stage input resistance at 24.125 GHz (Ohm) | 11.7 to 16.7 | 15.0 to 17.0 | 15.7 to 17.1 | 6.0 to 13.4 | | extracted |
+| Output P1dB (dBm) | 8.32 | 8.68 | 7.05 | 8.18 | at least 6 | extracted |
+| Input P1dB (dBm) | -8.1 | -6.6 | -6.0 | -10.5 | | extracted |
+| PAE at P1dB (%) | 12.1 | 13.8 | 9.29 | 11.3 | at least 8 | extracted |
+| DC power at P1dB (mW) | 55.0 | 52.0 | 51.8 | 57.5 | | extracted |
+| Peak Vcb of any HBT at P1dB (V) | 1.80 | 1.56 | 1.50 | 2.07 | at most 4 | extracted |
+| Driver's own 1 dB point above the cascade's (dB) | 3.75 | 4.12 | 4.21 | 2.88 | | extracted |
+| Gain at -20 dBm in, after calibration (dB) | 17.3 | 16.2 | 13.9 | 19.5 | at least 12 | extracted |
+| Start-up, supply at 90% to bias within 5% (us) | 0.11 | 0.13 | 0.12 | 0.10 | at most 2 | extracted |
 
-Saturated output power at tt is 11.5 dBm (stretch row, at least 10), and the supply power after
+Saturated output power at tt is 10.5 dBm (stretch row, at least 10), and the supply power after
 calibration with no RF input is 54.3 mW at tt (at most 80). The frequency of the highest gain, its
-excess and the loop resistance at the output-stage base are rows of the project's own.
-
-Note that the gain at fast_cold is high enough (40 dB and more) that -20 dBm at the input already
-drives the output stage past its 1 dB point, so the whole-circuit gain at that drive reads about 9 dB
-under the small-signal gain. The figures here come from power sweeps that still ran Gear with steps
-of at most 2 ps, which read the output stage's gain 0.31 to 0.35 dB under its small-signal value.
-That loss is largest at small drive, so it moved the compression up: at slow_hot on commit 242041b
-the same sweep read P1dB 0.14 dB and PAE 0.38 points higher than trapezoidal steps of 0.5 ps, which
-the sweeps now use (failure note "Gain lost to the transient's step size").
+excess and the loop resistance at the output-stage base are rows of the project's own. The power
+sweeps integrate with trapezoidal steps of at most 0.5 ps and dwell 4 ns a level, and their lowest
+step agrees with the small-signal gain within 0.02 dB at every corner (failure note "Gain lost to the
+transient's step size"). The model's figures by corner are in the next sections.
 
 ## Calibration
 
