@@ -20,7 +20,7 @@ TARGET_MA = 16.0
 BOLTZMANN = 1.380649e-23
 
 # drive levels of both stage sweeps, in dB from the input at which the linear path gives 8 dBm
-OFFSETS_DB = np.array([-20, -14, -8, -4, -2, -1, 0, 1, 2, 3, 5, 8, 12.0])
+OFFSETS_DB = np.array([-20, -14, -8, -4, -2, -1, 0, 1, 2, 3, 5, 8, 12, 16.0])
 LINEAR_STEPS = 2
 CURRENT_FLATNESS = 0.002
 
@@ -43,7 +43,7 @@ CPU_SECONDS = {}
 # steps. Both cuts moved the P1dB by under 0.02 dB and the PAE by under 0.1 point on the full sweeps at tt.
 HELD = (-40, 105)
 HELD_HOLD = 1
-HELD_OFFSETS_DB = np.array([-20, -14, -4, -1, 0, 2, 3, 5, 8, 12.0])
+HELD_OFFSETS_DB = np.array([-20, -14, -4, -1, 0, 2, 3, 5, 8, 12, 16.0])
 TRIM = ".include benches/trim_search.inc"
 
 

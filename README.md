@@ -18,52 +18,52 @@ cascode draws the current that the system's reference current sets (16.0 mA). Th
 
 ## Results
 
-The table is `build/signoff/alpine_beacon/spec/table.md` of the `signoff run` of commit f025399 made
-by `.ci/run` on a clean clone (exit 0 in 1455 s on 8 cores, for both configurations). The output core
-`pa_core` is simulated there from its drawn and extracted layout (capacitance only), and every other
-block from its schematic, which signoff's status column calls "on the schematic". The model rows come
-from the model bench, whose block runs use the same netlists. Every binding row is met at every corner.
-The stretch row on gain drift is missed (2.23 dB at tt against 2 dB) and stands on the open list. The
-drawn core's own configuration, `signoff/pa_core.toml`, ended in SIGNOFF PASS in the same run: DRC
-clean, LVS match, and the replica-to-output ratio within limits at every corner and in 20 mismatch
-samples on its extraction. Of the planted faults, the layout fault (replica ballast), the logic fault
-and both circuit faults (sense resistor, output-stage feed resistor) were caught, and `core_bypass_1pf`
-is a listed miss, since the present design tolerates a 1 pF bypass. The models configuration therefore
-ends in SIGNOFF OPEN.
+The table is `build/signoff/alpine_beacon/spec/table.md` of the `signoff run` of commit 5bd7025 made
+by `.ci/run` on a clean clone on 8 cores, whose spec stage of the models configuration took 2241 s. Every row is
+judged with the die's ground on the board through 10 pH (section Ground). The output core `pa_core`
+is simulated there from its drawn and extracted layout (capacitance only), and every other block from
+its schematic, which signoff's status column calls "on the schematic". The model rows come from the
+model bench, whose block runs use the same netlists. The run was stopped by hand in its faults stage, after the spec stage had ended in SIGNOFF ERROR: the model bench stopped at tt and fast_cold because the driver's sweep compressed only 0.93 and 0.88 dB within its levels. The sweeps now take one more level, 4 dB higher, and the model rows at tt and fast_cold come from `signoff sim` runs of that fix (section Model of the datasheet). Every binding row that the run measured is met at every corner, and `pa_core` ended in SIGNOFF PASS. The project's rows on the frequency and excess of the gain peak are missed at the slow corners and stand on the open list `signoff/pending`, with the CI wall time and the model's driver sweep.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Small-signal gain S21 at 24.125 GHz | at least 12 | 28.863 | dB | slow_hot lbond=0.5n lbyp=0 | 28.863 | 41.735 | met on the schematic |
-| Worst S11 over 24.0 to 24.25 GHz | at most -8 | -11.139 | dB | slow_cold lbond=0.5n lbyp=0 | -25.889 | -11.139 | met on the schematic |
-| Least Rollett K from 0.1 to 60 GHz | at least 1.5 | 10.052 |  | fast_cold lbond=0.2n lbyp=100p | 10.052 | 48.063 | met on the schematic |
-| Greatest \|Delta\| from 0.1 to 60 GHz | at most 1 | 0.9734 |  | fast_cold lbond=0.2n lbyp=0 | 0.9678 | 0.9734 | met on the schematic |
-| Least real part of the impedance into the driver cascode base, through its R1, where its bypass is inductive, 0.1 to 60 GHz | at least 0 | 23.057 | Ohm | slow_hot lbond=0.5n lbyp=0 | 23.057 | 30.425 | met on the schematic |
-| Least real part of the impedance into the output cascode base, through R1, where its bypass is inductive, 0.1 to 60 GHz | at least 0 | 44.889 | Ohm | fast_cold lbond=0.2n lbyp=0 | 44.889 | 50.517 | met on the schematic |
-| Output 1 dB compression point into 50 Ohm | at least 6 | 7.2692 | dBm | slow_hot lbond=0.35n lbyp=50p | 7.2692 | 9.0158 | met on the schematic |
-| Highest peak collector-base voltage of any HBT at the P1dB drive | at most 4 | 1.8215 | V | fast_cold lbond=0.35n lbyp=50p | 1.4357 | 1.8215 | met on the schematic |
-| Power-added efficiency at P1dB, DC power from every 2.5 V and 1.2 V supply | at least 8 | 10.275 | % | slow_hot lbond=0.35n lbyp=50p | 10.275 | 15.35 | met on the schematic |
-| Saturated output power | at least 10 | 11.534 | dBm | tt lbond=0.35n lbyp=50p | 11.534 | 11.534 | met on the schematic (stretch) |
+| Small-signal gain S21 at 24.125 GHz | at least 12 | 13.414 | dB | slow_hot lbond=0.2n lbyp=0 | 13.414 | 20.036 | met on the schematic |
+| Worst S11 over 24.0 to 24.25 GHz | at most -8 | -8.4349 | dB | fast_cold lbond=0.5n lbyp=100p | -21.484 | -8.4349 | met on the schematic |
+| Least Rollett K from 0.1 to 60 GHz | at least 1.5 | 2.9563 |  | fast_cold lbond=0.2n lbyp=100p | 2.9563 | 5.9535 | met on the schematic |
+| Greatest \|Delta\| from 0.1 to 60 GHz | at most 1 | 0.9016 |  | slow_hot lbond=0.5n lbyp=50p | 0.4924 | 0.9016 | met on the schematic |
+| Least real part of the impedance into the driver cascode base, through its R1, where its bypass is inductive, 0.1 to 60 GHz | at least 0 | 10.746 | Ohm | fast_cold lbond=0.2n lbyp=0 | 10.746 | 16.382 | met on the schematic |
+| Least real part of the impedance into the output cascode base, through R1, where its bypass is inductive, 0.1 to 60 GHz | at least 0 | 45.179 | Ohm | fast_cold lbond=0.2n lbyp=0 | 45.179 | 50.632 | met on the schematic |
+| Output 1 dB compression point into 50 Ohm | at least 6 | 7.048 | dBm | slow_hot lbond=0.35n lbyp=50p | 7.048 | 8.6752 | met on the schematic |
+| Highest peak collector-base voltage of any HBT at the P1dB drive | at most 4 | 2.0716 | V | fast_cold lbond=0.35n lbyp=50p | 1.4979 | 2.0716 | met on the schematic |
+| Power-added efficiency at P1dB, DC power from every 2.5 V and 1.2 V supply | at least 8 | 9.2895 | % | slow_hot lbond=0.35n lbyp=50p | 9.2895 | 13.767 | met on the schematic |
+| Saturated output power | at least 10 | 10.522 | dBm | tt lbond=0.35n lbyp=50p | 10.522 | 10.522 | met on the schematic (stretch) |
 | Output-stage quiescent current after calibration, error from target | at least -8, at most 8 | 1.4819 | % | slow_cold | 0.3352 | 1.4819 | met on the schematic |
-| Output-stage quiescent current after calibration, error from target, every mismatch sample | at least -8, at most 8 | 4.9788 | % | tt sample 12 | -1.7767 | 4.9788 | met on the schematic |
+| Output-stage quiescent current after calibration, error from target, every mismatch sample | at least -8, at most 8 | 4.7141 | % | tt sample 3 | -3.3684 | 4.7141 | met on the schematic |
 | Clock cycles from reset release to calibration done | at most 8 | 7 | cycles | tt | 7 | 7 | met on the schematic |
 | Clock cycles from reset release to calibration done, every mismatch sample | at most 8 | 7 | cycles | tt sample 1 | 7 | 7 | met on the schematic |
 | Output-stage quiescent current before calibration (reset code), error from target | no limit | -1.5198 | % | tt | -17.179 | 5.7303 | measured on the schematic (stretch) |
-| Output-stage quiescent current before calibration (reset code), error from target, every mismatch sample | no limit | 8.7586 | % | tt sample 1 | -19.197 | 17.422 | measured on the schematic (stretch) |
-| Start-up of the self-biased reference and bias: supply at 90% to output-stage current within 5% of its settled reset value | at most 2 | 0.1239 | us | slow_cold | 0.0992 | 0.1239 | met on the schematic |
-| Supply power from every 2.5 V and 1.2 V rail after calibration, no RF input | at most 80 | 54.327 | mW | tt | 54.327 | 54.327 | met on the schematic |
-| Whole circuit with logic: gain at 24.125 GHz, -20 dBm in, after power-up calibration, typical corner | at least 12 | 30.927 | dB | tt | 30.927 | 30.927 | met on the schematic |
-| Whole circuit with logic: gain at 24.125 GHz, -20 dBm in, after power-up calibration | at least 12 | 28.061 | dB | slow_hot | 28.061 | 31.922 | met on the schematic |
-| Model output P1dB less the transistors' output P1dB at the same corner | at least -1, at most 1 | 0.4086 | dB | tt | 0.0415 | 0.4086 | met on the schematic |
-| Model gain drift from -40 to 105 C after one calibration at 27 C | at most 2 | 2.2338 | dB | tt | 2.2338 | 2.2338 | missed on the schematic (stretch) |
+| Output-stage quiescent current before calibration (reset code), error from target, every mismatch sample | no limit | 12.205 | % | tt sample 1 | -17.086 | 15.984 | measured on the schematic (stretch) |
+| Start-up of the self-biased reference and bias: supply at 90% to output-stage current within 5% of its settled reset value | at most 2 | 0.125 | us | slow_cold | 0.102 | 0.125 | met on the schematic |
+| Supply power from every 2.5 V and 1.2 V rail after calibration, no RF input | at most 80 | 54.331 | mW | tt | 54.331 | 54.331 | met on the schematic |
+| Whole circuit with logic: gain at 24.125 GHz, -20 dBm in, after power-up calibration, typical corner | at least 12 | 17.283 | dB | tt | 17.283 | 17.283 | met on the schematic |
+| Whole circuit with logic: gain at 24.125 GHz, -20 dBm in, after power-up calibration | at least 12 | 13.912 | dB | slow_hot | 13.912 | 19.542 | met on the schematic |
+| Model output P1dB less the transistors' output P1dB at the same corner | at least -1, at most 1 |  | dB |  |  |  | not measured |
+| Model gain drift from -40 to 105 C after one calibration at 27 C | at most 2 |  | dB |  |  |  | not measured (stretch) |
 | Self-checking SAR bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: output bits unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack after routing, slow Liberty corner, 5% derate | at least 0 | 14.497 | ns | tt | 14.497 | 14.497 | met |
 | Worst hold slack after routing, fast Liberty corner, 5% derate | at least 0 | 0.17919 | ns | tt | 0.17919 | 0.17919 | met |
 | Routing DRC violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Start-up of the reference and bias with supplies rising in 1 ms: end of the ramp to output-stage current within 5% of its settled value | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Least loop resistance at a resonance of the output-stage base, output stage against the interstage match with the driver behind it, 0.1 to 60 GHz | at least 0 | 25.475 | Ohm | slow_cold lbond=0.5n lbyp=100p | 25.475 | 31.189 | met on the schematic |
-| Frequency of the highest small-signal gain S21 from 0.1 to 60 GHz | at least 22, at most 26.5 | 22.678 | GHz | slow_hot lbond=0.5n lbyp=0 | 22.678 | 24.79 | met on the schematic |
-| Highest small-signal gain S21 from 0.1 to 60 GHz less S21 at 24.125 GHz | at most 2 | 0.7628 | dB | slow_cold lbond=0.2n lbyp=0 | 0.0006 | 0.7628 | met on the schematic |
+| Start-up of the reference and bias from an all-zero state with static supplies: t = 0 to output-stage current within 5% of its settled value | at most 2 | 0.1766 | us | slow_cold | 0.1087 | 0.1766 | met on the schematic |
+| Least loop resistance at a resonance of the output-stage base, output stage against the interstage match with the driver behind it, 0.1 to 60 GHz | at least 0 | 22.605 | Ohm | fast_cold lbond=0.5n lbyp=0 | 22.605 | 34.522 | met on the schematic |
+| Frequency of the highest small-signal gain S21 from 0.1 to 60 GHz | at least 22, at most 26.5 | 19.093 | GHz | slow_cold lbond=0.5n lbyp=0 | 19.093 | 23.742 | missed on the schematic |
+| Highest small-signal gain S21 from 0.1 to 60 GHz less S21 at 24.125 GHz | at most 2 | 3.4148 | dB | slow_cold lbond=0.5n lbyp=100p | 0.0115 | 3.4148 | missed on the schematic |
+| Model output P1dB at -40 C at the corner's process and supply, with the trim code of a calibration at 27 C held | at least 6 |  | dBm |  |  |  | not measured |
+| Model PAE at P1dB at 105 C at the corner's process and supply, with the trim code of a calibration at 27 C held, DC power from both 2.5 V supplies | at least 8 |  | % |  |  |  | not measured |
+| Gain of the power sweep's lowest step less the small-signal gain at 24.125 GHz, same corner and leads: the transient's integration error | at least -0.05, at most 0.05 | -0.0193 | dB | slow_hot lbond=0.35n lbyp=50p | -0.0193 | -0.009 | met on the schematic |
+| Small-signal gain of the Rapp law fitted to the driver's transient sweep less the driver's two-port gain, model bench | at least -0.05, at most 0.05 |  | dB |  |  |  | not measured |
+| Small-signal gain of the Rapp law fitted to the output stage's transient sweep less its two-port gain, model bench | at least -0.05, at most 0.05 |  | dB |  |  |  | not measured |
 
 The datasheet (`doc/datasheet.md`) has these figures by corner and the curves behind them.
 
