@@ -388,6 +388,16 @@ extracted layout and every other block from its schematic.
        same fixed-seed run at fast_cold, samples 2 and 4 included, all finished: -1.91 to +4.26%, 7
        cycles. The other 13 samples at fast_cold were not run on the final circuits, for lack of
        time.
+   * - D7
+     - In the CI run of commit 5bd7025 the model bench stopped at tt and fast_cold: the driver's
+       sweep, now held linear by its feedback, compressed only 0.93 and 0.88 dB at its top level
+       (12 dB over the level of 8 dBm out), so no 1 dB point could be fitted. Its sweep also reads
+       0.69 to 0.91 dB under its two-port at the slow corners.
+     - Blocks ``model_p1db``
+     - The stage sweeps take one more level, 16 dB over it (the held sweeps too). The gain error of
+       the driver's sweep is on the open list.
+     - ``signoff sim signoff/alpine_beacon.toml model`` at tt and fast_cold on the fix: see the
+       datasheet's section Model.
    * - R2.3
      - See the second review.
      - Blocks ``bias_startup``

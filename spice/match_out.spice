@@ -11,7 +11,7 @@ XCD ND PAD cap_cmim w=11.68u l=11.68u
 XWP PAD VSS cparasitic c=10f
 * 50 Ohm behind 3 nH terminates the pad below the band, where the series capacitor leaves the port
 * almost lossless and K fell under 1 near 15 GHz with 10 pH of common ground. In the band it takes
-* about 0.1 dB.
+* about 0.1 dB by hand estimate.
 XRAB PAD AB VSS rppd w=3.97u l=0.5u
 XLAB AB VSS ind_q15 l=3n
 .ends match_out

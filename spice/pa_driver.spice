@@ -4,7 +4,7 @@
 * 0.67 mA a unit, 4 mA in all
 * ballast 316 Ohm puts the units at 0.67 mA from the output stage base voltage
 * base resistor 480 Ohm a unit (80 Ohm in all) is the input arm of the feedback below, and it keeps the
-* input near 80 Ohm whatever the units' own gain, so S11 holds over the bond range and the corners
+* input at 70 to 110 Ohm whatever the units' own gain, so S11 holds over the bond range and the corners
 * bypass 1.35 pF a unit puts the ballast corner near 0.4 GHz
 XRB1 IN BI1 VSS rppd w=1u l=1.595u
 XQE1 X1 BI1 E1 VSS npn13G2
