@@ -335,7 +335,9 @@ extracted layout and every other block from its schematic.
        held by the project's rows ``op1db_cold_held`` (6 dBm) and ``pae_hot_held`` (8%).
      - AC runs of the ``sparam`` fixture at tt with code 17 held, outside the repository, on the
        feedback path with a 17 fF roll-off: 19.50, 18.58 and 17.54 dB at -40, 27 and 105 C. CI:
-       the model bench gives 1.35 dB at slow_cold and 1.23 dB at slow_hot; the tt figure of the stretch row is in the README's table.
+       the model bench gives 1.35 dB at slow_cold and 1.23 dB at slow_hot. ``signoff sim
+       signoff/alpine_beacon.toml model --corner tt`` on commit 77de3f5 gives 0.95 dB, so the stretch
+       row is met, with 8.71 dBm at -40 C and 10.57% at 105 C held (fast_cold: 8.59 dBm, 9.07%).
    * - D1
      - rppd needs 0.5 um of width and body length and one MIM at most 5625 um2 (the kit's Rppd.a,
        Rppd.e and MIM.g). R1 of the driver and the three supply dampers were 0.1 um long, and the

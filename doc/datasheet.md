@@ -188,14 +188,16 @@ the temperature runs and draws the output-stage current that they give at its te
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|
-| Output P1dB at -40 C, code held (dBm) | @TT_P1@ | 8.69 | 8.35 | @FC_P1@ | at least 6 |
-| PAE at P1dB at 105 C, code held (%) | @TT_PAE@ | 8.91 | 9.57 | @FC_PAE@ | at least 8 |
-| Largest gain change from 27 C, code held (dB) | @TT_DRIFT@ | 1.35 | 1.23 | @FC_DRIFT@ | at most 2 (stretch, tt) |
-| Model output P1dB less the transistors' (dB) | @TT_ERR@ | +0.02 | +0.15 | @FC_ERR@ | within ±1 |
-| Model PAE at the corner (%) | @TT_MPAE@ | 13.79 | 9.55 | @FC_MPAE@ | |
+| Output P1dB at -40 C, code held (dBm) | 8.71 | 8.69 | 8.35 | 8.59 | at least 6 |
+| PAE at P1dB at 105 C, code held (%) | 10.57 | 8.91 | 9.57 | 9.07 | at least 8 |
+| Largest gain change from 27 C, code held (dB) | 0.95 | 1.35 | 1.23 | 0.76 | at most 2 (stretch, tt) |
+| Model output P1dB less the transistors' (dB) | +0.25 | +0.02 | +0.15 | +0.42 | within ±1 |
+| Model PAE at the corner (%) | 12.70 | 13.79 | 9.55 | 12.37 | |
 | Transistors' PAE at the corner (%) | 12.05 | 13.77 | 9.29 | 11.28 | |
 
-These figures come from the model bench of the CI run named at the top, on stage runs with the drawn
+The slow corners come from the model bench of the CI run named at the top, tt and fast_cold from
+`signoff sim signoff/alpine_beacon.toml model --corner CORNER` on commit 77de3f5 (stage sweeps one level
+higher, since that CI run's driver sweeps stopped short of 1 dB of compression there). All come on stage runs with the drawn
 core extracted and the other blocks from their schematics, except the transistors' PAE, which is the
 power sweep of the whole path (extracted). The gain with the code held falls by about 2.3 dB from
 -40 to 105 C at the slow corners (16.84 to 14.51 dB at slow_cold), against 4.4 dB before the feedback,
@@ -224,7 +226,7 @@ folded by the large-signal swing.
 
 ![Output power against input power over temperature and mismatch after calibration (model)](datasheet_model_power.png)
 
-![Gain, output P1dB and PAE against temperature with the code of a 27 C calibration held, at tt (model, `signoff sim signoff/alpine_beacon.toml model --corner tt --at lgnd=0` on commit 1a6d48a)](datasheet_held.png)
+![Gain, output P1dB and PAE against temperature with the code of a 27 C calibration held, at tt (model, `signoff sim signoff/alpine_beacon.toml model --corner tt --at lgnd=0` on commit 1a6d48a, the RF path before the feedback rework; not yet regenerated)](datasheet_held.png)
 
 The small-signal gain peaks inside the band at every corner, bond and lead. The bump near 2 GHz is the
 ballast bypass corner. The model's Pout curves at tt take -40, 27 and 105 C with the code of the 27 C
