@@ -91,8 +91,8 @@ takes the logic's signals at 1.2 V and is what the RF benches drive with a fixed
 
 The part is stable on a real board ground. Every bench places the die's VSS on the board through one
 inductance `lgnd`, common to the RF returns, the supplies and the bypass leads, 10 pH by default, and
-every row is judged there. The gain is set by feedback in both stages (near 14 to 21 dB over the
-corners), so the loop that the ground closes around the path stays well damped. `make ground-sweep`
+every row is judged there. The gain is set by feedback in both stages (13.4 to 20.0 dB over the
+corners in the CI run of commit 5bd7025), so the loop that the ground closes around the path stays well damped. `make ground-sweep`
 on commit a544279 records K at 0, 5, 10 and 15 pH at each corner's bond and lead of least K: the least K at 15 pH is
 1.77 (fast_cold), so the package must keep the common ground inductance at or under 15 pH.
 

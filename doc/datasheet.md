@@ -42,7 +42,7 @@ reset, for example after a large change of temperature, since the code is held w
 
 The die has one ground, the exposed paddle. The RF source and load return on the board, so every RF
 return, the supply decoupling and the bypass leads share the paddle's downbonds. Every figure on this
-page is taken with 10 pH there. The feedback holds the path's gain near 14 to 21 dB over the corners,
+page is taken with 10 pH there. The feedback holds the path's gain at 13.4 to 20.0 dB over the corners (CI run of commit 5bd7025),
 so the loop that this inductance closes around the path stays damped. At each corner's bond and lead
 of least K (0.2 nH, 100 pH), `make ground-sweep` on commit a544279 gives:
 
