@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -33,6 +34,7 @@ HOLD = 4
 
 # MODEL_JOBS caps the decks that run at once, for a shared machine
 JOBS = int(os.environ.get("MODEL_JOBS", "4"))
+DECKS = threading.BoundedSemaphore(JOBS)
 
 # CPU seconds of every ngspice run, by run folder
 CPU_SECONDS = {}
@@ -130,7 +132,7 @@ def simulate(folder, template, fixture, extra="", trim=None, dwell=DWELL):
         (folder / name).write_text((folder.parent / name).read_text())
     write_deck(folder, template, fixture, extra, trim, dwell)
     # The solver's notes go to their own file, since on the shared log they split printed figures.
-    with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
+    with DECKS, open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
@@ -184,29 +186,68 @@ def pwl(name, node, levels_dbm, resistance):
     return f"V{name} {node} 0 PWL(\n" + "\n".join(f"+ {point}" for point in points) + " )"
 
 
-def sweep_include(folder, link, pref_dbm, offsets=OFFSETS_DB):
+STAGES = ("driver", "output")
+
+
+def stage_levels(link, pref_dbm, offsets=OFFSETS_DB):
+    """Each generator's levels: the driver's about pref_dbm, the output stage's where the linear driver puts it."""
+    driver_levels = pref_dbm + offsets
+    return driver_levels, driver_levels + 10 * np.log10(link.driver_gain / link.mismatch)
+
+
+def sweep_include(folder, link, driver_levels, output_levels, stage):
+    """sweep.inc of one stage's sweep: its generator steps through its table and the other one stays at 0 V."""
     z_load, z_source = link.z_in_output, link.z_out_driver
     if z_load.real <= 0 or z_source.real <= 0:
         raise BenchError(f"a stand-in needs a positive resistance: load {z_load:.3f}, source {z_source:.3f} Ohm")
-    driver_levels = pref_dbm + offsets
-    output_levels = driver_levels + 10 * np.log10(link.driver_gain / link.mismatch)
-    lines = [f".param levels={offsets.size}",
-             "* driver generator, 50 Ohm", pwl("AMP1", "AMP1", driver_levels, 50),
-             "* output-stage generator, the driver's output impedance", pwl("AMP2", "AMP2", output_levels, z_source.real),
+    if stage not in STAGES:
+        raise BenchError(f"no stage {stage} to sweep")
+    lines = [f".param levels={len(driver_levels)}",
+             "* driver generator, 50 Ohm",
+             pwl("AMP1", "AMP1", driver_levels, 50) if stage == "driver" else "VAMP1 AMP1 0 0",
+             "* output-stage generator, the driver's output impedance",
+             pwl("AMP2", "AMP2", output_levels, z_source.real) if stage == "output" else "VAMP2 AMP2 0 0",
              "* stand-ins at 24.125 GHz",
              f"RSL B2 SL {z_load.real:.6e}", reactance_line("SL", "SL", "PADDLE", z_load.imag),
              f"RS2 SRC2 S2A {z_source.real:.6e}", reactance_line("S2", "S2A", "S2B", z_source.imag)]
     (folder / "sweep.inc").write_text("\n".join(lines) + "\n")
-    return driver_levels, output_levels
+
+
+def stage_sweeps(folder, name, link, pref_dbm, offsets=OFFSETS_DB, hold=HOLD, extra="", trim=None):
+    """Each stage's drive sweep in a transient of its own, with the other stage biased and its generator at 0 V.
+
+    Swept at once, the output stage's RF current through the common ground lead reached the driver's output:
+    at tt the driver's lowest steps read 0.98 dB lower with the output stage driven than with it silent.
+    Alone, each sweep sees what its two-port saw, the other stage's port terminated and not driven.
+    """
+    driver_levels, output_levels = stage_levels(link, pref_dbm, offsets)
+    runs = {stage: folder / f"{name}_{stage}" for stage in STAGES}
+
+    def run(stage):
+        runs[stage].mkdir(parents=True, exist_ok=True)
+        sweep_include(runs[stage], link, driver_levels, output_levels, stage)
+        return simulate(runs[stage], "benches/model_sweeps.sp", "fixture_split.inc", extra=extra, trim=trim)
+
+    with ThreadPoolExecutor(max_workers=len(STAGES)) as pool:
+        texts = dict(zip(STAGES, pool.map(run, STAGES)))
+    driver_out, _, driver_supply = sweep_results(runs["driver"], link, driver_levels, None, hold=hold)
+    _, output_out, output_supply = sweep_results(runs["output"], link, None, output_levels, hold=hold)
+    # VCC from the driver's run and VCCO from the output stage's, each at its own stage's levels
+    supply = np.array([driver_supply[0], output_supply[1]])
+    return (driver_levels, output_levels), (driver_out, output_out, supply), texts
 
 
 def sweep_results(folder, link, driver_levels, output_levels, hold=HOLD):
     """Power out of each stage and the current of each supply (VCC, VCCO) at every step, after checking that
-    each generator sat at its table's level."""
+    each generator sat at its table's level. A generator whose levels are None must stay at 0 V."""
     dwell = measure.spice_number(DWELL)
     z_load_re, z_source_re = link.z_in_output.real, link.z_out_driver.real
     time, v = measure.parse_wrdata(folder / "sweeps.txt", ["amp1", "amp2", "b2", "sl", "p4", "icc", "icco"])
-    count = len(driver_levels)
+    tables = (("amp1", 50.0, driver_levels), ("amp2", z_source_re, output_levels))
+    for name, _, levels in tables:
+        if levels is None and np.max(np.abs(v[name])) > 0:
+            raise BenchError(f"{name} should stay at 0 V in this sweep and reaches {np.max(np.abs(v[name])):.3g} V")
+    count = len(driver_levels if driver_levels is not None else output_levels)
     if time[-1] < (hold + count) * dwell * (1 - 1e-3):
         raise BenchError(f"the sweep record ends at {time[-1] * 1e9:.2f} ns, short of its {count} steps")
     driver_out, output_out, supply, current = [], [], [], []
@@ -214,7 +255,9 @@ def sweep_results(folder, link, driver_levels, output_levels, hold=HOLD):
         end = (hold + k + 1) * dwell
         inside = time <= end + 1e-15
         window = (time > end - PERIODS / FREQUENCY) & inside
-        for name, resistance, levels in (("amp1", 50.0, driver_levels), ("amp2", z_source_re, output_levels)):
+        for name, resistance, levels in tables:
+            if levels is None:
+                continue
             level = float(model.dbm(np.median(v[name][window]) ** 2 / (8 * resistance)))
             if abs(level - levels[k]) > 0.05:
                 raise BenchError(f"step {k} of {name} is at {level:.2f} dBm in the record, {levels[k]:.2f} dBm in its table")
@@ -229,8 +272,9 @@ def sweep_results(folder, link, driver_levels, output_levels, hold=HOLD):
 
 
 def feeds(driver_levels, output_levels, supply, vdd):
-    """VCC feeds the driver and the bias, VCCO the output stage alone. The output stage's base current comes
-    from VCC and is counted with the driver, a share of well under 1% of the DC power."""
+    """VCC feeds the driver and the bias, VCCO the output stage alone. VCC is read in the driver's sweep, in
+    which the output stage keeps its quiescent base current from VCC, so the rise of that base current under
+    drive, a share of well under 1% of the DC power, is left out."""
     return model.Feed(driver_levels, vdd * supply[0]), model.Feed(output_levels, vdd * supply[1])
 
 
@@ -253,13 +297,10 @@ def held_sweep(folder, temperature):
     """The stage sweeps at one temperature with the code of a 27 C trim, about that temperature's own two-ports."""
     driver, output = networks(folder / "temperature" / f"temperature_{temperature}.txt")
     link = model.interface(driver, output)
-    run = folder / f"held_{temperature}"
-    run.mkdir(parents=True, exist_ok=True)
-    levels = sweep_include(run, link, 8 - model.small_signal_gain_db(driver, output), HELD_OFFSETS_DB)
-    text = simulate(run, "benches/model_sweeps.sp", "fixture_split.inc",
-                    extra=f".param hold={HELD_HOLD}\n.csparam held_temp={temperature}", trim="benches/trim_held.inc")
-    driver_out, output_out, supply = sweep_results(run, link, *levels, hold=HELD_HOLD)
-    return driver, output, link, levels, (driver_out, output_out, supply), text
+    levels, outputs, texts = stage_sweeps(folder, f"held_{temperature}", link, 8 - model.small_signal_gain_db(driver, output),
+                                          HELD_OFFSETS_DB, hold=HELD_HOLD, trim="benches/trim_held.inc",
+                                          extra=f".param hold={HELD_HOLD}\n.csparam held_temp={temperature}")
+    return driver, output, link, levels, outputs, texts
 
 
 def held_current(text, temperature):
@@ -271,12 +312,13 @@ def held_current(text, temperature):
 
 def held_figures(folder, temperature, result, code_27, currents, vdd):
     """Model of the path at one temperature with the 27 C code, checked against the temperature runs."""
-    driver, output, link, (driver_levels, output_levels), (driver_out, output_out, supply), text = result
-    code = printed(text, "code_27", f"the held sweep at {temperature} C")
-    current = held_current(text, temperature)
-    if code != code_27 or abs(current / currents[temperature] - 1) > 0.005:
-        raise BenchError(f"the held sweep at {temperature} C has code {code:.0f} and {current:.3f} mA, the temperature "
-                         f"runs code {code_27:.0f} and {currents[temperature]:.3f} mA")
+    driver, output, link, (driver_levels, output_levels), (driver_out, output_out, supply), texts = result
+    for stage, text in texts.items():
+        code = printed(text, "code_27", f"the {stage} stage's held sweep at {temperature} C")
+        current = held_current(text, temperature)
+        if code != code_27 or abs(current / currents[temperature] - 1) > 0.005:
+            raise BenchError(f"the {stage} stage's held sweep at {temperature} C has code {code:.0f} and {current:.3f} mA, "
+                             f"the temperature runs code {code_27:.0f} and {currents[temperature]:.3f} mA")
     driver.law, driver_misfit = model.fit_rapp(driver_levels, driver_out)
     output.law, output_misfit = model.fit_rapp(output_levels, output_out)
     path = model.Path(driver, output)
@@ -317,11 +359,7 @@ def main():
         driver, output = networks(run / "stages.txt")
         link = model.interface(driver, output)
         pref = 8 - model.small_signal_gain_db(driver, output)
-        sweeps = folder / "sweeps"
-        sweeps.mkdir(parents=True, exist_ok=True)
-        driver_levels, output_levels = sweep_include(sweeps, link, pref)
-        simulate(sweeps, "benches/model_sweeps.sp", "fixture_split.inc")
-        driver_out, output_out, supply = sweep_results(sweeps, link, driver_levels, output_levels)
+        (driver_levels, output_levels), (driver_out, output_out, supply), _ = stage_sweeps(folder, "sweeps", link, pref)
         return driver, output, link, (driver_levels, driver_out), (output_levels, output_out), supply, text
 
     def over_temperature():

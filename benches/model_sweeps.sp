@@ -1,7 +1,9 @@
-* model_sweeps: drive sweep of each stage of the split path, each from its own generator at 24.125 GHz
-* The model bench runs it with the split fixture and writes sweep.inc: the two generators' level tables
-* and the stand-ins, which are the output stage's input impedance as the driver's load and the driver's
-* output impedance as the output stage's source, both from model_stages at the same corner.
+* model_sweeps: drive sweep of one stage of the split path from its own generator at 24.125 GHz
+* The model bench runs it with the split fixture once for each stage and writes sweep.inc: the swept
+* generator's level table, the other generator at 0 V, and the stand-ins, which are the output stage's
+* input impedance as the driver's load and the driver's output impedance as the output stage's source,
+* both from model_stages at the same corner. Each stage is swept alone, since the output stage's RF
+* current through the common ground lead reaches the driver's output when both are driven at once.
 .include benches/rf_fixture.inc
 .param hold=4 dwell=2n
 .options rshunt=1e12

@@ -159,6 +159,32 @@ def test_sweep_step_off_its_table_fails(tmp_path):
         bench.sweep_results(tmp_path, link, driver_levels, output_levels)
 
 
+def test_silent_generator_must_stay_at_zero(tmp_path):
+    bench = load_bench()
+    link = model.Interface(z_out_driver=30 + 7j, z_in_output=4 - 15j, driver_gain=10.0, output_gain=130.0, mismatch=0.4)
+    driver_levels = -40 + bench.OFFSETS_DB
+    output_levels = driver_levels + 14
+    synthetic_sweep(tmp_path, bench, link, driver_levels, output_levels)
+    with pytest.raises(bench.BenchError, match="0 V"):
+        bench.sweep_results(tmp_path, link, driver_levels, None)
+    with pytest.raises(bench.BenchError, match="0 V"):
+        bench.sweep_results(tmp_path, link, None, output_levels)
+
+
+def test_stage_sweep_include_silences_the_other_generator(tmp_path):
+    bench = load_bench()
+    link = model.Interface(z_out_driver=30 + 7j, z_in_output=4 - 15j, driver_gain=10.0, output_gain=130.0, mismatch=0.4)
+    driver_levels, output_levels = bench.stage_levels(link, -30.0)
+    bench.sweep_include(tmp_path, link, driver_levels, output_levels, "driver")
+    text = (tmp_path / "sweep.inc").read_text()
+    assert "VAMP2 AMP2 0 0\n" in text and "VAMP1 AMP1 0 PWL(" in text
+    bench.sweep_include(tmp_path, link, driver_levels, output_levels, "output")
+    text = (tmp_path / "sweep.inc").read_text()
+    assert "VAMP1 AMP1 0 0\n" in text and "VAMP2 AMP2 0 PWL(" in text
+    with pytest.raises(bench.BenchError):
+        bench.sweep_include(tmp_path, link, driver_levels, output_levels, "both")
+
+
 def test_pae_at_p1db_known_answer():
     # A matched, linear driver hands the output stage exactly g1 times the input, so the output feed is
     # read at that level and the driver feed at the input.

@@ -15,6 +15,23 @@ The same run with ``--at lgnd=0`` gave 10.24 against 10.23 dB for the driver and
 
 We think the cause is the shared lead. In the transient both generators run at once, so the output
 stage's RF current through ``lgnd`` moves the paddle, which is the driver's emitter return, while the
-driver's stand-in load returns to node 0. The two-ports are taken one port at a time. This is not
-mended yet. A fix would sweep the two stages in separate transients, or return the stand-ins to the
-paddle, and it needs the reworked RF path to be stable with ``lgnd`` first.
+driver's stand-in load returns to node 0. The two-ports are taken one port at a time. Two fixes
+were open: to sweep the two stages in separate transients, or to return the stand-ins to the paddle,
+and both needed the reworked RF path to be stable with ``lgnd`` first.
+
+Once the path was stable on its ground, the stand-ins were returned to the paddle, and the driver's
+sweep compressed normally, but it still read 0.69 to 1.05 dB under its two-port at every corner (the
+model bench of the clean-clone CI run of commit 62c588a), while the output stage's sweep agreed within
+0.011 dB. A copy of that run's tt sweep deck with the output stage's generator at 0 V, run for its
+first three steps outside the repository, gave the driver's output 0.98, 0.98 and 0.97 dB higher than
+with both generators on, the same figure as the error. So the output stage's RF current through the
+common ground lead does reach the driver's output when both stages are driven at once, at a phase that
+has nothing to do with the cascade's. The two-ports see no such drive, since each is taken with the
+other stage's port terminated.
+
+Fix: the model bench sweeps each stage in a transient of its own, with the other stage biased and its
+generator at 0 V, both for the sweeps at the corner and for the held-code sweeps. ``signoff sim
+signoff/alpine_beacon.toml model --corner tt`` with the fix gives -0.011 dB for the driver's sweep and
+-0.015 dB for the output stage's, and the model's P1dB now lies 0.056 dB above the transistors' (0.25
+dB before), its PAE 0.09 point above (0.65 before). The bench's block runs took 36.6 CPU-minutes at tt
+against 30.2 before.
