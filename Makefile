@@ -140,8 +140,10 @@ pcomp-dwell: build
 	done
 
 # every bench once at the crossings of the ranges that the corners leave out
+CROSSING_JOBS ?= $(JOBS)
 crossings: build
-	signoff sim benches/crossings.toml sparam pcomp calib whole startup --corner fast_hot_low,tt_passives_wcs,tt_passives_bcs --samples 0
+	signoff sim benches/crossings.toml sparam pcomp calib whole startup --corner fast_hot_low,tt_passives_wcs,tt_passives_bcs \
+	  --samples 0 -j $(CROSSING_JOBS) --out build/crossings
 
 # two-port of the transmit path at every corner of the specification, as .s2p files for system simulation
 TOUCHSTONE := build/touchstone

@@ -75,3 +75,10 @@ corners settled. A copy of the bench with steps of at most 0.25 us settled at ``
 (16.734 mA, the reset current that ``calib`` gives there) and at ``fast_hot_low``, but stalled at
 ``tt_passives_wcs`` at 0.39 ms in an output-stage HBT. So the outcome still follows where the steps
 fall. The crossing stays on the open list with this cause.
+
+``make crossings`` on commit 62c588a, with the bench at steps of at most 0.25 us and the path stable on
+10 pH of common ground, finished the 1 ms ramp at all three crossings: 18.906, 14.849 and 16.732 mA at
+the end of the ramp at ``fast_hot_low``, ``tt_passives_wcs`` and ``tt_passives_bcs``, each within
+0.02% of its settled value. The crossing has left the open list. Since the stall followed where the
+steps fell, a later change of the circuit or of the step can bring it back, and a stall is then a
+failed run of the bench, never a pass.
