@@ -22,7 +22,7 @@ temperature at power-up.
 ```
 
 Unless a line says otherwise, every figure on this page comes from the `signoff run` of commit
-5bd7025 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
+62c588a made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
 bypass lead. Its source is given with it: "extracted" means the whole path with the output core
 `pa_core` simulated from its drawn and extracted layout (capacitance only) and every other block from
 its schematic, and "model" means the Python model of the transmit path, whose parameters come from
@@ -42,7 +42,7 @@ reset, for example after a large change of temperature, since the code is held w
 
 The die has one ground, the exposed paddle. The RF source and load return on the board, so every RF
 return, the supply decoupling and the bypass leads share the paddle's downbonds. Every figure on this
-page is taken with 10 pH there. The feedback holds the path's gain at 13.4 to 20.0 dB over the corners (CI run of commit 5bd7025),
+page is taken with 10 pH there. The feedback holds the path's gain at 13.4 to 20.0 dB over the corners (CI run of commit 62c588a),
 so the loop that this inductance closes around the path stays damped. At each corner's bond and lead
 of least K (0.2 nH, 100 pH), `make ground-sweep` on commit a544279 gives:
 
@@ -134,8 +134,8 @@ leaves with the half-step offset (model bench, extracted).
 | slow_hot | 20 | +0.48 | -8.5 | 2.24 | ±1.12 |
 | fast_cold | 14 | +0.34 | +5.7 | 2.70 | ±1.35 |
 
-Over 20 fixed-seed mismatch samples at tt the calibrated current error runs from -1.78 to +4.98%,
-while at the reset code it spreads from -19.2 to +17.4%. The model puts the residual together from
+Over 20 fixed-seed mismatch samples at tt the calibrated current error runs from -3.37 to +4.71%,
+while at the reset code it spreads from -17.1 to +16.0%. The model puts the residual together from
 its terms (`calibration_residual` in the model): the truncation window above, the replica-to-output
 ratio of the drawn core (2.14% sigma over 20 samples of `pa_core` alone, taken at three sigma) and the
 comparator threshold (at most 0.30 mV against the 400 mV across Rs, `make comparator`, so 0.08%).
@@ -148,7 +148,9 @@ The model (`python/alpine_beacon/model.py`) treats the path as two stages split 
 base. Each stage is a scikit-rf two-port from its own S-parameters at the corner, with the other stage
 still biased, and a Rapp law, Pout = G Pin / (1 + (G Pin / Psat)^p)^(1/p), fitted to its own drive
 sweep. The driver stage is swept into a stand-in of the output stage's input impedance, and the output
-stage from a source with the driver's output impedance, both at 24.125 GHz. In the cascade the driver
+stage from a source with the driver's output impedance, both at 24.125 GHz and each in a transient of
+its own with the other stage biased but not driven (failure note "Stage sweeps of the model with a
+shared ground lead"). In the cascade the driver
 delivers into the output stage's input, which takes its share of the power available from the driver,
 so the model's small-signal gain is exactly that of the cascaded two-ports. The `model` bench of the
 run makes these block runs at each corner, and also one power sweep of the whole path on the
@@ -156,16 +158,16 @@ transistors, against which the model's output P1dB is judged.
 
 | Corner | Transistors' output P1dB (dBm) | Model output P1dB (dBm) | Difference (dB) | Output stage Psat, p | Driver stage Psat, p |
 |---|---|---|---|---|---|
-| tt | 8.31 | 8.72 | +0.41 | 11.55 dBm, 1.78 | -3.36 dBm, 1.26 |
-| slow_cold | 9.02 | 9.06 | +0.04 | 10.92 dBm, 2.22 | -2.13 dBm, 1.51 |
-| slow_hot | 7.27 | 7.37 | +0.10 | 11.14 dBm, 1.52 | -0.38 dBm, 1.26 |
-| fast_cold | 8.01 | 8.27 | +0.26 | 11.05 dBm, 1.80 | -16.91 dBm, 1.13 |
+| tt | 8.32 | 8.57 | +0.25 | 11.02 dBm, 1.90 | 1.74 dBm, 1.53 |
+| slow_cold | 8.68 | 8.70 | +0.02 | 10.30 dBm, 2.36 | -1.32 dBm, 3.05 |
+| slow_hot | 7.05 | 7.20 | +0.15 | 10.21 dBm, 1.69 | -0.88 dBm, 2.03 |
+| fast_cold | 8.18 | 8.60 | +0.42 | 11.17 dBm, 1.86 | 1.90 dBm, 1.27 |
 
-The Rapp laws fit their sweeps within 0.1 dB up to 4 dB of compression. The driver's Psat is the
-power that it delivers into the output stage's input, which at fast_cold takes only a small share of
-what the driver has available, so that figure is low there. The model reads high at every corner.
-Part of that is the transistors' transient sweep of that run, which lost 0.31 to 0.35 dB of the output
-stage's gain to its 2 ps Gear steps, as the note under Performance says.
+The Rapp laws fit their sweeps within 0.19 dB up to 4 dB of compression, the held-code sweeps included. The driver's Psat is the
+power that it delivers into the output stage's input. The model reads high at every corner, by 0.02
+to 0.42 dB. The transistors' sweep is not the cause: its lowest step agrees with the small-signal
+gain within 0.02 dB. The driver's own transient sweep, however, reads 0.69 to 1.05 dB under the
+driver's two-port (open list), so the driver's fitted law is taken from a sweep that reads low.
 
 Gain against temperature comes from the stage two-ports at -40 to 105 C with the trim code held from a
 calibration at 27 C. For the curves over mismatch the output stage's gain follows its current by the
@@ -189,19 +191,19 @@ the temperature runs and draws the output-stage current that they give at its te
 | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|
 | Output P1dB at -40 C, code held (dBm) | 8.71 | 8.69 | 8.35 | 8.59 | at least 6 |
+| Output P1dB at 105 C, code held (dBm) | 8.08 | 7.31 | 7.21 | 7.93 | |
+| PAE at P1dB at -40 C, code held (%) | 13.96 | 13.75 | 13.99 | 12.34 | |
 | PAE at P1dB at 105 C, code held (%) | 10.57 | 8.91 | 9.57 | 9.07 | at least 8 |
-| Largest gain change from 27 C, code held (dB) | 0.95 | 1.35 | 1.23 | 0.76 | at most 2 (stretch, tt) |
+| Largest gain change from 27 C, code held (dB) | 0.95 | 1.34 | 1.23 | 0.76 | at most 2 (stretch, tt) |
 | Model output P1dB less the transistors' (dB) | +0.25 | +0.02 | +0.15 | +0.42 | within ±1 |
 | Model PAE at the corner (%) | 12.70 | 13.79 | 9.55 | 12.37 | |
 | Transistors' PAE at the corner (%) | 12.05 | 13.77 | 9.29 | 11.28 | |
 
-The slow corners come from the model bench of the CI run named at the top, tt and fast_cold from
-`signoff sim signoff/alpine_beacon.toml model --corner CORNER` on commit 77de3f5 (stage sweeps one level
-higher, since that CI run's driver sweeps stopped short of 1 dB of compression there). All come on stage runs with the drawn
+Every corner comes from the model bench of the CI run named at the top. All come on stage runs with the drawn
 core extracted and the other blocks from their schematics, except the transistors' PAE, which is the
 power sweep of the whole path (extracted). The gain with the code held falls by about 2.3 dB from
 -40 to 105 C at the slow corners (16.84 to 14.51 dB at slow_cold), against 4.4 dB before the feedback,
-and no bias slope was added. The driver's transient sweep reads 0.7 to 0.9 dB under its two-port in
+and no bias slope was added. The driver's transient sweep reads 0.69 to 1.05 dB under its two-port in
 the model bench, so the model's stage laws are fitted on a driver that reads low (open list).
 
 The output noise at 24.125 GHz comes from `.noise` of the whole path about its trimmed operating point
@@ -211,10 +213,10 @@ folded by the large-signal swing.
 
 | Corner | Output noise (dBm/Hz) | Noise figure (dB) |
 |---|---|---|
-| tt | -133.4 | 4.5 |
-| slow_cold | -135.3 | 4.8 |
-| slow_hot | -138.0 | 5.2 |
-| fast_cold | -129.7 | 4.0 |
+| tt | -148.6 | 7.8 |
+| slow_cold | -150.4 | 8.3 |
+| slow_hot | -150.1 | 8.7 |
+| fast_cold | -148.1 | 7.2 |
 
 ## Curves
 
@@ -226,15 +228,17 @@ folded by the large-signal swing.
 
 ![Output power against input power over temperature and mismatch after calibration (model)](datasheet_model_power.png)
 
-![Gain, output P1dB and PAE against temperature with the code of a 27 C calibration held, at tt (model, `signoff sim signoff/alpine_beacon.toml model --corner tt --at lgnd=0` on commit 1a6d48a, the RF path before the feedback rework; not yet regenerated)](datasheet_held.png)
+![Gain, output P1dB and PAE against temperature with the code of a 27 C calibration held, at the four corners (model)](datasheet_held.png)
 
-The small-signal gain peaks inside the band at every corner, bond and lead. The bump near 2 GHz is the
-ballast bypass corner. The model's Pout curves at tt take -40, 27 and 105 C with the code of the 27 C
-calibration, each at the calibrated current error of the mismatch samples' extremes (-1.8 and +5.0%)
-and at none. With the code held, the gain falls by 4.2 to 5.2 dB from -40 to 105 C over the corners.
-Every plot is written by `scripts/datasheet_plots.py` from the folder of the run named above, and
-each names its source in its title, except the held-code plot, which comes from the tt run named in
-its caption (`scripts/datasheet_plots.py RUN LABEL --held-only --corners tt_lgnd_0.0`).
+The small-signal gain is flat-topped: at 0.35 nH and 50 pH its highest point lies at 20 to 23 GHz,
+within 2.7 dB of the gain at 24.125 GHz (the project's rows on the peak, open list). The bump near
+2 GHz is the ballast bypass corner. The model's Pout curves at tt take -40, 27 and 105 C with the
+code of the 27 C calibration, each at the calibrated current error of the mismatch samples' extremes
+(-3.4 and +4.7%) and at none. With the code held, the gain falls by 1.5 to 2.3 dB from -40 to 105 C
+over the corners. The held-code plot has the 27 C point at tt only, since the model bench of the
+other corners runs at their own temperature. Every plot is written by `scripts/datasheet_plots.py`
+from the folder of the run named above (`scripts/datasheet_plots.py RUN LABEL`), and each names its
+source in its title.
 
 ## Drawn output core
 
@@ -256,7 +260,6 @@ open cases, each with its full reason in the open list `signoff/pending`, are th
 | Item | State |
 |---|---|
 | Frequency of the highest gain and its excess (rows of the project's own) | the flat response of the feedback path peaks at 19.1 to 23.7 GHz and up to 3.41 dB above the band at the slow corners with long bond wires |
-| Model stage sweeps against their two-ports (rows of the project's own) | the driver's sweep reads 0.69 to 0.91 dB under its two-port at the slow corners; the model's P1dB still agrees with the transistors' within 0.16 dB there |
-| CI wall time | over the 30 minutes aimed at, since the power sweeps now integrate with 0.5 ps trapezoidal steps and 4 ns dwells |
-| Planted fault `core_bypass_1pf` | a listed miss, since the present design tolerates a 1 pF bypass |
-| Start-up at the crossing of fast passives and slow bipolars | the 1 ms ramp stalls in the solver, at a point that moves with the step size |
+| Model stage sweeps against their two-ports (rows of the project's own) | the driver's sweep reads 0.69 to 1.05 dB under its two-port; the model's P1dB still agrees with the transistors' within 0.43 dB |
+| CI wall time | 42 minutes against the 30 aimed at, since the power sweeps integrate with 0.5 ps trapezoidal steps and 4 ns dwells |
+| Planted fault `core_bypass_1pf` | a listed miss, since the present design tolerates a 1 pF bypass (least K 2.08 over the 36 points in the faults run) |
