@@ -145,12 +145,20 @@ def synthetic_sweep(folder, bench, link, driver_levels, output_levels, offset_db
     np.savetxt(folder / "sweeps.txt", rows)
 
 
+LINK = model.Interface(z_out_driver=30 + 7j, z_in_output=4 - 15j, driver_gain=10.0, output_gain=130.0, mismatch=0.4)
+
+
+def sweep_case(folder, bench, offsets, hold=None):
+    """The levels of a synthetic sweep 14 dB apart, and its record with both generators on their tables."""
+    driver_levels = -40 + offsets
+    output_levels = driver_levels + 14
+    synthetic_sweep(folder, bench, LINK, driver_levels, output_levels, hold=hold)
+    return LINK, driver_levels, output_levels
+
+
 def test_sweep_step_off_its_table_fails(tmp_path):
     bench = load_bench()
-    link = model.Interface(z_out_driver=30 + 7j, z_in_output=4 - 15j, driver_gain=10.0, output_gain=130.0, mismatch=0.4)
-    driver_levels = -40 + bench.OFFSETS_DB
-    output_levels = driver_levels + 14
-    synthetic_sweep(tmp_path, bench, link, driver_levels, output_levels)
+    link, driver_levels, output_levels = sweep_case(tmp_path, bench, bench.OFFSETS_DB)
     driver_out, output_out, supply = bench.sweep_results(tmp_path, link, driver_levels, output_levels)
     assert len(driver_out) == len(output_out) == len(driver_levels)
     assert supply[0] == pytest.approx(0.02) and supply[1] == pytest.approx(0.016)
@@ -161,10 +169,7 @@ def test_sweep_step_off_its_table_fails(tmp_path):
 
 def test_silent_generator_must_stay_at_zero(tmp_path):
     bench = load_bench()
-    link = model.Interface(z_out_driver=30 + 7j, z_in_output=4 - 15j, driver_gain=10.0, output_gain=130.0, mismatch=0.4)
-    driver_levels = -40 + bench.OFFSETS_DB
-    output_levels = driver_levels + 14
-    synthetic_sweep(tmp_path, bench, link, driver_levels, output_levels)
+    link, driver_levels, output_levels = sweep_case(tmp_path, bench, bench.OFFSETS_DB)
     with pytest.raises(bench.BenchError, match="0 V"):
         bench.sweep_results(tmp_path, link, driver_levels, None)
     with pytest.raises(bench.BenchError, match="0 V"):
@@ -173,7 +178,7 @@ def test_silent_generator_must_stay_at_zero(tmp_path):
 
 def test_stage_sweep_include_silences_the_other_generator(tmp_path):
     bench = load_bench()
-    link = model.Interface(z_out_driver=30 + 7j, z_in_output=4 - 15j, driver_gain=10.0, output_gain=130.0, mismatch=0.4)
+    link = LINK
     driver_levels, output_levels = bench.stage_levels(link, -30.0)
     bench.sweep_include(tmp_path, link, driver_levels, output_levels, "driver")
     text = (tmp_path / "sweep.inc").read_text()
@@ -246,10 +251,7 @@ def test_trim_include_must_be_found(tmp_path, monkeypatch):
 
 def test_held_sweep_reads_its_own_hold(tmp_path):
     bench = load_bench()
-    link = model.Interface(z_out_driver=30 + 7j, z_in_output=4 - 15j, driver_gain=10.0, output_gain=130.0, mismatch=0.4)
-    driver_levels = -40 + bench.HELD_OFFSETS_DB
-    output_levels = driver_levels + 14
-    synthetic_sweep(tmp_path, bench, link, driver_levels, output_levels, hold=bench.HELD_HOLD)
+    link, driver_levels, output_levels = sweep_case(tmp_path, bench, bench.HELD_OFFSETS_DB, hold=bench.HELD_HOLD)
     driver_out, _, _ = bench.sweep_results(tmp_path, link, driver_levels, output_levels, hold=bench.HELD_HOLD)
     assert driver_out - driver_levels == pytest.approx(np.full(driver_levels.size, driver_out[0] - driver_levels[0]), abs=0.01)
     with pytest.raises(bench.BenchError):
