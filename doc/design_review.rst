@@ -288,8 +288,8 @@ Review after the specification
 
 This review read the netlists and the CI records of commit a562238 and ran the path once with its
 ground through an inductance, before the rework below. Figures marked CI are from the ``signoff run``
-of commit 62c588a made by ``.ci/run`` on a clean clone (2545 s on 8 cores), with the drawn core
-simulated from its extracted layout and every other block from its schematic. The circuits have not
+of commit 74e1590 made by ``.ci/run`` on a clean clone (3214 s on 8 cores, exit 0), with the drawn
+core simulated from its extracted layout and every other block from its schematic. The circuits have not
 changed since commit a544279, so the runs on that commit describe the present design.
 
 .. list-table::
@@ -338,7 +338,7 @@ changed since commit a544279, so the runs on that commit describe the present de
        feedback path with a 17 fF roll-off: 19.50, 18.58 and 17.54 dB at -40, 27 and 105 C. CI:
        the model bench gives 0.95 dB at tt, so the stretch row is met (1.34 dB at slow_cold, 1.23
        dB at slow_hot, 0.76 dB at fast_cold). With the 27 C code held, P1dB at -40 C is at least
-       8.35 dBm and PAE at 105 C at least 8.91% over the four corners.
+       8.17 dBm and PAE at 105 C at least 8.68% over the four corners.
    * - D1
      - rppd needs 0.5 um of width and body length and one MIM at most 5625 um2 (the kit's Rppd.a,
        Rppd.e and MIM.g). R1 of the driver and the three supply dampers were 0.1 um long, and the
@@ -355,8 +355,10 @@ changed since commit a544279, so the runs on that commit describe the present de
      - Trapezoidal integration with steps of at most 0.5 ps, 4 ns dwells behind an 8 ns hold (rows
        M1 and R3.3). The project's row ``pcomp_gain_agreement`` holds the lowest step within 0.05 dB
        of the ``ac`` gain.
-     - ``make pcomp-dwell`` on commit ebdb6df: 8.012 and 8.028 dBm, 12.21 and 12.29%. CI:
-       ``pcomp_gain_agreement`` -0.009 to -0.019 dB at the four corners.
+     - ``make pcomp-dwell`` at slow_hot, 4 against 20 ns of dwell, on commit ebdb6df: 8.012 and
+       8.028 dBm, 12.21 and 12.29%; on commit 62c588a (the present circuits): 7.048 and 7.059 dBm,
+       9.290 and 9.347%, Psat 9.118 and 9.015 dBm. CI: ``pcomp_gain_agreement`` -0.009 to -0.019
+       dB at the four corners.
    * - D3
      - Trading the gain by interstage loss (60 Ohm across the feed) met K but left the driver short of
        current: about 6 mA of swing for 7 dBm out, and P1dB near 1.3 dBm at slow_hot.
@@ -398,270 +400,10 @@ changed since commit a544279, so the runs on that commit describe the present de
        swept in a transient of its own with the other stage's generator at 0 V, since the output
        stage's RF current through the common ground lead reached the driver's output (failure note
        'Stage sweeps of the model with a shared ground lead').
-     - ``signoff sim signoff/alpine_beacon.toml model`` at the four corners on the split sweeps
-       (tt, then slow_cold, slow_hot and fast_cold in one run): the driver's sweep within -0.011 to
-       -0.012 dB of its two-port, the output stage's within -0.008 to -0.033 dB, the model's P1dB
-       -0.11 to +0.27 dB from the transistors'. The bench's block runs take 36.6 to 42.8
-       CPU-minutes a corner, against about 30.5 before.
-   * - R2.3
-     - A fast supply ramp can start a reference whose start-up circuit is dead, so no row shows that
-       it starts without the current that the ramp injects.
-     - Blocks ``bias_startup``
-     - Fixed. The project's own row ``bias_startup_zero`` runs the ``startup_zero`` bench at every
-       corner. It starts from an all-zero state with ``uic`` and the supplies at full value behind
-       their bond wires from t = 0, and times the output-stage current at the reset code to within 5%
-       of its settled value, at most 2 us. The planted fault ``ptat_no_startup`` removes the start-up
-       device ``xmsu`` in a copy and must fail that row. ``bias_startup_slow`` stays as the slow-ramp
-       row (failure note 'Solver stall in the slow start-up bench'). The start-up circuit senses the
-       core current with a copy of its mirror, so no HBT sits in saturation (failure note 'Settling of
-       the power sweep').
-     - ``signoff sim signoff/alpine_beacon.toml startup_zero`` on commit 48690c3, schematic with the
-       extracted core: 0.107 to 0.174 us at the four corners. The copy without ``xmsu`` reads 4 us at
-       every corner, since its current stays under 0.84 mA after the first 0.1 us (failure note
-       'Start-up runs of the reference', section 'Start from the zero state').
-   * - R2.4
-     - A half-LSB current added to the replica current doubles the truncation offset instead of
-       centring it.
-     - Degrades ``iq_calibrated_mismatch``
-     - Fixed. ``cal_dac`` sources the half-LSB current from VCC into the replica collector node while
-       ``cal_en`` is high, so the drop across Rs falls and the replica looks half an LSB smaller.
-     - ``make bias-chain``: 30.8 uA at tt (0.6 LSB of replica current), 0 when ``cal_en`` is low.
-
-Third review
-------------
-
-The third review read the netlists, the records of the first whole sign-off run and the datasheet
-curves of the schematic design, before the output core was drawn. Its cases, and the case found while
-refining the stability sweep, are below. Figures marked CI are from the ``signoff run`` of commit f025399 made by ``.ci/run`` on a clean
-clone, with the drawn core simulated from its extracted layout.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 10 30 24
-
-   * - ID
-     - Failing case
-     - Severity
-     - Fix, or reason for none
-     - Test or run, and result
-   * - R3.1
-     - The small-signal gain peaked at 18 to 20 GHz, 6 to 10 dB above its value at 24.125 GHz, so the
-       in-band gain sat on the upper skirt and spread from 23.4 to 39.0 dB over the corners.
-     - Degrades ``gain_drift``, stability
-     - ``match_in``, ``match_inter`` and ``match_out`` were refitted together (failure note 'Gain
-       peak and K dip below the band'). The interstage inductor resonates the 16-unit input near
-       24 GHz (485 pH in place of 78 pH) and its feed is damped by 260 Ohm.
-     - ``sparam`` prints ``gain_peak_ghz`` and ``gain_peak_excess_db``, held by the project's own
-       rows ``gain_peak_frequency`` (22 to 26.5 GHz) and ``gain_peak_excess`` (at most 2 dB) at every
-       corner, bond and lead. CI run of commit f025399: the peak lies between 22.68 and 24.79 GHz and at most 0.76 dB above S21 at 24.125 GHz, and the gain runs from 28.9 to 41.7 dB.
-   * - R3.2
-     - slow_hot had no margin: 6.03 dBm against 6 for P1dB and 7.76% against 8% for PAE, with the
-       gain 0.4 dB down already at -20 dBm available.
-     - Blocks ``op1db``, ``pae``
-     - At -20 dBm the output cascode runs out of trough headroom. The common-base base follows the
-       collector because R1 and C1 cannot hold it, and the common-emitter units' base-collector
-       junction goes forward at the trough (failure note 'Early compression at slow_hot'). The
-       bias feeds hold. The refitted matches alone raised the small-signal gain at slow_hot from 24
-       to 30 dB and moved P1dB up by 0.7 dB. A stiffer bias feed and a lower load were tried and
-       gave nothing.
-     - Settled ``pcomp`` at slow_hot: 6.65 dBm and 9.19% on the schematic with the estimated wire
-       loads (commit 2adab41). With the extracted core and the final sweep (``signoff sim signoff/alpine_beacon.toml pcomp`` at the four corners on commit f54c481): 7.27 dBm and 10.27% at slow_hot, at least 7.27 dBm and 10.27% at every corner.
-   * - R3.3
-     - The power sweep did not settle: 2 ns and 10 ns steps gave 6.09 and 5.81 dBm at slow_hot.
-     - Blocks ``op1db`` at slow_hot
-     - Most of the drift was the start-up transistor of ``ptat_ref``, an npn13G2 held in
-       saturation, which ngspice lets creep in a transient with ps steps (about 6.5 mV on VBP in
-       20 ns at slow_hot). The start-up now senses the core current with a copy of the mirror, so no
-       HBT sits in saturation, and the reference holds to 1e-12 V over 20 ns at tt, slow_hot and
-       fast_cold (failure note 'Settling of the power sweep'). ``pcomp`` holds its first level for
-       48 ns, places 14 levels from the corner's small-signal gain, and fails when the DC power moves
-       more than 0.2% over the steps at least 15 dB below the input 1 dB point.
-     - ``make pcomp-dwell`` at slow_hot on commit 54435be (a 48 ns hold then): 7.269 dBm and 10.28%
-       with 2 ns steps, 7.327 dBm and 10.44% with 10 ns steps (the DC power at P1dB 51.82 against
-       51.65 mW). P1dB is within 0.1 dB, but PAE moved 0.17 points. A 4-dwell hold gave 7.266 dBm
-       and 10.27% at slow_hot against 7.269 dBm and 10.28% with the 48 ns hold (a run with ``--at
-       hold=4`` on commit 0659ddc, and commit f54c481). The sweep now steps every 4 ns behind an 8 ns
-       hold, with trapezoidal 0.5 ps steps. ``make pcomp-dwell`` on commit ebdb6df: 8.012 dBm and
-       12.21% with 4 ns steps, 8.028 dBm and 12.29% with 20 ns steps, so PAE holds within 0.1 point.
-   * - R3.4
-     - Refining the stability sweep from 20 to 160 points a decade found a narrow dip of K to 0.98 at
-       18.4 GHz at fast_cold with a 100 pH lead, which the coarse grid had stepped over.
-     - Blocks ``rollett_k``
-     - The dip sat at the old gain peak and went with it when the matches were refitted. ``sparam``
-       now sweeps 160 points a decade and refines the deepest dip with 241 points.
-     - CI run of commit f025399: least K 10.05 (fast_cold, 0.2 nH, 100 pH), ``nyquist_output_base`` at least 25.5 Ohm.
-   * - R3.5
-     - The drawn core adds capacitance at exactly the nodes that set P1dB. The first floorplan, one
-       long array set by the 37 um bypass capacitors, extracted 80, 65 and 105 fF at IN, OUT and
-       CBB against the 25, 20 and 15 fF that the schematic had estimated, and its P1dB at slow_hot
-       fell to 4.8 dBm with the first matches.
-     - Blocks ``op1db``
-     - The units sit at a 15 um pitch in two mirrored rows with the bypass capacitors in a field
-       above and below, which extracts 38, 30 and 48 fF. Base resistors and R1 are drawn at the
-       kit's least rppd length of 0.5 um with the same resistance (failure notes 'Base resistors and
-       R1 shorter than the kit allows' and 'DRC of the compact floorplan'). With the wire loads gone
-       from the schematic, the core's own P1dB at slow_hot depends on this capacitance: the bare
-       schematic core gives 5.63 dBm where the extracted one gives 7.26 dBm (both ``signoff sim``
-       runs of the same circuits, the first with ``--schematic``), so rows are judged on the
-       extraction only.
-     - ``signoff run signoff/pa_core.toml``: DRC clean, LVS match, ratio error within 0.01% at every
-       corner, 20 samples at tt with 2.14% sigma and +6.03% worst. CI: every row of the models
-       configuration on the extracted core.
-   * - R2.2, DR5, R2.3
-     - Open cases of the earlier reviews.
-     - As above
-     - The Nyquist test, the driver-only sweep and the start-up stall are in their rows above.
-     - See R2.2, DR5 and R2.3.
-
-Found while building the model
-------------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 10 30 24
-
-   * - ID
-     - Failing case
-     - Severity
-     - Fix, or reason for none
-     - Test or run, and result
-   * - M1
-     - The transistors' power sweeps take steps of at most 2 ps, about 20 a period, and the Gear
-       method loses 0.31 to 0.35 dB of the output stage's gain there against its small-signal
-       value, so the transient reads P1dB, PAE and Psat low and the model, built on S-parameters,
-       reads high against it.
-     - Biases ``op1db``, ``pae``, ``psat``, ``model_p1db``
-     - Fixed. ``pcomp`` and ``model_sweeps`` set trapezoidal integration with steps of at most 0.5 ps.
-       The Gear sweep had read P1dB and PAE high, not low (failure note 'Gain lost to the transient's
-       step size').
-     - CI run of commit f025399: the output stage's sweep 0.31 to 0.35 dB under its two-port. Row
-       ``pcomp_gain_agreement`` (at most 0.05 dB either way): -0.0135 to -0.0224 dB at the four corners,
-       ``signoff sim`` of ``pcomp`` on commits 5b8a072 and 151598c.
-   * - M2
-     - A model fitted to sweeps that have not settled would move with the dwell.
-     - Blocks ``model_p1db``
-     - The stage sweeps hold their first level for 4 dwells and refuse a record whose supply current
-       moves more than 0.2% over the two lowest steps.
-     - ``make model-dwell`` on commit f025399, slow_hot: with 2 ns and 4 ns steps the model's output
-       P1dB is 7.367 and 7.393 dBm, the transistors' 7.269 and 7.296 dBm, and ``p1db_error_db``
-       +0.098 and +0.097 dB.
-
-Review after the specification
-------------------------------
-
-This review read the netlists and the CI records of commit a562238 and ran the path once with its
-ground through an inductance, before the rework below. Figures marked CI are from the ``signoff run``
-of commit 62c588a made by ``.ci/run`` on a clean clone (2545 s on 8 cores), with the drawn core
-simulated from its extracted layout and every other block from its schematic. The circuits have not
-changed since commit a544279, so the runs on that commit describe the present design.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 10 30 24
-
-   * - ID
-     - Failing case
-     - Severity
-     - Fix, or reason for none
-     - Test or run, and result
-   * - DR10
-     - With 10 pH between the die's ground and the board, shared by the RF returns, the supplies and
-       the bypass leads, the path oscillates. K is -0.78 and abs(Delta) 12.8 at fast_cold (0.2 nH,
-       100 pH), and -0.58 at tt, since 29 to 42 dB of gain close a loop through the ground.
-     - Blocks a real board
-     - The top level's VSS is the paddle. Every bench reaches node 0 through ``lgnd`` (10 pH by
-       default), with the bypass leads on the die's side of it. The gain now comes from feedback:
-       driver feedback to its inner bases (240 Ohm against 80 Ohm of base resistors), 1 kOhm around
-       the output stage, and 50 Ohm behind 3 nH at the output pad below the band (failure note
-       'Oscillation through the common ground').
-     - Every row judged with ``lgnd`` at 10 pH. ``make ground-sweep`` on commit a544279 at each
-       corner's bond and lead of least K (0.2 nH, 100 pH), for 0, 5, 10 and 15 pH: K 16.6, 9.2,
-       4.03, 2.50 at tt, 15.8, 8.6, 4.01, 2.52 at slow_cold, 21.4, 11.3, 5.61, 3.69 at slow_hot,
-       13.7, 7.25, 2.96, 1.77 at fast_cold. abs(Delta) at most 0.53, ``nyquist_output_base`` at
-       least 23.6 Ohm, gain 13.7 to 19.4 dB over the sweep. CI: least K 2.96 (fast_cold, 0.2 nH), abs(Delta) at most 0.902, ``nyquist_output_base`` at least 22.6 Ohm, ``base_re_driver`` at least 10.7 Ohm, ``base_re_output`` at least 45.2 Ohm, gain 13.4 to 20.0 dB, S11 at most -8.43 dB over the 36 points.
-   * - DR10a
-     - The output stage's input resistance at 24.125 GHz was -2.0 Ohm at fast_cold (0.2 nH, 100 pH),
-       so that stage was regenerative and its gain rose most at the fast corner.
-     - Degrades stability margin
-     - The 1 kOhm output feedback gives that input a positive real part at every corner. It is safe
-       as long as the input stays positive with margin where the interstage resonates, because the
-       interstage's own loss then cannot be outweighed. ``sparam`` keeps printing
-       ``core_input_re_ohm``.
-     - ``make ground-sweep`` on commit a544279: 5.7 to 17.5 Ohm over every corner and ground value.
-       CI: 6.0 to 17.1 Ohm over the 36 points.
-   * - DR13
-     - With the 27 C code held the output-stage current rises 13% from -40 to 105 C while gm per unit
-       current falls as 1/T, so the model's gain drifted 2.23 dB at tt, over the 2 dB of the stretch
-       row. A current proportional to T would cost P1dB cold and PAE hot.
-     - Degrades ``gain_drift``
-     - First attempt, feedback: the gain now rests on resistor ratios in both stages. No bias slope
-       was added. The model bench also prints P1dB at -40 C and PAE at 105 C with the 27 C code held,
-       held by the project's rows ``op1db_cold_held`` (6 dBm) and ``pae_hot_held`` (8%).
-     - AC runs of the ``sparam`` fixture at tt with code 17 held, outside the repository, on the
-       feedback path with a 17 fF roll-off: 19.50, 18.58 and 17.54 dB at -40, 27 and 105 C. CI:
-       the model bench gives 0.95 dB at tt, so the stretch row is met (1.34 dB at slow_cold, 1.23
-       dB at slow_hot, 0.76 dB at fast_cold). With the 27 C code held, P1dB at -40 C is at least
-       8.35 dBm and PAE at 105 C at least 8.91% over the four corners.
-   * - D1
-     - rppd needs 0.5 um of width and body length and one MIM at most 5625 um2 (the kit's Rppd.a,
-       Rppd.e and MIM.g). R1 of the driver and the three supply dampers were 0.1 um long, and the
-       2.5 V decoupling banks were 82 um squares.
-     - Blocks drawing
-     - Each resistor is drawn wider at 0.5 um with its value kept (24 Ohm, 4.8 Ohm), and each bank is
-       two 58 um squares.
-     - ``tests/test_drawable.py`` reads every file under ``spice/`` and refuses its own case of four
-       undrawable devices.
-   * - D2
-     - The power sweep's 2 ps Gear step lost 0.31 to 0.35 dB of the output stage's gain, and PAE
-       moved 0.17 points with five times the dwell.
-     - Biases ``op1db``, ``pae``, ``model_p1db``
-     - Trapezoidal integration with steps of at most 0.5 ps, 4 ns dwells behind an 8 ns hold (rows
-       M1 and R3.3). The project's row ``pcomp_gain_agreement`` holds the lowest step within 0.05 dB
-       of the ``ac`` gain.
-     - ``make pcomp-dwell`` on commit ebdb6df: 8.012 and 8.028 dBm, 12.21 and 12.29%. CI:
-       ``pcomp_gain_agreement`` -0.009 to -0.019 dB at the four corners.
-   * - D3
-     - Trading the gain by interstage loss (60 Ohm across the feed) met K but left the driver short of
-       current: about 6 mA of swing for 7 dBm out, and P1dB near 1.3 dBm at slow_hot.
-     - Blocks ``op1db``, ``pae``
-     - Gain set by feedback at the driver's inner bases, damping raised to 600 Ohm. The driver swings
-       about 2 mA at 7 dBm out, as before the rework.
-     - A ``pcomp`` run at slow_hot of that trial outside the repository. CI: P1dB 7.05 to 8.68 dBm, PAE 9.29 to 13.8%, the driver's own 1 dB point 2.9 to 4.2 dB above the cascade's.
-   * - D4
-     - With 17 fF across the driver's feedback resistor the interstage, seen from the output-stage
-       base, turned negative from 24 to 28 GHz at fast_cold, and ``nyquist_output_base`` read -145 Ohm
-       at 26.0 GHz (0.2 nH, 100 pH) while K stayed at 2.60.
-     - Blocks ``nyquist_output_base``
-     - 25 fF (failure note 'Negative resistance behind the output-stage base').
-     - ``make ground-sweep``: at least 23.6 Ohm. CI: see DR10.
-   * - D5
-     - The flat response of the feedback path peaks below 22 GHz at the slow corners with long bond
-       wires, up to about 3 dB above the band.
-     - Misses the project's rows ``gain_peak_frequency`` and ``gain_peak_excess``
-     - Five attempts recorded in the failure note 'Gain peak below the band with feedback'. Both rows
-       stay on the open list with their figures.
-     - CI: the highest gain lies at 19.1 to 23.7 GHz, 27 of the 36 points under 22 GHz, and up to 3.41 dB above the gain at 24.125 GHz (slow_cold, 0.5 nH), 9 points over 2 dB.
-   * - D6
-     - ``make mismatch-corners`` on commit d9f5e67, with the ground plan in place and the earlier RF
-       path, lost 5 of the 20 samples at fast_cold and the corner run itself to 'timestep too small'
-       (at 0.18 us and at 2.28 us, just after the reset release), while that path was unstable on
-       its ground.
-     - Blocks ``iq_calibrated`` at fast_cold
-     - The path is stable on its ground now, see DR10.
-     - ``make mismatch-corners`` on commit 62c588a, 20 fixed-seed samples at each corner: slow_cold
-       20 of 20, -2.62 to +4.08%, slow_hot 20 of 20, -2.51 to +4.15%, fast_cold 20 of 20, -2.48 to
-       +4.26%, 7 cycles in every sample. Each corner's own run gives +1.48, +0.48 and +0.34%.
-   * - D7
-     - In the CI run of commit 5bd7025 the model bench stopped at tt and fast_cold: the driver's
-       sweep, now held linear by its feedback, compressed only 0.93 and 0.88 dB at its top level
-       (12 dB over the level of 8 dBm out), so no 1 dB point could be fitted. Its sweep also reads
-       0.69 to 0.91 dB under its two-port at the slow corners.
-     - Blocks ``model_p1db``
-     - The stage sweeps take one more level, 16 dB over it (the held sweeps too). The gain error of
-       the driver's sweep is on the open list.
-     - CI: the model bench finishes at every corner. Model P1dB less the transistors' +0.02 to
-       +0.42 dB, the output stage's sweep within 0.011 dB of its two-port, the driver's 0.69 to 1.05
-       dB under its own (open list).
+     - CI, on the split sweeps: the driver's sweep within -0.011 to -0.012 dB of its two-port, the
+       output stage's within -0.008 to -0.033 dB, the model's P1dB -0.11 to +0.27 dB from the
+       transistors'. ``signoff sim signoff/alpine_beacon.toml model`` at the four corners gave the
+       same figures, its block runs taking 36.6 CPU-minutes at tt against 30.2 before.
    * - R2.3
      - See the second review.
      - Blocks ``bias_startup``

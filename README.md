@@ -18,17 +18,16 @@ cascode draws the current that the system's reference current sets (16.0 mA). Th
 
 ## Results
 
-The table is `build/signoff/alpine_beacon/spec/table.md` of the `signoff run` of commit 62c588a made
-by `.ci/run` on a clean clone on 8 cores, which ran 2545 s, its spec stage of the models
-configuration taking 1991 s. Every row is judged with the die's ground on the board through 10 pH
+The table is `build/signoff/alpine_beacon/spec/table.md` of the `signoff run` of commit 74e1590 made
+by `.ci/run` on a clean clone on 8 cores, which ended with exit 0 in 3214 s, its spec stage of the
+models configuration taking 2630 s. Every row is judged with the die's ground on the board through 10 pH
 (section Ground). The output core `pa_core` is simulated there from its drawn and extracted layout
 (capacitance only), and every other block from its schematic, which signoff's status column calls "on
 the schematic". The model rows come from the model bench, whose block runs use the same netlists.
 Every binding row of the specification is met at every corner, `pa_core` ends in SIGNOFF PASS and
-`alpine_beacon` in SIGNOFF OPEN: the project's rows on the frequency and excess of the gain peak
-(missed at the slow corners) and on the model's driver sweep stand on the open list
-`signoff/pending`, with the CI wall time, the planted fault `core_bypass_1pf` that the design
-tolerates, and the slow start-up at one crossing of the ranges.
+`alpine_beacon` in SIGNOFF OPEN: the project's rows on the frequency and excess of the gain peak,
+missed at the slow corners, stand on the open list `signoff/pending` with the CI wall time and the
+planted fault `core_bypass_1pf`, which the design tolerates.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,7 +51,7 @@ tolerates, and the slow start-up at one crossing of the ranges.
 | Supply power from every 2.5 V and 1.2 V rail after calibration, no RF input | at most 80 | 54.331 | mW | tt | 54.331 | 54.331 | met on the schematic |
 | Whole circuit with logic: gain at 24.125 GHz, -20 dBm in, after power-up calibration, typical corner | at least 12 | 17.283 | dB | tt | 17.283 | 17.283 | met on the schematic |
 | Whole circuit with logic: gain at 24.125 GHz, -20 dBm in, after power-up calibration | at least 12 | 13.912 | dB | slow_hot | 13.912 | 19.542 | met on the schematic |
-| Model output P1dB less the transistors' output P1dB at the same corner | at least -1, at most 1 | 0.4248 | dB | fast_cold | 0.0206 | 0.4248 | met on the schematic |
+| Model output P1dB less the transistors' output P1dB at the same corner | at least -1, at most 1 | 0.2654 | dB | fast_cold | -0.1137 | 0.2654 | met on the schematic |
 | Model gain drift from -40 to 105 C after one calibration at 27 C | at most 2 | 0.9485 | dB | tt | 0.9485 | 0.9485 | met on the schematic (stretch) |
 | Self-checking SAR bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: output bits unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -64,11 +63,11 @@ tolerates, and the slow start-up at one crossing of the ranges.
 | Least loop resistance at a resonance of the output-stage base, output stage against the interstage match with the driver behind it, 0.1 to 60 GHz | at least 0 | 22.605 | Ohm | fast_cold lbond=0.5n lbyp=0 | 22.605 | 34.522 | met on the schematic |
 | Frequency of the highest small-signal gain S21 from 0.1 to 60 GHz | at least 22, at most 26.5 | 19.093 | GHz | slow_cold lbond=0.5n lbyp=0 | 19.093 | 23.742 | missed on the schematic |
 | Highest small-signal gain S21 from 0.1 to 60 GHz less S21 at 24.125 GHz | at most 2 | 3.4148 | dB | slow_cold lbond=0.5n lbyp=100p | 0.0115 | 3.4148 | missed on the schematic |
-| Model output P1dB at -40 C at the corner's process and supply, with the trim code of a calibration at 27 C held | at least 6 | 8.3521 | dBm | slow_hot | 8.3521 | 8.7129 | met on the schematic |
-| Model PAE at P1dB at 105 C at the corner's process and supply, with the trim code of a calibration at 27 C held, DC power from both 2.5 V supplies | at least 8 | 8.9135 | % | slow_cold | 8.9135 | 10.574 | met on the schematic |
+| Model output P1dB at -40 C at the corner's process and supply, with the trim code of a calibration at 27 C held | at least 6 | 8.1681 | dBm | slow_hot | 8.1681 | 8.5537 | met on the schematic |
+| Model PAE at P1dB at 105 C at the corner's process and supply, with the trim code of a calibration at 27 C held, DC power from both 2.5 V supplies | at least 8 | 8.6813 | % | slow_cold | 8.6813 | 10.152 | met on the schematic |
 | Gain of the power sweep's lowest step less the small-signal gain at 24.125 GHz, same corner and leads: the transient's integration error | at least -0.05, at most 0.05 | -0.0193 | dB | slow_hot lbond=0.35n lbyp=50p | -0.0193 | -0.009 | met on the schematic |
-| Small-signal gain of the Rapp law fitted to the driver's transient sweep less the driver's two-port gain, model bench | at least -0.05, at most 0.05 | -1.0509 | dB | fast_cold | -1.0509 | -0.6903 | missed on the schematic |
-| Small-signal gain of the Rapp law fitted to the output stage's transient sweep less its two-port gain, model bench | at least -0.05, at most 0.05 | -0.0107 | dB | slow_hot | -0.0107 | 0.0055 | met on the schematic |
+| Small-signal gain of the Rapp law fitted to the driver's transient sweep less the driver's two-port gain, model bench | at least -0.05, at most 0.05 | -0.012 | dB | slow_hot | -0.012 | -0.0112 | met on the schematic |
+| Small-signal gain of the Rapp law fitted to the output stage's transient sweep less its two-port gain, model bench | at least -0.05, at most 0.05 | -0.0325 | dB | slow_hot | -0.0325 | -0.0076 | met on the schematic |
 
 The datasheet (`doc/datasheet.md`) has these figures by corner and the curves behind them.
 
@@ -97,7 +96,7 @@ takes the logic's signals at 1.2 V and is what the RF benches drive with a fixed
 The part is stable on a real board ground. Every bench places the die's VSS on the board through one
 inductance `lgnd`, common to the RF returns, the supplies and the bypass leads, 10 pH by default, and
 every row is judged there. The gain is set by feedback in both stages (13.4 to 20.0 dB over the
-corners in the CI run of commit 62c588a), so the loop that the ground closes around the path stays well damped. `make ground-sweep`
+corners in the CI run of commit 74e1590), so the loop that the ground closes around the path stays well damped. `make ground-sweep`
 on commit a544279 records K at 0, 5, 10 and 15 pH at each corner's bond and lead of least K: the least K at 15 pH is
 1.77 (fast_cold), so the package must keep the common ground inductance at or under 15 pH.
 
@@ -131,7 +130,7 @@ schematic. The build draws the core with `layout/pa_core.py` (gdstk) into `build
 no GDS is committed.
 The `model` bench of the models configuration builds the Python model of the transmit path
 (`python/alpine_beacon/model.py`: stage two-ports through scikit-rf, Rapp compression fitted to each
-stage's own drive sweep, gain against temperature, the trim residual) from block runs at each corner,
+stage's own drive sweep, in which the other stage is biased but not driven, gain against temperature, the trim residual) from block runs at each corner,
 runs one power sweep of the whole path on the transistors, and prints the difference of their output
 P1dB, with the noise floor from `.noise` as an estimate. It also repeats the stage sweeps at -40 and
 105 C with the code of a 27 C trim held, for the model's P1dB and PAE after one calibration (rows

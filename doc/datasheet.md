@@ -22,7 +22,7 @@ temperature at power-up.
 ```
 
 Unless a line says otherwise, every figure on this page comes from the `signoff run` of commit
-62c588a made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
+74e1590 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
 bypass lead. Its source is given with it: "extracted" means the whole path with the output core
 `pa_core` simulated from its drawn and extracted layout (capacitance only) and every other block from
 its schematic, and "model" means the Python model of the transmit path, whose parameters come from
@@ -42,7 +42,7 @@ reset, for example after a large change of temperature, since the code is held w
 
 The die has one ground, the exposed paddle. The RF source and load return on the board, so every RF
 return, the supply decoupling and the bypass leads share the paddle's downbonds. Every figure on this
-page is taken with 10 pH there. The feedback holds the path's gain at 13.4 to 20.0 dB over the corners (CI run of commit 62c588a),
+page is taken with 10 pH there. The feedback holds the path's gain at 13.4 to 20.0 dB over the corners (CI run of commit 74e1590),
 so the loop that this inductance closes around the path stays damped. At each corner's bond and lead
 of least K (0.2 nH, 100 pH), `make ground-sweep` on commit a544279 gives:
 
@@ -118,7 +118,9 @@ calibration with no RF input is 54.3 mW at tt (at most 80). The frequency of the
 excess and the loop resistance at the output-stage base are rows of the project's own. The power
 sweeps integrate with trapezoidal steps of at most 0.5 ps and dwell 4 ns a level, and their lowest
 step agrees with the small-signal gain within 0.02 dB at every corner (failure note "Gain lost to the
-transient's step size"). The model's figures by corner are in the next sections.
+transient's step size"). At slow_hot five times the dwell moves the output P1dB by 0.011 dB and the
+PAE by 0.06 point (`make pcomp-dwell` on commit 62c588a, extracted). The model's figures by corner
+are in the next sections.
 
 ## Calibration
 
@@ -158,16 +160,16 @@ transistors, against which the model's output P1dB is judged.
 
 | Corner | Transistors' output P1dB (dBm) | Model output P1dB (dBm) | Difference (dB) | Output stage Psat, p | Driver stage Psat, p |
 |---|---|---|---|---|---|
-| tt | 8.32 | 8.57 | +0.25 | 11.02 dBm, 1.90 | 1.74 dBm, 1.53 |
-| slow_cold | 8.68 | 8.70 | +0.02 | 10.30 dBm, 2.36 | -1.32 dBm, 3.05 |
-| slow_hot | 7.05 | 7.20 | +0.15 | 10.21 dBm, 1.69 | -0.88 dBm, 2.03 |
-| fast_cold | 8.18 | 8.60 | +0.42 | 11.17 dBm, 1.86 | 1.90 dBm, 1.27 |
+| tt | 8.32 | 8.37 | +0.06 | 11.00 dBm, 1.90 | 2.44 dBm, 1.12 |
+| slow_cold | 8.68 | 8.56 | -0.11 | 10.28 dBm, 2.36 | -0.17 dBm, 1.56 |
+| slow_hot | 7.05 | 7.04 | -0.01 | 10.18 dBm, 1.69 | -0.57 dBm, 1.60 |
+| fast_cold | 8.18 | 8.44 | +0.27 | 11.15 dBm, 1.86 | 2.34 dBm, 1.03 |
 
-The Rapp laws fit their sweeps within 0.19 dB up to 4 dB of compression, the held-code sweeps included. The driver's Psat is the
-power that it delivers into the output stage's input. The model reads high at every corner, by 0.02
-to 0.42 dB. The transistors' sweep is not the cause: its lowest step agrees with the small-signal
-gain within 0.02 dB. The driver's own transient sweep, however, reads 0.69 to 1.05 dB under the
-driver's two-port (open list), so the driver's fitted law is taken from a sweep that reads low.
+The Rapp laws fit their sweeps within 0.22 dB up to 4 dB of compression, the held-code sweeps
+included. The driver's Psat is the power that it delivers into the output stage's input. Each
+stage's sweep agrees with its two-port within 0.033 dB at its lowest step, and the transistors' sweep
+with the small-signal gain within 0.02 dB. In the CI run of commit 62c588a, which swept both stages in
+one transient, the driver's sweep read 0.69 to 1.05 dB low and the model's P1dB 0.02 to 0.42 dB high.
 
 Gain against temperature comes from the stage two-ports at -40 to 105 C with the trim code held from a
 calibration at 27 C. For the curves over mismatch the output stage's gain follows its current by the
@@ -183,28 +185,28 @@ that temperature's own two-ports. These sweeps start from their own operating po
 first level for one dwell instead of four and leave out the -8 and -2 dB steps. On the full sweeps at
 tt the cuts moved the P1dB by under 0.02 dB and the PAE by under 0.1 point. The DC power under drive
 comes from the same sweeps. VCC feeds the driver and the bias, VCCO the output stage alone, so the
-model takes the driver's DC power at the input level and the output stage's at the power that the
-driver hands it. At the corner's own temperature the same reading gives the model's PAE, which is
+model takes the driver's DC power from VCC in the driver's sweep at the input level, and the output
+stage's from VCCO in its own sweep at the power that the driver hands it. The rise of the output
+stage's base current under drive, which VCC carries, is left out, well under 1% of the DC power. At the corner's own temperature the same reading gives the model's PAE, which is
 set against the transistors' in the table. The bench checks that each held sweep found the code of
 the temperature runs and draws the output-stage current that they give at its temperature.
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|
-| Output P1dB at -40 C, code held (dBm) | 8.71 | 8.69 | 8.35 | 8.59 | at least 6 |
-| Output P1dB at 105 C, code held (dBm) | 8.08 | 7.31 | 7.21 | 7.93 | |
-| PAE at P1dB at -40 C, code held (%) | 13.96 | 13.75 | 13.99 | 12.34 | |
-| PAE at P1dB at 105 C, code held (%) | 10.57 | 8.91 | 9.57 | 9.07 | at least 8 |
+| Output P1dB at -40 C, code held (dBm) | 8.51 | 8.55 | 8.17 | 8.43 | at least 6 |
+| Output P1dB at 105 C, code held (dBm) | 7.90 | 7.20 | 7.06 | 7.74 | |
+| PAE at P1dB at -40 C, code held (%) | 13.35 | 13.34 | 13.42 | 11.89 | |
+| PAE at P1dB at 105 C, code held (%) | 10.15 | 8.68 | 9.24 | 8.71 | at least 8 |
 | Largest gain change from 27 C, code held (dB) | 0.95 | 1.34 | 1.23 | 0.76 | at most 2 (stretch, tt) |
-| Model output P1dB less the transistors' (dB) | +0.25 | +0.02 | +0.15 | +0.42 | within ±1 |
-| Model PAE at the corner (%) | 12.70 | 13.79 | 9.55 | 12.37 | |
+| Model output P1dB less the transistors' (dB) | +0.06 | -0.11 | -0.01 | +0.27 | within ±1 |
+| Model PAE at the corner (%) | 12.15 | 13.37 | 9.20 | 11.93 | |
 | Transistors' PAE at the corner (%) | 12.05 | 13.77 | 9.29 | 11.28 | |
 
 Every corner comes from the model bench of the CI run named at the top. All come on stage runs with the drawn
 core extracted and the other blocks from their schematics, except the transistors' PAE, which is the
 power sweep of the whole path (extracted). The gain with the code held falls by about 2.3 dB from
 -40 to 105 C at the slow corners (16.84 to 14.51 dB at slow_cold), against 4.4 dB before the feedback,
-and no bias slope was added. The driver's transient sweep reads 0.69 to 1.05 dB under its two-port in
-the model bench, so the model's stage laws are fitted on a driver that reads low (open list).
+and no bias slope was added.
 
 The output noise at 24.125 GHz comes from `.noise` of the whole path about its trimmed operating point
 with 50 Ohm at both ports, and the noise figure takes the source resistor at the corner's
@@ -260,6 +262,5 @@ open cases, each with its full reason in the open list `signoff/pending`, are th
 | Item | State |
 |---|---|
 | Frequency of the highest gain and its excess (rows of the project's own) | the flat response of the feedback path peaks at 19.1 to 23.7 GHz and up to 3.41 dB above the band at the slow corners with long bond wires |
-| Model stage sweeps against their two-ports (rows of the project's own) | the driver's sweep reads 0.69 to 1.05 dB under its two-port; the model's P1dB still agrees with the transistors' within 0.43 dB |
-| CI wall time | 42 minutes against the 30 aimed at, since the power sweeps integrate with 0.5 ps trapezoidal steps and 4 ns dwells |
+| CI wall time | 54 minutes against the 30 aimed at, since the power sweeps integrate with 0.5 ps trapezoidal steps and 4 ns dwells, and the model bench sweeps each stage on its own |
 | Planted fault `core_bypass_1pf` | a listed miss, since the present design tolerates a 1 pF bypass (least K 2.08 over the 36 points in the faults run) |
