@@ -216,8 +216,9 @@ def sweep_include(folder, link, driver_levels, output_levels, stage):
 def stage_sweeps(folder, name, link, pref_dbm, offsets=OFFSETS_DB, hold=HOLD, extra="", trim=None):
     """Each stage's drive sweep in a transient of its own, with the other stage biased and its generator at 0 V.
 
-    Swept at once, the output stage's RF current through the common ground lead reached the driver's output:
-    at tt the driver's lowest steps read 0.98 dB lower with the output stage driven than with it silent.
+    Swept at once, the output stage's drive reached the driver's output, most likely through the common
+    ground lead: at tt the driver's lowest steps read 0.98 dB lower with the output stage driven than with
+    it silent.
     Alone, each sweep sees what its two-port saw, the other stage's port terminated and not driven.
     """
     driver_levels, output_levels = stage_levels(link, pref_dbm, offsets)

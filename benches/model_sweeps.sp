@@ -2,8 +2,8 @@
 * The model bench runs it with the split fixture once for each stage and writes sweep.inc: the swept
 * generator's level table, the other generator at 0 V, and the stand-ins, which are the output stage's
 * input impedance as the driver's load and the driver's output impedance as the output stage's source,
-* both from model_stages at the same corner. Each stage is swept alone, since the output stage's RF
-* current through the common ground lead reaches the driver's output when both are driven at once.
+* both from model_stages at the same corner. Each stage is swept alone, since with both driven at once
+* the output stage's drive reached the driver's output, most likely through the common ground lead.
 .include benches/rf_fixture.inc
 .param hold=4 dwell=2n
 .options rshunt=1e12

@@ -398,8 +398,8 @@ changed since commit a544279, so the runs on that commit describe the present de
      - Blocks ``model_p1db``, misses ``model_driver_sweep_gain``
      - The stage sweeps take one more level, 16 dB over it (the held sweeps too). Each stage is now
        swept in a transient of its own with the other stage's generator at 0 V, since the output
-       stage's RF current through the common ground lead reached the driver's output (failure note
-       'Stage sweeps of the model with a shared ground lead').
+       stage's drive reached the driver's output, most likely through the common ground lead (failure
+       note 'Stage sweeps of the model with a shared ground lead').
      - CI, on the split sweeps: the driver's sweep within -0.011 to -0.012 dB of its two-port, the
        output stage's within -0.008 to -0.033 dB, the model's P1dB -0.11 to +0.27 dB from the
        transistors'. ``signoff sim signoff/alpine_beacon.toml model`` at the four corners gave the

@@ -24,9 +24,10 @@ sweep compressed normally, but it still read 0.69 to 1.05 dB under its two-port 
 model bench of the clean-clone CI run of commit 62c588a), while the output stage's sweep agreed within
 0.011 dB. A copy of that run's tt sweep deck with the output stage's generator at 0 V, run for its
 first three steps outside the repository, gave the driver's output 0.98, 0.98 and 0.97 dB higher than
-with both generators on, the same figure as the error. So the output stage's RF current through the
-common ground lead does reach the driver's output when both stages are driven at once, at a phase that
-has nothing to do with the cascade's. The two-ports see no such drive, since each is taken with the
+with both generators on, the same figure as the error. So driving the output stage at the same time
+reaches the driver's output, at a phase that has nothing to do with the cascade's. The common ground
+lead is the likely path, since with ``lgnd`` at 0 the sweeps had agreed, but no run on the present
+circuits singled it out. The two-ports see no such drive, since each is taken with the
 other stage's port terminated.
 
 Fix: the model bench sweeps each stage in a transient of its own, with the other stage biased and its
