@@ -288,7 +288,7 @@ Review after the specification
 
 This review read the netlists and the CI records of commit a562238 and ran the path once with its
 ground through an inductance, before the rework below. Figures marked CI are from the ``signoff run``
-of commit 74e1590 made by ``.ci/run`` on a clean clone (3214 s on 8 cores, exit 0), with the drawn
+of commit c5eddfe made by ``.ci/run`` on a clean clone (2972 s on 8 cores, exit 0), with the drawn
 core simulated from its extracted layout and every other block from its schematic. The circuits have not
 changed since commit a544279, so the runs on that commit describe the present design.
 

@@ -18,9 +18,9 @@ cascode draws the current that the system's reference current sets (16.0 mA). Th
 
 ## Results
 
-The table is `build/signoff/alpine_beacon/spec/table.md` of the `signoff run` of commit 74e1590 made
-by `.ci/run` on a clean clone on 8 cores, which ended with exit 0 in 3214 s, its spec stage of the
-models configuration taking 2630 s. Every row is judged with the die's ground on the board through 10 pH
+The table is `build/signoff/alpine_beacon/spec/table.md` of the `signoff run` of commit c5eddfe made
+by `.ci/run` on a clean clone on 8 cores, which ended with exit 0 in 2972 s, its spec stage of the
+models configuration taking 2392 s. Every row is judged with the die's ground on the board through 10 pH
 (section Ground). The output core `pa_core` is simulated there from its drawn and extracted layout
 (capacitance only), and every other block from its schematic, which signoff's status column calls "on
 the schematic". The model rows come from the model bench, whose block runs use the same netlists.
@@ -96,7 +96,7 @@ takes the logic's signals at 1.2 V and is what the RF benches drive with a fixed
 The part is stable on a real board ground. Every bench places the die's VSS on the board through one
 inductance `lgnd`, common to the RF returns, the supplies and the bypass leads, 10 pH by default, and
 every row is judged there. The gain is set by feedback in both stages (13.4 to 20.0 dB over the
-corners in the CI run of commit 74e1590), so the loop that the ground closes around the path stays well damped. `make ground-sweep`
+corners in the CI run of commit c5eddfe), so the loop that the ground closes around the path stays well damped. `make ground-sweep`
 on commit a544279 records K at 0, 5, 10 and 15 pH at each corner's bond and lead of least K: the least K at 15 pH is
 1.77 (fast_cold), so the package must keep the common ground inductance at or under 15 pH.
 

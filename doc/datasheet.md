@@ -22,7 +22,7 @@ temperature at power-up.
 ```
 
 Unless a line says otherwise, every figure on this page comes from the `signoff run` of commit
-74e1590 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
+c5eddfe made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
 bypass lead. Its source is given with it: "extracted" means the whole path with the output core
 `pa_core` simulated from its drawn and extracted layout (capacitance only) and every other block from
 its schematic, and "model" means the Python model of the transmit path, whose parameters come from
@@ -42,7 +42,7 @@ reset, for example after a large change of temperature, since the code is held w
 
 The die has one ground, the exposed paddle. The RF source and load return on the board, so every RF
 return, the supply decoupling and the bypass leads share the paddle's downbonds. Every figure on this
-page is taken with 10 pH there. The feedback holds the path's gain at 13.4 to 20.0 dB over the corners (CI run of commit 74e1590),
+page is taken with 10 pH there. The feedback holds the path's gain at 13.4 to 20.0 dB over the corners (CI run of commit c5eddfe),
 so the loop that this inductance closes around the path stays damped. At each corner's bond and lead
 of least K (0.2 nH, 100 pH), `make ground-sweep` on commit a544279 gives:
 
@@ -232,8 +232,8 @@ folded by the large-signal swing.
 
 ![Gain, output P1dB and PAE against temperature with the code of a 27 C calibration held, at the four corners (model)](datasheet_held.png)
 
-The small-signal gain is flat-topped: at 0.35 nH and 50 pH its highest point lies at 20 to 23 GHz,
-within 2.7 dB of the gain at 24.125 GHz (the project's rows on the peak, open list). The bump near
+The small-signal gain is flat-topped: at 0.35 nH and 50 pH its highest point lies at 19.8 to 22.6
+GHz, 0.21 to 2.34 dB above the gain at 24.125 GHz (the project's rows on the peak, open list). The bump near
 2 GHz is the ballast bypass corner. The model's Pout curves at tt take -40, 27 and 105 C with the
 code of the 27 C calibration, each at the calibrated current error of the mismatch samples' extremes
 (-3.4 and +4.7%) and at none. With the code held, the gain falls by 1.5 to 2.3 dB from -40 to 105 C
@@ -262,5 +262,5 @@ open cases, each with its full reason in the open list `signoff/pending`, are th
 | Item | State |
 |---|---|
 | Frequency of the highest gain and its excess (rows of the project's own) | the flat response of the feedback path peaks at 19.1 to 23.7 GHz and up to 3.41 dB above the band at the slow corners with long bond wires |
-| CI wall time | 54 minutes against the 30 aimed at, since the power sweeps integrate with 0.5 ps trapezoidal steps and 4 ns dwells, and the model bench sweeps each stage on its own |
+| CI wall time | 50 minutes against the 30 aimed at, since the power sweeps integrate with 0.5 ps trapezoidal steps and 4 ns dwells, and the model bench sweeps each stage on its own |
 | Planted fault `core_bypass_1pf` | a listed miss, since the present design tolerates a 1 pF bypass (least K 2.08 over the 36 points in the faults run) |
