@@ -259,8 +259,10 @@ def sweep_results(folder, link, driver_levels, output_levels, hold=HOLD):
         for name, resistance, levels in tables:
             if levels is None:
                 continue
+            if not window.any():
+                raise BenchError(f"step {k} of {name} has no samples in its last {PERIODS} periods")
             level = float(model.dbm(np.median(v[name][window]) ** 2 / (8 * resistance)))
-            if abs(level - levels[k]) > 0.05:
+            if not abs(level - levels[k]) <= 0.05:
                 raise BenchError(f"step {k} of {name} is at {level:.2f} dBm in the record, {levels[k]:.2f} dBm in its table")
         driver_out.append(measure.fundamental_power_dbm(time[inside], (v["b2"] - v["sl"])[inside], FREQUENCY, z_load_re, PERIODS))
         output_out.append(measure.fundamental_power_dbm(time[inside], v["p4"][inside], FREQUENCY, 50, PERIODS))

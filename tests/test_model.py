@@ -176,6 +176,18 @@ def test_silent_generator_must_stay_at_zero(tmp_path):
         bench.sweep_results(tmp_path, link, None, output_levels)
 
 
+def test_sweep_step_without_samples_fails(tmp_path):
+    bench = load_bench()
+    link, driver_levels, output_levels = sweep_case(tmp_path, bench, bench.OFFSETS_DB)
+    record = tmp_path / "sweeps.txt"
+    rows = np.loadtxt(record)
+    dwell, hold = 2e-9, bench.HOLD
+    gap = (rows[:, 0] > (hold + 1) * dwell - 2e-9) & (rows[:, 0] < (hold + 1) * dwell + 1e-12)
+    np.savetxt(record, rows[~gap])
+    with pytest.raises(bench.BenchError, match="no samples"):
+        bench.sweep_results(tmp_path, link, driver_levels, output_levels)
+
+
 def test_stage_sweep_include_silences_the_other_generator(tmp_path):
     bench = load_bench()
     link = LINK
