@@ -2,9 +2,9 @@ PYTHON ?= python3
 TABLES := build/tables
 CONFIG := signoff/alpine_beacon.toml
 CONFIGS := signoff/pa_core.toml $(CONFIG)
-# signoff shares its jobs equally among the planted faults, so with one job a core the longest fault
-# ran on two cores after the others had finished. Twice as many jobs as cores keeps the cores busy.
-JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+# one simulator a core: signoff's jobs, with the model bench running its own decks one at a time
+JOBS ?= $(shell nproc)
+export MODEL_JOBS ?= 1
 
 .PHONY: setup rtl tables layout layout-plot flow build main test signoff ground-sweep mismatch-corners mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell crossings driver-sweep touchstone clean
 

@@ -2,16 +2,10 @@
 .include spice/ind_q15.spice
 .include spice/pa_core.spice
 
-* both bases from one node through the mirror's 1 kOhm and 8 kOhm feeds
-XRFOUT VB B2 0 rppd w=0.5u l=1.69u
-XRFREP1 VB F1 0 rppd w=0.5u l=1.69u
-XRFREP2 F1 F2 0 rppd w=0.5u l=1.69u
-XRFREP3 F2 F3 0 rppd w=0.5u l=1.69u
-XRFREP4 F3 F4 0 rppd w=0.5u l=1.69u
-XRFREP5 F4 F5 0 rppd w=0.5u l=1.69u
-XRFREP6 F5 F6 0 rppd w=0.5u l=1.69u
-XRFREP7 F6 F7 0 rppd w=0.5u l=1.69u
-XRFREP8 F7 BREP 0 rppd w=0.5u l=1.69u
+* both bases from one follower node, as in the mirror: the output stage through its 1 nH choke,
+* the replica through the enable switch
+XLFOUT VB B2 ind_q15 l=1n
+XSWREP VB VCC BREP 0 sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.7u pd=80.7u
 XCORE B2 C2 VCC 0 BYPO BREP REPC pa_core
 VCC VCC 0 {vdd}
 VMO VCC VCCO 0

@@ -25,6 +25,9 @@ IBO 0 BYPO dc 0 ac 0
 * probe at the output-stage base, for the impedances on both sides of it
 IB2 0 xdut.b2 dc 0 ac 0
 
+* probe at the bias follower's base, which drives the chokes and its own decoupling
+IFB 0 xdut.idac dc 0 ac 0
+
 .control
 .include benches/trim_search.inc
 let driver_feed_v = v(xdut.xmir.vf)
@@ -85,6 +88,12 @@ alter @ib2[acmag] = 1
 ac dec 160 0.1G 60G
 wrdata z_b2.txt v(xdut.b2) l.xdut.xmint.xl1.l1#branch
 alter @ib2[acmag] = 0
+
+* bias follower's base
+alter @ifb[acmag] = 1
+ac dec 40 0.1G 60G
+wrdata z_follower.txt v(xdut.idac)
+alter @ifb[acmag] = 0
 
 * impedance into each bypass port, its lead opened by a 1 H value
 alter lbd = 1

@@ -2,11 +2,11 @@
 .subckt bias_mirror VCC VSS IIN REP_EN BDRV BOUT BREP
 
 * Reference device at 0.43 mA. Its 580 Ohm ballast is scaled up so that Vbe plus ballast drop equals an
-* output unit's at 1 mA with 200 mV. The 37 kOhm base resistor drops what the 1 kOhm feed drops
-* with 16 base currents, so the mirror tracks beta.
+* output unit's at 1 mA with 200 mV. Both stages are fed through chokes, so no base current drops a
+* voltage that the reference must copy, and its 370 Ohm base resistor only isolates it from the ripple on vf.
 xqr IIN qb er VSS npn13G2
 xrr er VSS VSS rppd w=4u l=8.64u
-xrqb vf qb VSS rppd w=0.5u l=72u
+xrqb vf qb VSS rppd w=1u l=1.2u
 
 * follower
 xqf VCC IIN vf VSS npn13G2 Nx=4
@@ -16,28 +16,19 @@ xcf vf VSS cap_cmim w=30u l=30u
 * loop compensation, dominant pole at the reference collector
 xcx IIN VSS cap_cmim w=20u l=20u
 
-* output feed, 1 kOhm
-xrout vf BOUT VSS rppd w=0.5u l=1.69u
+* Output feed. A resistor cannot both hold the base under drive and keep the gain, so the 16 bases
+* take vf through a 1 nH choke, 150 Ohm at 24 GHz against the base's 240 to 350 Ohm. With the 1 kOhm
+* feed that it replaces, the current fell from 16.1 to 12.4 mA at the top of the sweep at slow_hot.
+xlout vf BOUT ind_q15 l=1n
 
-* Driver feed of four units. The driver's 4 mA is a quarter of the output's 16 mA, so four units
-* give the same feed drop as the output's one.
-xrd1 vf d1 VSS rppd w=0.5u l=1.69u
-xrd2 d1 d2 VSS rppd w=0.5u l=1.69u
-xrd3 d2 d3 VSS rppd w=0.5u l=1.69u
-xrd4 d3 BDRV VSS rppd w=0.5u l=1.69u
+* Driver feed, a 2 nH choke into the driver's input, so its bases sit at the output stage's base
+* voltage at every beta. A resistive feed here set the driver 20% low at slow_hot.
+xldrv vf BDRV ind_q15 l=2n
 
-* replica feed, eight units, opened and held low by REP_EN
+* replica feed from the same node, opened and held low by REP_EN
 xinvp rep_enb REP_EN VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xinvn rep_enb REP_EN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsw vf REP_EN r0 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.7u pd=80.7u
-xrr1 r0 r1 VSS rppd w=0.5u l=1.69u
-xrr2 r1 r2 VSS rppd w=0.5u l=1.69u
-xrr3 r2 r3 VSS rppd w=0.5u l=1.69u
-xrr4 r3 r4 VSS rppd w=0.5u l=1.69u
-xrr5 r4 r5 VSS rppd w=0.5u l=1.69u
-xrr6 r5 r6 VSS rppd w=0.5u l=1.69u
-xrr7 r6 r7 VSS rppd w=0.5u l=1.69u
-xrr8 r7 BREP VSS rppd w=0.5u l=1.69u
+xsw vf REP_EN BREP VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.7u pd=80.7u
 xhold BREP rep_enb VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire loads

@@ -280,6 +280,52 @@ def test_bypass_window_rejects_bad_input():
         measure.bypass_resistance_window(FREQ, branch, -1e-12)
 
 
+# least resistance of a node
+
+NODE_FREQ = np.geomspace(0.1e9, 60e9, 801)
+
+
+def follower_base(dip_ohm, dip_hz):
+    """A capacitive node whose real part dips to dip_ohm at dip_hz."""
+    resistance = 40 - (40 - dip_ohm) * np.exp(-(np.log(NODE_FREQ / dip_hz) / 0.1) ** 2)
+    return resistance + 1 / (2j * np.pi * NODE_FREQ * 0.5e-12)
+
+
+@pytest.mark.parametrize("dip_hz", [2e9, 35e9])
+def test_least_resistance_finds_a_negative_dip(dip_hz):
+    value, where = measure.least_resistance(NODE_FREQ, follower_base(-12.0, dip_hz))
+    assert value == pytest.approx(-12.0, abs=0.1)
+    assert where == pytest.approx(dip_hz, rel=0.01)
+
+
+def test_least_resistance_takes_the_deeper_of_two_in_both_orders():
+    for first, second in ((-5.0, 3.0), (3.0, -5.0)):
+        z = follower_base(first, 2e9) + follower_base(second, 30e9) - follower_base(40.0, 1e9)
+        value, where = measure.least_resistance(NODE_FREQ, z)
+        assert value == pytest.approx(min(first, second), abs=0.1)
+        assert where == pytest.approx(2e9 if first < second else 30e9, rel=0.01)
+
+
+def test_least_resistance_keeps_to_its_band():
+    z = follower_base(-30.0, 50e9)
+    assert measure.least_resistance(NODE_FREQ, z)[0] == pytest.approx(-30.0, abs=0.1)
+    assert measure.least_resistance(NODE_FREQ, z, f_high=20e9)[0] > 39
+
+
+def test_least_resistance_rejects_bad_input():
+    z = follower_base(10.0, 5e9)
+    with pytest.raises(ValueError):
+        measure.least_resistance(NODE_FREQ[NODE_FREQ < 50e9], z[NODE_FREQ < 50e9])
+    with pytest.raises(ValueError):
+        measure.least_resistance(NODE_FREQ, np.where(NODE_FREQ > 1e10, np.nan, z))
+    with pytest.raises(ValueError):
+        measure.least_resistance(NODE_FREQ[::-1], z)
+    with pytest.raises(ValueError):
+        measure.least_resistance(NODE_FREQ, z[:-1])
+    with pytest.raises(ValueError):
+        measure.least_resistance([], [])
+
+
 # wrdata files
 
 def test_parse_wrdata_real(tmp_path):

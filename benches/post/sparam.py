@@ -64,3 +64,8 @@ for part, values in (("re", z_core.real), ("im", z_core.imag)):
 for port in ("driver", "output"):
     freq, z = measure.parse_wrdata(folder / f"z_byp_{port}.txt", ["z"], complex_values=True)
     print(f"rez_{port}_ohm = {measure.bypass_resistance_window(freq, z['z'], lbyp):.4f}")
+
+freq, z = measure.parse_wrdata(folder / "z_follower.txt", ["z"], complex_values=True)
+follower_re, follower_hz = measure.least_resistance(freq, z["z"])
+print(f"rez_follower_ohm = {follower_re:.4f}")
+print(f"rez_follower_ghz = {follower_hz / 1e9:.4f}")

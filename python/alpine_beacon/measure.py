@@ -220,6 +220,19 @@ def bypass_resistance_window(freq, z_branch, l_bypass, f_high=60e9):
     return float(np.interp(f_high, freq, z_branch.real))
 
 
+def least_resistance(freq, z, f_low=0.1e9, f_high=60e9):
+    """Least real part of an impedance from f_low to f_high, and the frequency where it lies."""
+    freq = _vector("freq", freq)
+    z = _vector("z", z, complex_values=True)
+    _same_length(freq=freq, z=z)
+    _strictly_increasing("freq", freq)
+    if freq[0] > f_low * (1 + 1e-9) or freq[-1] < f_high * (1 - 1e-9):
+        raise ValueError(f"sweep covers {freq[0]:.4g} to {freq[-1]:.4g} Hz, not {f_low:.4g} to {f_high:.4g} Hz")
+    band = (freq >= f_low * (1 - 1e-9)) & (freq <= f_high * (1 + 1e-9))
+    index = int(np.argmin(np.where(band, z.real, np.inf)))
+    return float(z.real[index]), float(freq[index])
+
+
 # stability of an inner node
 
 def node_sides(v_node, i_back, i_injected=1.0):
