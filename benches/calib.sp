@@ -2,7 +2,7 @@
 .include spice/alpine_beacon.spice
 
 .param vdd=2.5 vddd=1.2
-.param ramp=0.1u release=2.2u tclk=100n
+.param ramp=0.1u release=1u tclk=100n
 * supplies start from 1 mV, since an HBT with self-heating stalls at exactly zero current
 .param static=0
 
@@ -24,13 +24,18 @@ LVDDD VDDDP VDDD 0.35n
 IIREF IREF 0 PWL(0 {100u*static} {ramp} 100u)
 RIREF IREF 0 10meg
 
-* clock 10 MHz (tclk) from 50 Ohm with 0.2 ns edges, and reset released at 2.2 us
+* clock 10 MHz (tclk) from 50 Ohm with 0.2 ns edges, and reset released at 1 us
 * The clock runs during reset because the logic takes its reset code at the first rising edge.
 * Its edges sit a quarter period away from the release, so the two never coincide.
+* The reset code's current settles about 0.2 us after the supplies at the slow corners, and the
+* post script reads it over the last cycle before release and against a cycle 0.5 us earlier.
 VCLK CLKP 0 PULSE(0 {vddd} {0.15u+tclk/4} 0.2n 0.2n {tclk/2-0.2n} {tclk})
 RCLK CLKP CLK 50
 VRST RSTP 0 PWL(0 0 {release} 0 {release+0.2n} {vddd})
 RRST RSTP RST_N 50
+* release time for the post script, which places its windows by it
+VRELEASE RELEASE 0 {release}
+RRELEASE RELEASE 0 1meg
 
 * RF ports terminated through their bond wires, bypass leads
 LB1 RFIN P1 0.35n
@@ -48,12 +53,13 @@ CC2 CODE2 0 50f
 CC1 CODE1 0 50f
 CC0 CODE0 0 50f
 
-.save v(vcc) v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(vcc) v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) v(release)
 .save i(vvcc) i(vvcco) i(vvddd)
+.csparam calib_stop={release+1.7u}
 
 .control
 * power-up and calibration, then 1 us with the code held
-tran 0.5n 3.9u 0 2n
-wrdata calib_tran.txt v(vcc) v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vvcc) i(vvcco) i(vvddd)
+tran 0.5n $&calib_stop 0 2n
+wrdata calib_tran.txt v(vcc) v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vvcc) i(vvcco) i(vvddd) v(release)
 .endc
 .end
