@@ -6,7 +6,7 @@ CONFIGS := signoff/pa_core.toml $(CONFIG)
 # ran on two cores after the others had finished. Twice as many jobs as cores keeps the cores busy.
 JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 
-.PHONY: setup rtl tables layout layout-plot flow build main test signoff ground-sweep mismatch-corners mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell crossings driver-sweep touchstone clean
+.PHONY: setup rtl tables layout layout-plot flow build main test signoff ground-sweep mismatch-corners mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell model-drift crossings driver-sweep touchstone clean
 
 setup:
 	scripts/setup.sh
@@ -86,6 +86,23 @@ model-dwell: build
 	-signoff sim $(CONFIG) model --corner slow_hot --out build/model_dwell/ci > build/model_dwell/ci.log 2>&1
 	-MODEL_DWELL=4n signoff sim $(CONFIG) model --corner slow_hot --out build/model_dwell/long > build/model_dwell/long.log 2>&1
 	grep -h '^model slow_hot' build/model_dwell/ci.log build/model_dwell/long.log
+
+# the model's gain over temperature from its temperature runs alone at tt, on the present circuits and
+# on a copy with the planted bias slope fault
+DRIFT := build/model_drift
+DRIFT_FAULT := tests/faults/ptat_share_long.patch
+
+model-drift: build
+	rm -rf $(DRIFT) && mkdir -p $(DRIFT)/copy
+	tar --exclude=./.git --exclude=./$(DRIFT) -cf - . | tar -xf - -C $(DRIFT)/copy
+	patch -p1 -d $(DRIFT)/copy < $(DRIFT_FAULT)
+	-signoff sim benches/model_drift.toml model_drift --corner tt -j 1 --out $(DRIFT)/present > $(DRIFT)/present.log 2>&1
+	-cd $(DRIFT)/copy && signoff sim benches/model_drift.toml model_drift --corner tt -j 1 --out ../fault > ../fault.log 2>&1
+	@for run in present fault; do \
+	  line=$$(grep -h '^model_drift tt: model_gain_drift_db' $(DRIFT)/$$run.log) || \
+	    { echo "model-drift: no figures in $(DRIFT)/$$run.log"; exit 1; }; \
+	  echo "$$run: $${line#model_drift tt: }"; \
+	done
 
 # design review DR5: the driver alone into a stand-in of the output-stage input, against the cascade's P1dB
 # The cascade's figures at each corner are kept, so a rerun with another DWELL only reruns the driver.

@@ -110,6 +110,19 @@ target. DONE rises at E7, seven cycles after release, and `cal_en` falls. While 
 of replica current is sourced from VCC into the replica collector, so the truncation of the search is
 centred on the target.
 
+The `calib` bench releases reset at 1 us, when the reset code's current has settled at every corner,
+and ends 1.7 us later. The deck puts its release time on the node RELEASE of its record, and the post
+script places its reset and start-up windows by it, so the two cannot disagree.
+
+After calibration the code is held, so the bias follows `ptat_ref` over temperature. Its PTAT and Vbe/R
+shares are equal, and with the code of a 27 C trim held the output-stage current rises by 10.2%
+(slow), 13.1% (tt) and 16.3% (fast) from -40 to 105 C. The `held` bench trims at 27 C and reads that
+current at both ends of the range, and the project's row `iq_held_rise` keeps the rise between 7 and
+20% at every corner. The planted fault `ptat_share_long` draws xr1 30.5 um long in place of 20.5 um,
+which drops the rise to 2.5% at the slow corners and 5.1% at tt. `make model-drift` runs the model's
+temperature deck alone at tt, on the present circuits and on a copy with that fault, and prints the
+model's gain drift of each.
+
 ## Tools and running it
 
 The project needs the `signoff` command of this machine, together with ngspice 45, Icarus Verilog 13,
