@@ -4,10 +4,11 @@
 * sweep timing and levels, echoed on probe nodes for the post script
 * pref is the available input power that a linear stage would turn into 8 dBm. It is set from the
 * small-signal gain below, so that the fine steps fall on the compression at every corner.
-* Each step lasts 4 ns, because the output-stage current under drive settles with a time constant
-* of about 3 ns, and the first level is held for 2 dwells before its own. The hold scales with the
-* dwell, so that a slower copy of the sweep is slower throughout.
-.param hold=2 dwell=4n pref=-20 gain_ac=0
+* Each step lasts 2 ns, and the first level is held for one dwell before its own. The chokes hold the
+* output-stage base under drive, so its current settles within a step. Behind the 1 kOhm feed that it
+* replaced, it settled with a time constant of about 3 ns and the steps lasted 4 ns. The hold scales
+* with the dwell, so that a slower copy of the sweep is slower throughout.
+.param hold=1 dwell=2n pref=-20 gain_ac=0
 
 * 1 TOhm from every node to ground. Without it the first operating point of the trim search at
 * fast_cold fails, after gmin and source stepping, on a NaN from the HBTs' thermal limiting.

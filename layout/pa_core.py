@@ -10,8 +10,8 @@ SIZES = {
     "base_resistor": (1.64, 0.5),     # XRB<n>, XRBR<n>: w, l
     "ballast": (4.0, 2.81),           # XRE<n>, XRER<n>
     "bypass": (37.0, 37.0),           # XCE<n>, XCER<n>
-    "divider_top": (1.0, 9.79),       # XRT
-    "divider_bottom": (1.0, 54.3),    # XRB
+    "divider_top": (1.0, 8.79),       # XRT
+    "divider_bottom": (1.0, 55.28),    # XRB
     "r1": (3.35, 0.5),                # XR1
     "c1": (10.0, 10.0),               # XC1
 }

@@ -99,12 +99,13 @@ XRER2 ER2 VSS VSS rppd w=4u l=2.81u
 XCER2 ER2 VSS cap_cmim w=37u l=37u
 XQCR2 REPC CBB XR2 VSS npn13G2
 
-* common-base bias near 2.05 V, 0.15 mA divider
-* R1 and C1 cannot hold this base still at full swing, so it moves about 0.27 V in phase with the
-* collector. The high bias keeps the common-emitter units out of saturation at the trough, and the
-* common-base units stay short of forward bias there.
-XRT VCC MID VSS rppd w=1u l=9.79u
-XRB MID VSS VSS rppd w=1u l=54.3u
+* common-base bias near 2.15 V, 0.15 mA divider
+* R1 and C1 cannot hold this base still at full swing, so it moves in phase with the collector and the
+* common-emitter units run out of headroom at the trough first. Power sweeps at slow_hot with the
+* choke-fed base gave P1dB 6.87, 7.09 and 7.19 dBm with this base at 0.80, 0.85 and 0.88 of VCC. At
+* 0.88 the trim search's operating point failed at slow_cold, so it sits at 0.86.
+XRT VCC MID VSS rppd w=1u l=8.79u
+XRB MID VSS VSS rppd w=1u l=55.28u
 * R1 60 Ohm keeps the real part into the bypass port above 44 Ohm, and K above 10 with 100 pH in its lead
 XR1 MID CBB VSS rppd w=3.35u l=0.5u
 * C1 0.15 pF, its foot is the bypass port
