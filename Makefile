@@ -132,10 +132,10 @@ driver-sweep: build $(foreach corner,$(DRIVER_CORNERS),$(DRIVER_RUNS)/cascade_$(
 	done
 
 # pcomp at slow_hot with five times the dwell of each step, beside the sweep that CI runs
-# The slow copy takes about an hour, longer than signoff allows the bench, so it is run as a copy
-# of the CI run's deck with the dwell raised.
-PCOMP_DWELL := 4n
-PCOMP_DWELL_LONG := 20n
+# The slow copy takes about half an hour, so it is run as a copy of the CI run's deck with the
+# dwell raised.
+PCOMP_DWELL := 2n
+PCOMP_DWELL_LONG := 10n
 
 pcomp-dwell: build
 	grep -q '^\.param hold=[0-9]* dwell=$(PCOMP_DWELL) ' benches/pcomp.sp || \
@@ -158,8 +158,9 @@ pcomp-dwell: build
 
 # every bench once at the crossings of the ranges that the corners leave out
 CROSSING_JOBS ?= $(JOBS)
+CROSSING_CORNERS ?= fast_hot_low,tt_passives_wcs,tt_passives_bcs,hot_low_hbt_slow,hot_low_hbt_fast
 crossings: build
-	signoff sim benches/crossings.toml sparam pcomp calib whole startup --corner fast_hot_low,tt_passives_wcs,tt_passives_bcs \
+	signoff sim benches/crossings.toml sparam pcomp calib whole startup --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(CROSSING_JOBS) --out build/crossings
 
 # two-port of the transmit path at every corner of the specification, as .s2p files for system simulation

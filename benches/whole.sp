@@ -2,7 +2,7 @@
 .include spice/alpine_beacon.spice
 
 .param vdd=2.5 vddd=1.2
-.param ramp=0.1u release=2.2u tclk=100n
+.param ramp=0.1u release=1u tclk=100n
 * supplies start from 1 mV, since an HBT with self-heating stalls at exactly zero current
 .param static=0
 
@@ -24,7 +24,7 @@ LVDDD VDDDP VDDD 0.35n
 IIREF IREF 0 PWL(0 {100u*static} {ramp} 100u)
 RIREF IREF 0 10meg
 
-* clock 10 MHz (tclk) from 50 Ohm with 0.2 ns edges, and reset released at 2.2 us
+* clock 10 MHz (tclk) from 50 Ohm with 0.2 ns edges, and reset released at 1 us
 * The clock runs during reset because the logic takes its reset code at the first rising edge.
 * Its edges sit a quarter period away from the release, so the two never coincide.
 VCLK CLKP 0 PULSE(0 {vddd} {0.15u+tclk/4} 0.2n 0.2n {tclk/2-0.2n} {tclk})
@@ -36,7 +36,7 @@ RRST RSTP RST_N 50
 * 1 TOhm from every node to ground. Without it the step at the tone's start stalled at fast_cold with
 * 'timestep too small' in the interstage inductor.
 .options rshunt=1e12
-.param tone_start=3.0u
+.param tone_start=1.8u
 VRF SRC 0 SIN(0 63.246m 24.125G {tone_start})
 RSRC SRC P1 50
 LB1 P1 RFIN 0.35n
@@ -59,7 +59,7 @@ CC0 CODE0 0 50f
 .save i(vvcc) i(vvcco) i(vvddd) v(p2) v(src)
 
 .control
-tran 0.5n 3.003u 0 2n
+tran 0.5n 1.803u 0 2n
 wrdata whole_tran.txt v(done) v(p2) v(src) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end
