@@ -448,3 +448,130 @@ rows on the gain peak, and ``psat``, which the specification sets at tt alone.
      - 0 us at every crossing: the 1 ms ramp now finishes at all three, the crossing of fast passives
        and slow bipolars included, where it had stalled in the solver on the circuits of commit 54435be
        (failure note 'Solver stall in the slow start-up bench').
+
+Review of the drive-margin plan
+-------------------------------
+
+The path of commit 8bd7ce5 met every binding row on 10 pH of common ground, but a review of that
+commit found its large-signal margin thin at the hot, low-supply end and its CI run at 4024 s on 8
+cores. The plan for the rework was reviewed again by hand (DR16 to DR19). Figures marked CI are from
+the ``signoff run`` of commit CIRUN made by ``.ci/run`` on a clean clone. The drawn core is simulated
+from its extracted layout (capacitance only) and every other block from its schematic in every run
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - H1
+     - ``pcomp`` with slow HBTs and MOS and fast resistors and capacitors (process ss, hbt wcs, res
+       and cap bcs) at 2.375 V and 105 C gave P1dB 6.34 dBm, PAE 7.76% and Psat 8.48 dBm. The
+       crossings then recorded put the passives against the HBTs only at typical process, supply
+       and temperature.
+     - Blocks ``pae`` at a crossing the ranges allow
+     - The output match's series capacitor, whose 10% corner moved the collector load from about 127
+       to 205 Ohm, is 64 fF with a 276 pH feed, and the common-base bias sits at 0.86 of VCC instead
+       of 0.85 (failure note 'Output load across the capacitor corners'). ``make crossings`` runs
+       both hot, low-supply crossings with the HBTs and passives apart, and the project's rows
+       ``op1db_crossing`` and ``pae_crossing`` hold the failing one in CI through the bench
+       ``pcomp_crossing``, which runs ``pcomp`` with slow_hot's resistors and capacitors moved to
+       their fast corner.
+     - ``signoff sim`` of ``pcomp_crossing`` on commit ae39787: 7.26 dBm, 9.57%, Psat 10.25 dBm.
+       CI: CIXC.
+   * - H2
+     - In ``pcomp`` at slow_hot the output-stage current fell from 16.08 mA in the linear steps to
+       14.64 mA two steps past P1dB and 12.38 mA at the top level, and at the crossing of H1 from 16.14
+       to 11.63 mA. The base was fed through 1 kOhm with about 4.6 pF on it at low frequency, which
+       also set the 3 to 4 ns of settling behind the 4 ns steps.
+     - Degrades ``op1db``, ``pae``, ``psat`` margin
+     - Both stages take their bias from the mirror's follower through chokes of the Q 15 model, 1 nH
+       into the output-stage bases and 2 nH into the driver's input, and the replica through its
+       enable switch from the same follower (DR16, DR18, failure note 'Output-stage current falling
+       under drive').
+     - ``signoff sim`` of ``pcomp`` on commit ae39787 (2 ns steps): at slow_hot 16.29 mA in the linear
+       steps, 16.80 mA at the step past P1dB and 18.19 mA at the top level, at the crossing 16.11, 16.64
+       and 17.97 mA, so the current now rises under drive as in class AB. P1dB and PAE at every
+       corner and both crossings in the crossings table below. CI: CIOP.
+   * - H3
+     - ``gain_drift_db`` was the largest change of the model's gain from its value at 27 C, 0.95 dB
+       at tt, while the model's own gains with the 27 C code held span 1.78 dB over -40 to 105 C.
+     - Understates ``gain_drift``
+     - ``gain_drift_db`` is now the range (largest less smallest) of the model's gain from -40 to 105
+       C with the 27 C code held, and the largest change from 27 C is printed beside it as
+       ``gain_change_from_27c_db``.
+     - CI: CIDRIFT.
+   * - H4
+     - No planted fault moved a figure of the model. ``sense_rs_wide`` and the former
+       ``bias_feed_swapped`` are calibrated out at each corner, and the model's trim residual does
+       not see them.
+     - Misses a requirement of the planted faults
+     - The fault ``ptat_share_long`` draws xr1 of ``ptat_ref`` 30.5 um long instead of 20.5 um, so the
+       PTAT share falls to two thirds of the Vbe/R share and the held-code current rises less over
+       temperature. The ``held`` bench (a trim at 27 C, then operating points at -40 and 105 C with
+       the code held, about 12 CPU-seconds a corner) catches it through the project's row
+       ``iq_held_rise`` (7 to 20%).
+     - ``signoff sim`` of ``held`` on commit 9c2befe's successor ae39787: 10.6 to 14.7% clean, 2.65% at
+       slow_cold and 6.49% at fast_cold on a patched copy. ``make model-drift`` at tt: MODELDRIFT.
+       CI: the fault is caught (CIFAULT).
+   * - H5
+     - CI took 4024 s on 8 cores (481 CPU-minutes): spec stage 3313 s, faults 616 s. The model bench
+       took 61 to 63 CPU-minutes a corner and ``pcomp`` about 18, and up to about 28 ngspice
+       processes ran at once.
+     - Degrades the CI time aim
+     - See DR19.
+     - CI: CIWALL.
+   * - DR16
+     - A resistive base feed that settles 4.6 pF in 1 ns (about 217 Ohm) would take 3 to 4 dB of the
+       13.4 dB of gain at slow_hot, where the base is 240 to 350 Ohm in parallel form.
+     - Blocks ``gain`` at slow_hot
+     - Isolation by reactance: the 1 nH choke is 150 Ohm at 24 GHz with a loss resistance of 2.3
+       kOhm, so the gain rose. The choke's resonance with the base capacitance is damped by the
+       interstage loss network and the output feedback, and is checked by K and the loop row at
+       every corner, bond and lead. The follower that drives both chokes has its own project row,
+       ``base_re_follower``, on the real part into its base.
+     - ``signoff sim`` of ``sparam`` at the 36 points on commit ae39787: gain 14.14 to 21.64 dB, K at
+       least 2.28, abs(Delta) at most 0.92, ``nyquist_output_base`` at least 23.0 Ohm, S11 at most
+       -8.11 dB, follower base at least 0.51 Ohm. The current settles within one 2 ns step (H2,
+       DR19). CI: CISP.
+   * - DR17
+     - Releasing reset at 0.2 us would come before the current has settled at the slow corners, and
+       the post script's fixed 2.2 us release would then read the wrong windows.
+     - Blocks ``bias_startup``, falsifies ``iq_precal``
+     - ``calib`` releases reset at 1 us and ends at 2.7 us instead of 3.9 us. The deck drives a node
+       ``RELEASE`` at the release time and records it, and the post script places its windows by
+       it, refusing a missing, moving or garbled value, a reset edge away from it and a clock edge
+       within an eighth of a period of it. ``whole`` releases at 1 us too.
+     - ``signoff sim`` of ``calib`` at the four corners on commit 4c05539 (the earlier circuit):
+       every figure as with the 2.2 us release, ``startup_us`` at slow_cold 0.1252 against 0.1250 us,
+       and the reset current settled before release (``iq_reset_drift_pct`` 0.0000 at every corner).
+       The run is only 4 to 8% cheaper, because the reset stretch held about 830 of its 8700 to 9100
+       time points. CI: CICAL.
+   * - DR18
+     - Two scaled followers would put an unmatched Vbe between the output stage and the replica, 1.08%
+       of current for eight units, and take the tt budget of 7.75% to 8.5%.
+     - Degrades ``iq_calibrated_mismatch``
+     - One follower feeds the reference, both chokes and the replica's switch, so no resistor drop or
+       second Vbe lies between the replica and the output stage. ``core.sp`` feeds both bases from
+       one node, the output stage through its choke and the replica through the switch, behind
+       about the follower's own 130 Ohm.
+     - ``signoff run`` of ``signoff/pa_core.toml`` on commit CORECOMMIT: SIGNOFF PASS, ratio error
+       -0.05% at tt and -0.44% at slow_hot, 20 samples at tt -2.76 to +5.96% (sigma 2.13%). CI:
+       CIMM.
+   * - DR19
+     - The budget of 150 CPU-minutes did not add up: without the overload the run was about 321
+       CPU-minutes, and the steps and dwells could not be cut without checks.
+     - Degrades the CI time aim
+     - ``make test`` runs signoff with one job a core and the model bench with one deck at a time
+       (``MODEL_JOBS`` 1), so no more simulators run than cores. KLU solves every deck but the noise
+       run, a third faster than Sparse on ``sparam`` with the same figures. ``pcomp`` steps by 2 ns
+       behind one dwell of hold, which the chokes allow. The model bench sweeps the whole path only
+       about its 1 dB point, sweeps each stage at fewer levels, and takes its held-code figures from
+       its laws, with ``make held-check`` against transistor sweeps. ``calib`` and ``whole`` release
+       reset at 1 us.
+     - ``make pcomp-dwell`` at slow_hot on commit 2503679, 2 against 10 ns steps: DWELL. CI:
+       CIBENCH.

@@ -1,5 +1,6 @@
 """Stability of the transmit path against the common ground inductance, from sparam runs of signoff sim."""
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -49,7 +50,7 @@ def least_k(table, corner):
 
 
 def sim(config, corner, settings, out):
-    command = ["signoff", "sim", config, "sparam", "--corner", corner, "-j", "8", "--out", str(out)]
+    command = ["signoff", "sim", config, "sparam", "--corner", corner, "-j", os.environ.get("GROUND_JOBS", str(os.cpu_count())), "--out", str(out)]
     for setting in settings:
         command += ["--at", setting]
     print(" ".join(command), flush=True)
