@@ -151,6 +151,47 @@ def test_compression_point_rejects_bad_sweeps():
         measure.compression_point(input_dbm, compressed[:-1])
 
 
+def test_compression_against_a_given_gain_on_a_tanh_curve():
+    gain_db, saturation_volt = 20.0, 1.0
+    x = brentq(lambda x: math.tanh(x) / x - 10 ** (-1 / 20), 1e-3, 10.0)
+    expected_in = float(measure.dbm((x * saturation_volt / 10) ** 2 / 100.0))
+
+    # five 1 dB steps about the point, and no linear step in the sweep
+    input_dbm = np.round(expected_in) + np.arange(-2.0, 3.0)
+    output_dbm = tanh_sweep(gain_db, saturation_volt, input_dbm)
+    p_in, p_out = measure.compression_against(input_dbm, output_dbm, gain_db)
+    assert p_in == pytest.approx(expected_in, abs=0.05)
+    assert p_out - p_in == pytest.approx(gain_db - 1.0, abs=1e-9)
+
+    # the reference moves the point: 0.2 dB more gain compresses about 1 dB earlier
+    p_in_high, _ = measure.compression_against(input_dbm, output_dbm, gain_db + 0.2)
+    assert p_in_high < p_in - 0.3
+
+
+@pytest.mark.parametrize("gain, expected_in", [([9.6, 9.2, 8.6, 8.0], 1.5), ([9.4, 8.4, 9.4, 8.0], 0.5)])
+def test_compression_against_takes_the_first_crossing(gain, expected_in):
+    input_dbm = np.arange(0.0, 4.0)
+    p_in, p_out = measure.compression_against(input_dbm, input_dbm + np.array(gain), 9.9)
+    assert p_in == pytest.approx(expected_in)
+    assert p_out == pytest.approx(expected_in + 8.9)
+
+
+def test_compression_against_rejects_unbracketed_and_garbled_sweeps():
+    input_dbm = np.arange(0.0, 4.0)
+    with pytest.raises(ValueError, match="already"):
+        measure.compression_against(input_dbm, input_dbm + np.array([8.5, 8.0, 7.5, 7.0]), 10.0)
+    with pytest.raises(ValueError, match="short of"):
+        measure.compression_against(input_dbm, input_dbm + np.array([9.9, 9.7, 9.5, 9.3]), 10.0)
+    with pytest.raises(ValueError):
+        measure.compression_against(input_dbm, input_dbm + np.array([9.6, np.nan, 8.6, 8.0]), 9.9)
+    with pytest.raises(ValueError):
+        measure.compression_against(input_dbm[::-1], input_dbm[::-1] + 9.0, 9.9)
+    with pytest.raises(ValueError):
+        measure.compression_against(input_dbm, input_dbm[:-1] + 9.0, 9.9)
+    with pytest.raises(ValueError):
+        measure.compression_against(input_dbm, input_dbm + 9.0, float("nan"))
+
+
 # Rollett stability
 
 def matched_attenuator(loss):

@@ -131,6 +131,35 @@ def compression_point(input_dbm, output_dbm, compression_db=1.0):
     return float(pin_compressed), float(pin_compressed + target)
 
 
+def compression_against(input_dbm, output_dbm, small_signal_db, compression_db=1.0):
+    """Input and output power where the gain first drops compression_db below a given small-signal gain.
+
+    The sweep needs no linear steps of its own, but its first step must lie short of the point, so that
+    the point is bracketed by two steps.
+    """
+    pin = _vector("input_dbm", input_dbm)
+    pout = _vector("output_dbm", output_dbm)
+    _same_length(input_dbm=pin, output_dbm=pout)
+    if pin.size < 2:
+        raise ValueError("power sweep needs at least two points")
+    _strictly_increasing("input_dbm", pin)
+    if not (np.isfinite(small_signal_db) and compression_db > 0):
+        raise ValueError(f"small-signal gain {small_signal_db} or compression {compression_db} dB is not usable")
+
+    gain = pout - pin
+    target = small_signal_db - compression_db
+    if gain[0] <= target:
+        raise ValueError(f"the first step at {pin[0]:.2f} dBm is already {small_signal_db - gain[0]:.2f} dB compressed")
+    below = np.nonzero(gain <= target)[0]
+    if below.size == 0:
+        raise ValueError(f"sweep compresses only {small_signal_db - gain.min():.2f} dB, short of {compression_db} dB")
+    index = below[0]
+
+    fraction = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
+    pin_compressed = pin[index - 1] + fraction * (pin[index] - pin[index - 1])
+    return float(pin_compressed), float(pin_compressed + target)
+
+
 # two-port stability
 
 def _two_port(s11, s12, s21, s22):
