@@ -6,7 +6,7 @@ CONFIGS := signoff/pa_core.toml $(CONFIG)
 # ran on two cores after the others had finished. Twice as many jobs as cores keeps the cores busy.
 JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
 
-.PHONY: setup rtl tables layout layout-plot flow build main test signoff ground-sweep mismatch-corners mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell crossings driver-sweep touchstone clean
+.PHONY: setup rtl tables layout layout-plot flow build main test signoff ground-sweep mismatch-corners mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell held-check crossings driver-sweep touchstone clean
 
 setup:
 	scripts/setup.sh
@@ -86,6 +86,21 @@ model-dwell: build
 	-signoff sim $(CONFIG) model --corner slow_hot --out build/model_dwell/ci > build/model_dwell/ci.log 2>&1
 	-MODEL_DWELL=4n signoff sim $(CONFIG) model --corner slow_hot --out build/model_dwell/long > build/model_dwell/long.log 2>&1
 	grep -h '^model slow_hot' build/model_dwell/ci.log build/model_dwell/long.log
+
+# the held-code figures of the model's laws against transistor sweeps at the held code, both printed
+# signoff sim fails on a missed row, so the table checks for the figures instead.
+HELD_CORNERS ?= tt slow_cold slow_hot fast_cold
+HELD_JOBS ?= 2
+HELD_RUNS := build/held_check
+
+held-check: build
+	mkdir -p $(HELD_RUNS)
+	for corner in $(HELD_CORNERS); do \
+	  rm -rf $(HELD_RUNS)/$$corner; \
+	  MODEL_HELD_SWEEPS=1 MODEL_JOBS=$(HELD_JOBS) signoff sim $(CONFIG) model --corner $$corner -j 1 \
+	    --out $(HELD_RUNS)/$$corner > $(HELD_RUNS)/$$corner.log 2>&1 || true; \
+	done
+	$(PYTHON) scripts/held_check.py $(HELD_RUNS) $(HELD_CORNERS)
 
 # design review DR5: the driver alone into a stand-in of the output-stage input, against the cascade's P1dB
 # The cascade's figures at each corner are kept, so a rerun with another DWELL only reruns the driver.

@@ -20,29 +20,31 @@ PERIODS = 24
 TARGET_MA = 16.0
 BOLTZMANN = 1.380649e-23
 
-# drive levels of both stage sweeps, in dB from the input at which the linear path gives 8 dBm
-OFFSETS_DB = np.array([-20, -14, -8, -4, -2, -1, 0, 1, 2, 3, 5, 8, 12, 16.0])
+# drive levels of the stage sweeps, in dB from the input at which the linear path gives 8 dBm
+# The two lowest give each stage's gain. The driver compresses well above the output stage, and the
+# fit stops at 4 dB of compression, so each stage gets its own levels above those two.
+DRIVER_OFFSETS_DB = np.array([-20, -14, 2, 5, 8, 12, 16.0])
+OUTPUT_OFFSETS_DB = np.array([-20, -14, 0, 1, 2, 3, 5.0])
 LINEAR_STEPS = 2
 CURRENT_FLATNESS = 0.002
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 # MODEL_DWELL lengthens every step of the stage sweeps, for a check that the figures have settled
-# The transistors' sweep keeps pcomp's own dwell unless MODEL_DWELL is set.
+# The path's sweep keeps its own 4 ns dwell unless MODEL_DWELL is set.
 DWELL = os.environ.get("MODEL_DWELL", "2n")
-HOLD = 4
+SHORTEST_DWELL = 2e-9
+HOLD = 1
 
-# MODEL_JOBS caps the decks that run at once, for a shared machine
-JOBS = int(os.environ.get("MODEL_JOBS", "4"))
-DECKS = threading.BoundedSemaphore(JOBS)
+# decks at once, one unless MODEL_JOBS says otherwise, since the bench's own decks share the cores
+# with the rest of the run
+DECKS = threading.BoundedSemaphore(1)
 
 # CPU seconds of every ngspice run, by run folder
 CPU_SECONDS = {}
 
-# stage sweeps with the code of a 27 C trim held, at the ends of the range
-# They start settled from their own operating point (the supply current of the first nanosecond is
-# within 0.01% of the first step's at tt), so they take one dwell of hold and leave out the -8 and -2 dB
-# steps. Both cuts moved the P1dB by under 0.02 dB and the PAE by under 0.1 point on the full sweeps at tt.
+# stage sweeps with the code of a 27 C trim held, at the ends of the range, for make held-check
+# MODEL_HELD_SWEEPS=1 runs them beside the figures from the model's laws.
 HELD = (-40, 105)
 HELD_HOLD = 1
 HELD_OFFSETS_DB = np.array([-20, -14, -4, -1, 0, 2, 3, 5, 8, 12, 16.0])
@@ -63,39 +65,49 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def top_levels(folder):
+def split_top_level(text):
     """The analog top level as it is, and a copy split at the output-stage base.
 
     In the copy the output stage and its bias feed take B2C, and match_inter's output keeps B2, so each
-    stage can be run alone with the other still biased.
+    stage can be run alone with the other still biased. Any other element on B2 is refused, since the
+    split could not tell on which side it belongs.
     """
-    text = (ROOT / "spice/alpine_beacon.spice").read_text()
     found = re.search(r"^\.subckt alpine_beacon_analog .*?^\.ends alpine_beacon_analog\s*$", text, re.M | re.S)
     if not found:
         raise BenchError("spice/alpine_beacon.spice has no subcircuit alpine_beacon_analog")
     whole = found.group(0)
-    split_lines, moved = [], set()
+    split_lines, moved, header = [], set(), True
     for line in whole.splitlines():
         tokens = line.split()
-        if tokens and tokens[0] == ".subckt":
+        name = tokens[0].upper() if tokens else "*"
+        on_b2 = "B2" in (token.upper() for token in tokens[1:])
+        if name == ".SUBCKT":
             line = line.replace("alpine_beacon_analog", "alpine_beacon_split")
-        elif tokens and tokens[0] == "+" and not moved and "CMP_L" in tokens:
-            line += " B2 B2C"
-        elif tokens and tokens[0].upper() == "XCORE" and tokens[1] == "B2":
+        elif name == "+" and header:
+            if "CMP_L" in tokens:
+                line += " B2 B2C"
+        elif name == "XCORE" and tokens[1] == "B2":
             tokens[1] = "B2C"
             line, _ = " ".join(tokens), moved.add("core")
-        elif tokens and tokens[0].upper() == "XMIR" and tokens[6] == "B2":
+        elif name == "XMIR" and len(tokens) > 6 and tokens[6] == "B2":
             tokens[6] = "B2C"
             line, _ = " ".join(tokens), moved.add("feed")
-        elif tokens and tokens[0].upper() == "XFBO" and tokens[2] == "B2":
+        elif name == "XFBO" and tokens[2] == "B2":
             tokens[2] = "B2C"
             line, _ = " ".join(tokens), moved.add("feedback")
-        elif tokens and tokens[0].startswith("X") and "B2" in tokens[1:] and tokens[0].upper() != "XMINT":
+        elif on_b2 and name[0] not in "*." and name != "XMINT":
             raise BenchError(f"the split does not know the line '{line}' on B2")
+        if name != "+" and name[0] != "*":
+            header = name == ".SUBCKT"
         split_lines.append(line)
     split = "\n".join(split_lines).replace(".ends alpine_beacon_analog", ".ends alpine_beacon_split")
     if moved != {"core", "feed", "feedback"} or "B2 B2C" not in split:
         raise BenchError("the top level no longer has XCORE, XMIR and XFBO on B2 as the split expects")
+    return whole, split
+
+
+def top_levels(folder):
+    whole, split = split_top_level((ROOT / "spice/alpine_beacon.spice").read_text())
     (folder / "top.spice").write_text(whole + "\n\n" + split + "\n")
 
     fixture = (ROOT / "benches/rf_fixture.inc").read_text().replace(".include spice/alpine_beacon.spice", ".include top.spice")
@@ -189,10 +201,9 @@ def pwl(name, node, levels_dbm, resistance):
 STAGES = ("driver", "output")
 
 
-def stage_levels(link, pref_dbm, offsets=OFFSETS_DB):
+def stage_levels(link, pref_dbm, driver_offsets=DRIVER_OFFSETS_DB, output_offsets=OUTPUT_OFFSETS_DB):
     """Each generator's levels: the driver's about pref_dbm, the output stage's where the linear driver puts it."""
-    driver_levels = pref_dbm + offsets
-    return driver_levels, driver_levels + 10 * np.log10(link.driver_gain / link.mismatch)
+    return pref_dbm + driver_offsets, pref_dbm + output_offsets + 10 * np.log10(link.driver_gain / link.mismatch)
 
 
 def sweep_include(folder, link, driver_levels, output_levels, stage):
@@ -202,7 +213,7 @@ def sweep_include(folder, link, driver_levels, output_levels, stage):
         raise BenchError(f"a stand-in needs a positive resistance: load {z_load:.3f}, source {z_source:.3f} Ohm")
     if stage not in STAGES:
         raise BenchError(f"no stage {stage} to sweep")
-    lines = [f".param levels={len(driver_levels)}",
+    lines = [f".param levels={len(driver_levels if stage == 'driver' else output_levels)}",
              "* driver generator, 50 Ohm",
              pwl("AMP1", "AMP1", driver_levels, 50) if stage == "driver" else "VAMP1 AMP1 0 0",
              "* output-stage generator, the driver's output impedance",
@@ -213,7 +224,8 @@ def sweep_include(folder, link, driver_levels, output_levels, stage):
     (folder / "sweep.inc").write_text("\n".join(lines) + "\n")
 
 
-def stage_sweeps(folder, name, link, pref_dbm, offsets=OFFSETS_DB, hold=HOLD, extra="", trim=None):
+def stage_sweeps(folder, name, link, pref_dbm, offsets=(DRIVER_OFFSETS_DB, OUTPUT_OFFSETS_DB), hold=HOLD, extra="",
+                 trim=None):
     """Each stage's drive sweep in a transient of its own, with the other stage biased and its generator at 0 V.
 
     Swept at once, the output stage's drive reached the driver's output, most likely through the common
@@ -221,20 +233,21 @@ def stage_sweeps(folder, name, link, pref_dbm, offsets=OFFSETS_DB, hold=HOLD, ex
     it silent.
     Alone, each sweep sees what its two-port saw, the other stage's port terminated and not driven.
     """
-    driver_levels, output_levels = stage_levels(link, pref_dbm, offsets)
+    driver_levels, output_levels = stage_levels(link, pref_dbm, *offsets)
     runs = {stage: folder / f"{name}_{stage}" for stage in STAGES}
 
     def run(stage):
         runs[stage].mkdir(parents=True, exist_ok=True)
         sweep_include(runs[stage], link, driver_levels, output_levels, stage)
-        return simulate(runs[stage], "benches/model_sweeps.sp", "fixture_split.inc", extra=extra, trim=trim)
+        return simulate(runs[stage], "benches/model_sweeps.sp", "fixture_split.inc", extra=f".param hold={hold}\n{extra}",
+                        trim=trim)
 
     with ThreadPoolExecutor(max_workers=len(STAGES)) as pool:
         texts = dict(zip(STAGES, pool.map(run, STAGES)))
     driver_out, _, driver_supply = sweep_results(runs["driver"], link, driver_levels, None, hold=hold)
     _, output_out, output_supply = sweep_results(runs["output"], link, None, output_levels, hold=hold)
     # VCC from the driver's run and VCCO from the output stage's, each at its own stage's levels
-    supply = np.array([driver_supply[0], output_supply[1]])
+    supply = (driver_supply[0], output_supply[1])
     return (driver_levels, output_levels), (driver_out, output_out, supply), texts
 
 
@@ -284,25 +297,58 @@ def feeds(driver_levels, output_levels, supply, vdd):
 # temperature
 
 def temperature_gains(folder):
+    """Gain of the cascaded two-ports at each temperature with the 27 C code, and the quiescent currents
+    there in mA, of the output stage (VCCO) and of VCC."""
     text = (folder / "run.log").read_text()
-    currents = {int(temperature): float(current) for temperature, current in
-                re.findall(r"^temperature (-?\d+) C: output-stage current ([-+0-9.eE]+) mA", text, re.M)}
+    found = re.findall(r"^temperature (-?\d+) C: output-stage current ([-+0-9.eE]+) mA and VCC current ([-+0-9.eE]+) mA",
+                       text, re.M)
+    currents = {int(temperature): float(current) for temperature, current, _ in found}
+    supply = {int(temperature): float(current) for temperature, _, current in found}
     if len(currents) < 3 or 27 not in currents or min(currents) > -40 or max(currents) < 105:
         raise BenchError(f"the temperature runs gave {sorted(currents)} C, not -40 to 105 C with 27 C")
+    if not all(np.isfinite(value) and value > 0 for value in [*currents.values(), *supply.values()]):
+        raise BenchError(f"the temperature runs gave currents {currents} and {supply} mA")
     gains = {}
     for temperature in currents:
         driver, output = networks(folder / f"temperature_{temperature}.txt")
         gains[temperature] = model.small_signal_gain_db(driver, output)
-    return gains, currents
+    return gains, currents, supply
 
+
+# held code from the model's laws
+
+def held_law(folder, temperature, driver, output, feeds_at_corner, currents):
+    """Model of the path at one temperature with the 27 C code, from that temperature's two-ports and the
+    corner's laws and feeds.
+
+    Each stage keeps the input power at which it compresses, so its Psat follows its own small-signal gain,
+    because that is what the transistor sweeps with the code held showed at tt, where a Psat following the
+    square of the held current read the P1dB at 105 C 0.98 dB high. The DC power of each feed follows the
+    quiescent current of its supply, VCCO for the output stage and VCC (driver and bias) for the driver.
+    """
+    held_driver, held_output = networks(folder / "temperature" / f"temperature_{temperature}.txt")
+    corner, held = model.interface(driver, output), model.interface(held_driver, held_output)
+    held_driver.law = model.with_input_compression_kept(driver.law, held.driver_gain / corner.driver_gain)
+    held_output.law = model.with_input_compression_kept(output.law, held.output_gain / corner.output_gain)
+    path = model.Path(held_driver, held_output)
+    driver_feed, output_feed = feeds_at_corner
+    output_ratio = currents["output"][temperature] / currents["output"]["corner"]
+    vcc_ratio = currents["vcc"][temperature] / currents["vcc"]["corner"]
+    _, op1db = path.p1db()
+    pae, pdc = path.pae_at_p1db(driver_feed.scaled(vcc_ratio), output_feed.scaled(output_ratio))
+    return {"p1db_dbm": op1db, "pae_pct": pae, "pdc_mw": 1e3 * pdc, "gain_db": path.gain_db(),
+            "output_current_ma": currents["output"][temperature], "current_ratio": output_ratio}
+
+
+# held code from transistor sweeps, for make held-check
 
 def held_sweep(folder, temperature):
     """The stage sweeps at one temperature with the code of a 27 C trim, about that temperature's own two-ports."""
     driver, output = networks(folder / "temperature" / f"temperature_{temperature}.txt")
     link = model.interface(driver, output)
     levels, outputs, texts = stage_sweeps(folder, f"held_{temperature}", link, 8 - model.small_signal_gain_db(driver, output),
-                                          HELD_OFFSETS_DB, hold=HELD_HOLD, trim="benches/trim_held.inc",
-                                          extra=f".param hold={HELD_HOLD}\n.csparam held_temp={temperature}")
+                                          (HELD_OFFSETS_DB, HELD_OFFSETS_DB), hold=HELD_HOLD, trim="benches/trim_held.inc",
+                                          extra=f".csparam held_temp={temperature}")
     return driver, output, link, levels, outputs, texts
 
 
@@ -332,25 +378,46 @@ def held_figures(folder, temperature, result, code_27, currents, vdd):
             "driver": vars(driver.law), "output": vars(output.law)}
 
 
+def job_count(text):
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise BenchError(f"MODEL_JOBS must be a whole number of at least 1, not '{text}'")
+    return count
+
+
+def check_dwell(text):
+    if text is not None and not measure.spice_number(text) >= SHORTEST_DWELL * (1 - 1e-9):
+        raise BenchError(f"a dwell of {text} is shorter than the 2 ns that a step needs to settle and be read")
+    return text
+
+
 def main():
+    global DECKS
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     vdd = float(os.environ.get("SIGNOFF_VDD", "2.5"))
+    jobs = job_count(os.environ.get("MODEL_JOBS", "1"))
+    DECKS = threading.BoundedSemaphore(jobs)
+    check_dwell(DWELL)
+    path_dwell = check_dwell(os.environ.get("MODEL_DWELL"))
+    held_sweeps = os.environ.get("MODEL_HELD_SWEEPS", "0") == "1"
     folder.mkdir(parents=True, exist_ok=True)
     top_levels(folder)
 
     def transistors():
         run = folder / "transistors"
-        simulate(run, "benches/pcomp.sp", "fixture_whole.inc", dwell=os.environ.get("MODEL_DWELL"))
+        simulate(run, "benches/model_path.sp", "fixture_whole.inc", dwell=path_dwell)
         environment = dict(os.environ, SIGNOFF_DIR=str(run))
-        post = subprocess.run([sys.executable, str(ROOT / "benches/post/pcomp.py")], env=environment,
+        post = subprocess.run([sys.executable, str(ROOT / "benches/post/model_path.py")], env=environment,
                               capture_output=True, text=True)
         (run / "post.log").write_text(post.stdout + post.stderr)
         if post.returncode != 0:
             raise BenchError(f"the transistors' power sweep failed: {post.stderr.strip()[-300:]}")
-        return tuple(printed(post.stdout, name, "pcomp")
-                     for name in ("op1db_dbm", "ip1db_dbm", "pae_pct", "gain_error_db"))
+        return tuple(printed(post.stdout, name, "model_path") for name in ("op1db_dbm", "ip1db_dbm", "pae_pct"))
 
     def noise():
         text = simulate(folder / "noise", "benches/model_noise.sp", "fixture_whole.inc")
@@ -368,30 +435,31 @@ def main():
     def over_temperature():
         return simulate(folder / "temperature", "benches/model_temperature.sp", "fixture_split.inc")
 
-    held = list(HELD)
-
     def outcome(name, job):
         try:
             return job.result()
         except (BenchError, OSError, ValueError) as error:
             raise BenchError(f"{name}: {error}") from error
 
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        jobs = {name: pool.submit(job) for name, job in (("temperature", over_temperature), ("transistors", transistors),
-                                                        ("stages", stages), ("noise", noise))}
-        outcome("temperature", jobs["temperature"])
+    held = list(HELD) if held_sweeps else []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        jobs_by_name = {name: pool.submit(job) for name, job in (("temperature", over_temperature), ("stages", stages),
+                                                                 ("transistors", transistors), ("noise", noise))}
+        outcome("temperature", jobs_by_name["temperature"])
         for t in held:
-            jobs[t] = pool.submit(held_sweep, folder, t)
-        results = {name: outcome(f"held sweep at {name} C" if name in held else name, job) for name, job in jobs.items()}
+            jobs_by_name[t] = pool.submit(held_sweep, folder, t)
+        results = {name: outcome(f"held sweep at {name} C" if name in held else name, job)
+                   for name, job in jobs_by_name.items()}
 
-    transistor_op1db, transistor_ip1db, transistor_pae, transistor_gain_error = results["transistors"]
+    transistor_op1db, transistor_ip1db, transistor_pae = results["transistors"]
     driver, output, link, driver_sweep, output_sweep, supply, stages_log = results["stages"]
     driver.law, driver_misfit = model.fit_rapp(*driver_sweep)
     output.law, output_misfit = model.fit_rapp(*output_sweep)
     path = model.Path(driver, output)
+    corner_feeds = feeds(driver_sweep[0], output_sweep[0], supply, vdd)
     model_ip1db, model_op1db = path.p1db()
-    model_pae, model_pdc = path.pae_at_p1db(*feeds(driver_sweep[0], output_sweep[0], supply, vdd))
-    gains, currents = temperature_gains(folder / "temperature")
+    model_pae, model_pdc = path.pae_at_p1db(*corner_feeds)
+    gains, currents, vcc_currents = temperature_gains(folder / "temperature")
     temperature_log = results["temperature"]
     noise_out, noise_in = results["noise"]
     kelvin = temperature + 273.15
@@ -402,7 +470,6 @@ def main():
         "transistor_op1db_dbm": transistor_op1db,
         "model_ip1db_dbm": model_ip1db,
         "transistor_ip1db_dbm": transistor_ip1db,
-        "transistor_sweep_gain_error_db": transistor_gain_error,
         "model_gain_db": path.gain_db(),
         "model_pae_pct": model_pae,
         "transistor_pae_pct": transistor_pae,
@@ -418,6 +485,7 @@ def main():
         "output_sweep_gain_error_db": 10 * np.log10(output.law.gain / link.output_gain),
         "interface_mismatch_db": -10 * np.log10(link.mismatch),
         "model_gain_drift_db": model.gain_drift_db(list(gains), list(gains.values())),
+        "gain_change_from_27c_db": model.gain_change_db(list(gains), list(gains.values())),
         "noise_floor_dbm_hz": float(model.dbm(noise_out**2 / 50)),
         "noise_figure_db": float(10 * np.log10(noise_in**2 / (4 * BOLTZMANN * kelvin * 50))),
     }
@@ -427,18 +495,23 @@ def main():
         trimmed += [float(value) for value in re.findall(r"^iq_vcco_ma\s*=\s*([-+0-9.eE]+)", log, re.M)]
     if len(codes) != 3 or len(trimmed) != 3 or codes[1] != codes[0] + 1:
         raise BenchError(f"the stage runs gave codes {codes} and currents {trimmed}, not a trim, one step up and a 27 C trim")
+    vcc_trimmed = printed(stages_log, "icc_ma", "model_stages")
     figures["dac_step_pct"] = 100 * (trimmed[1] - trimmed[0]) / TARGET_MA
     code_27 = printed(temperature_log, "code_27", "model_temperature")
-    held_path = {t: held_figures(folder, t, results[t], code_27, currents, vdd) for t in held}
-    if temperature == 27:
-        held_path[27] = {"p1db_dbm": model_op1db, "pae_pct": model_pae, "pdc_mw": 1e3 * model_pdc,
-                         "gain_db": path.gain_db(), "code": codes[0], "output_current_ma": trimmed[0],
-                         "misfit_db": max(driver_misfit, output_misfit), "driver": vars(driver.law), "output": vars(output.law)}
+
+    held_currents = {"output": {**currents, "corner": trimmed[0]}, "vcc": {**vcc_currents, "corner": vcc_trimmed}}
+    held_path = {t: held_law(folder, t, driver, output, corner_feeds, held_currents) for t in HELD}
     figures["model_p1db_cold_held_dbm"] = held_path[-40]["p1db_dbm"]
     figures["model_pae_hot_held_pct"] = held_path[105]["pae_pct"]
     figures["model_pae_cold_held_pct"] = held_path[-40]["pae_pct"]
     figures["model_p1db_hot_held_dbm"] = held_path[105]["p1db_dbm"]
-    figures["held_fit_misfit_db"] = max(entry["misfit_db"] for entry in held_path.values())
+    swept = {t: held_figures(folder, t, results[t], code_27, currents, vdd) for t in held}
+    if swept:
+        figures["swept_p1db_cold_held_dbm"] = swept[-40]["p1db_dbm"]
+        figures["swept_pae_hot_held_pct"] = swept[105]["pae_pct"]
+        figures["swept_pae_cold_held_pct"] = swept[-40]["pae_pct"]
+        figures["swept_p1db_hot_held_dbm"] = swept[105]["p1db_dbm"]
+        figures["held_fit_misfit_db"] = max(entry["misfit_db"] for entry in swept.values())
     up = model.interface(*networks(folder / "temperature" / "step_up.txt"))
     figures["output_gain_per_pct_db"] = 10 * np.log10(up.output_gain / link.output_gain) / figures["dac_step_pct"]
     low, high = model.calibration_residual(figures["dac_step_pct"])
@@ -446,17 +519,23 @@ def main():
     if corner == "tt":
         figures["gain_drift_db"] = figures["model_gain_drift_db"]
 
+    if temperature == 27:
+        held_path[27] = {"p1db_dbm": model_op1db, "pae_pct": model_pae, "pdc_mw": 1e3 * model_pdc,
+                         "gain_db": path.gain_db(), "output_current_ma": trimmed[0], "current_ratio": 1.0}
     record = {"corner": corner, "figures": figures,
               "driver": {"law": vars(driver.law), "s": pairs(driver.s_at())},
               "output": {"law": vars(output.law), "s": pairs(output.s_at())},
               "sweeps": {"driver": [list(map(float, column)) for column in driver_sweep],
                          "output": [list(map(float, column)) for column in output_sweep]},
-              "temperature": {"gain_db": gains, "output_current_ma": currents,
+              "supply_ma": [list(map(float, 1e3 * column)) for column in supply],
+              "temperature": {"gain_db": gains, "output_current_ma": currents, "vcc_current_ma": vcc_currents,
                               "s": {t: [pairs(stage.s_at()) for stage in networks(folder / "temperature" / f"temperature_{t}.txt")]
                                     for t in gains}},
               "output_current_ma": trimmed[0],
+              "vcc_current_ma": vcc_trimmed,
               "code_27": code_27,
               "held": {t: held_path[t] for t in sorted(held_path)},
+              "held_swept": {t: swept[t] for t in sorted(swept)},
               "step_pct": figures["dac_step_pct"],
               "cpu_seconds": CPU_SECONDS}
     (folder / "model.json").write_text(json.dumps(record, indent=1))
@@ -465,9 +544,13 @@ def main():
     print(f"output stage: Rapp Psat {figures['output_psat_dbm']:.2f} dBm, p {output.law.smoothness:.2f}, misfit {output_misfit:.3f} dB")
     print(f"gain against temperature with the 27 C code: " + ", ".join(f"{t} C {g:.2f} dB" for t, g in gains.items()))
     print("noise is the small-signal .noise about the operating point, an estimate")
-    print("model, with the code of a 27 C trim held: " + ", ".join(
+    print("model laws, with the code of a 27 C trim held: " + ", ".join(
         f"{t} C P1dB {held_path[t]['p1db_dbm']:.2f} dBm PAE {held_path[t]['pae_pct']:.2f} % "
-        f"({held_path[t]['output_current_ma']:.2f} mA, code {held_path[t]['code']:.0f})" for t in sorted(held_path)))
+        f"({held_path[t]['output_current_ma']:.2f} mA)" for t in sorted(held_path)))
+    if swept:
+        print("transistor sweeps, with the code of a 27 C trim held: " + ", ".join(
+            f"{t} C P1dB {swept[t]['p1db_dbm']:.2f} dBm PAE {swept[t]['pae_pct']:.2f} % "
+            f"({swept[t]['output_current_ma']:.2f} mA, code {swept[t]['code']:.0f})" for t in sorted(swept)))
     print("CPU time of the block runs: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in sorted(CPU_SECONDS.items()))
           + f", {sum(CPU_SECONDS.values()) / 60:.2f} min in all")
     for name, value in figures.items():

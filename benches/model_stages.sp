@@ -19,6 +19,8 @@ LB2 RFOUT P4 {lbond}
 
 .control
 .include benches/trim_search.inc
+let icc_ma = -1000*i(vvcc)
+print icc_ma
 sp lin 33 20.125G 28.125G 0
 wrdata stages.txt s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
 .endc

@@ -5,7 +5,7 @@
 * both from model_stages at the same corner. Each stage is swept alone, since with both driven at once
 * the output stage's drive reached the driver's output, most likely through the common ground lead.
 .include benches/rf_fixture.inc
-.param hold=4 dwell=2n
+.param hold=1 dwell=2n
 .options rshunt=1e12
 
 * trapezoidal integration with steps of at most 0.5 ps, as in pcomp, and for the same reason

@@ -44,7 +44,8 @@ foreach temperature -40 -20 0 27 50 75 105
   wrdata temperature_{$temperature}.txt s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
   op
   let iq_ma = -1000*i(vvcco)
-  echo temperature $temperature C: output-stage current $&iq_ma mA
+  let icc_ma = -1000*i(vvcc)
+  echo temperature $temperature C: output-stage current $&iq_ma mA and VCC current $&icc_ma mA
 end
 .endc
 .end

@@ -104,10 +104,31 @@ def test_calibration_residual_range():
         model.calibration_residual(0.0)
 
 
-def test_gain_drift_needs_the_calibration_point():
-    assert model.gain_drift_db([-40, 27, 105], [31.0, 30.0, 28.5]) == pytest.approx(1.5)
-    with pytest.raises(ValueError):
-        model.gain_drift_db([-40, 105], [31.0, 28.5])
+@pytest.mark.parametrize("gains, drift, change", [([31.0, 30.0, 28.5], 2.5, 1.5), ([28.5, 30.0, 31.0], 2.5, 1.5),
+                                                   ([30.4, 30.0, 29.8], 0.6, 0.4), ([29.8, 30.0, 30.4], 0.6, 0.4)])
+def test_gain_drift_is_the_range_and_the_change_is_from_27c(gains, drift, change):
+    assert model.gain_drift_db([-40, 27, 105], gains) == pytest.approx(drift)
+    assert model.gain_change_db([-40, 27, 105], gains) == pytest.approx(change)
+
+
+def test_gain_drift_takes_the_extremes_between_the_ends():
+    temperatures = [105, 50, 27, 0, -40]
+    gains = [29.0, 28.7, 30.0, 30.9, 30.5]
+    assert model.gain_drift_db(temperatures, gains) == pytest.approx(2.2)
+    assert model.gain_change_db(temperatures, gains) == pytest.approx(1.3)
+
+
+@pytest.mark.parametrize("temperatures, gains", [([-40, 105], [31.0, 28.5]),
+                                                 ([-40, 27, 27, 105], [31.0, 30.0, 30.1, 28.5]),
+                                                 ([-20, 27, 105], [31.0, 30.0, 28.5]),
+                                                 ([-40, 27, 85], [31.0, 30.0, 28.5]),
+                                                 ([-40, 27, 105], [31.0, np.nan, 28.5]),
+                                                 ([-40, 27, 105], [31.0, 30.0]),
+                                                 ([-40, 27, 105], ["31.0", "oops", "28.5"])])
+def test_gain_drift_refuses_garbled_gains(temperatures, gains):
+    for function in (model.gain_drift_db, model.gain_change_db):
+        with pytest.raises(ValueError):
+            function(temperatures, gains)
 
 
 def test_missing_block_record_fails(tmp_path):
@@ -158,7 +179,7 @@ def sweep_case(folder, bench, offsets, hold=None):
 
 def test_sweep_step_off_its_table_fails(tmp_path):
     bench = load_bench()
-    link, driver_levels, output_levels = sweep_case(tmp_path, bench, bench.OFFSETS_DB)
+    link, driver_levels, output_levels = sweep_case(tmp_path, bench, bench.OUTPUT_OFFSETS_DB)
     driver_out, output_out, supply = bench.sweep_results(tmp_path, link, driver_levels, output_levels)
     assert len(driver_out) == len(output_out) == len(driver_levels)
     assert supply[0] == pytest.approx(0.02) and supply[1] == pytest.approx(0.016)
@@ -169,7 +190,7 @@ def test_sweep_step_off_its_table_fails(tmp_path):
 
 def test_silent_generator_must_stay_at_zero(tmp_path):
     bench = load_bench()
-    link, driver_levels, output_levels = sweep_case(tmp_path, bench, bench.OFFSETS_DB)
+    link, driver_levels, output_levels = sweep_case(tmp_path, bench, bench.OUTPUT_OFFSETS_DB)
     with pytest.raises(bench.BenchError, match="0 V"):
         bench.sweep_results(tmp_path, link, driver_levels, None)
     with pytest.raises(bench.BenchError, match="0 V"):
@@ -178,7 +199,7 @@ def test_silent_generator_must_stay_at_zero(tmp_path):
 
 def test_sweep_step_without_samples_fails(tmp_path):
     bench = load_bench()
-    link, driver_levels, output_levels = sweep_case(tmp_path, bench, bench.OFFSETS_DB)
+    link, driver_levels, output_levels = sweep_case(tmp_path, bench, bench.OUTPUT_OFFSETS_DB)
     record = tmp_path / "sweeps.txt"
     rows = np.loadtxt(record)
     dwell, hold = 2e-9, bench.HOLD
@@ -267,4 +288,125 @@ def test_held_sweep_reads_its_own_hold(tmp_path):
     driver_out, _, _ = bench.sweep_results(tmp_path, link, driver_levels, output_levels, hold=bench.HELD_HOLD)
     assert driver_out - driver_levels == pytest.approx(np.full(driver_levels.size, driver_out[0] - driver_levels[0]), abs=0.01)
     with pytest.raises(bench.BenchError):
-        bench.sweep_results(tmp_path, link, driver_levels, output_levels)
+        bench.sweep_results(tmp_path, link, driver_levels, output_levels, hold=bench.HELD_HOLD + 3)
+
+
+def top_level_text():
+    return (ROOT / "spice/alpine_beacon.spice").read_text()
+
+
+def test_split_moves_the_output_stage_and_its_feeds():
+    bench = load_bench()
+    whole, split = bench.split_top_level(top_level_text())
+    assert "alpine_beacon_split" not in whole and ".subckt alpine_beacon_split" in split
+    lines = {line.split()[0]: line.split() for line in split.splitlines() if line.strip()}
+    assert lines["XCORE"][1] == "B2C" and lines["XMIR"][6] == "B2C" and lines["XFBO"][2] == "B2C"
+    assert lines["XMINT"][2] == "B2"
+    assert "CMP_L B2 B2C" in split
+
+
+@pytest.mark.parametrize("old, new", [
+    ("XFBO C2 B2 VSS out_feedback", "XFBO C2 B2 VSS out_feedback\nXCHOKE BF B2 ind_q15"),
+    ("XFBO C2 B2 VSS out_feedback", "XFBO C2 B2 VSS out_feedback\nlchoke bf b2 1n"),
+    ("XFBO C2 B2 VSS out_feedback", "XFBO C2 B2 VSS out_feedback\nXEXTRA C2\n+ B2 VSS out_feedback"),
+    ("XMIR VCC VSS IDAC CAL_EN B1 B2 BREP bias_mirror", "XMIR VCC VSS IDAC CAL_EN B1 BF BREP bias_mirror"),
+    ("XFBO C2 B2 VSS out_feedback", ""),
+    (".subckt alpine_beacon_analog", ".subckt alpine_beacon_top"),
+])
+def test_split_refuses_a_top_level_it_does_not_know(old, new):
+    bench = load_bench()
+    text = top_level_text()
+    assert text.count(old) == 1
+    with pytest.raises(bench.BenchError):
+        bench.split_top_level(text.replace(old, new))
+
+
+def test_model_jobs_and_dwell_are_checked():
+    bench = load_bench()
+    assert bench.job_count("1") == 1 and bench.job_count("3") == 3
+    for text in ("0", "-2", "two", "", "1.5"):
+        with pytest.raises(bench.BenchError):
+            bench.job_count(text)
+    assert bench.check_dwell("2n") == "2n" and bench.check_dwell(None) is None
+    with pytest.raises(bench.BenchError):
+        bench.check_dwell("1.5n")
+
+
+@pytest.mark.parametrize("ratio", [0.8, 1.25])
+def test_law_with_input_compression_kept(ratio):
+    law = model.Rapp(gain=100.0, psat_w=0.01, smoothness=1.8)
+    held = model.with_input_compression_kept(law, ratio)
+    assert held.gain == pytest.approx(100.0 * ratio) and held.smoothness == law.smoothness
+    assert held.op1db_w() == pytest.approx(law.op1db_w() * ratio, rel=1e-12)
+    # the same input power is 1 dB compressed under both laws
+    pin = law.op1db_w() * 10**0.1 / law.gain
+    assert model.dbm(held.pout(pin)) - model.dbm(held.gain * pin) == pytest.approx(-1.0, abs=1e-9)
+    for bad in (0.0, -1.0, np.nan):
+        with pytest.raises(ValueError):
+            model.with_input_compression_kept(law, bad)
+
+
+def test_feed_scaled_to_another_current():
+    feed = model.Feed([-30.0, -10.0, 0.0], [0.040, 0.042, 0.036])
+    held = feed.scaled(1.1)
+    assert held.at(-10.0) == pytest.approx(0.0462) and held.at(-5.0) == pytest.approx(1.1 * 0.039)
+    assert feed.at(-10.0) == pytest.approx(0.042)
+    for bad in (0.0, -0.5, np.nan, np.inf):
+        with pytest.raises(ValueError):
+            feed.scaled(bad)
+
+
+def held_case(folder, bench, driver_gain_db, output_gain_db):
+    """A temperature record of two matched stages, and the corner's stages with their laws and feeds."""
+    (folder / "temperature").mkdir()
+    names = ["s11", "s21", "s12", "s22", "t11", "t21", "t12", "t22"]
+    frequency = np.linspace(24.0e9, 24.25e9, 5)
+    values = {name: 0j * frequency for name in names}
+    values["s21"] += 10 ** (driver_gain_db / 20)
+    values["t21"] += 10 ** (output_gain_db / 20)
+    values["s12"] += 1e-4
+    values["t12"] += 1e-4
+    columns = [value for name in names for value in (frequency, values[name].real, values[name].imag)]
+    np.savetxt(folder / "temperature" / "temperature_105.txt", np.column_stack(columns))
+    driver = matched_stage("driver", 20.0, model.Rapp(20.0, 1e3, 2.0))
+    output = matched_stage("output", 100.0, model.Rapp(100.0, 0.01, 2.0))
+    return driver, output
+
+
+def test_held_law_keeps_the_input_compression_and_scales_the_dc_power(tmp_path):
+    bench = load_bench()
+    driver, output = held_case(tmp_path, bench, 10 * np.log10(20.0), 10 * np.log10(80.0))
+    corner = model.Path(driver, output)
+    _, corner_op1db = corner.p1db()
+    feeds = (model.Feed([-60.0, 10.0], [0.010, 0.010]), model.Feed([-60.0, 20.0], [0.040, 0.040]))
+    currents = {"output": {105: 17.6, "corner": 16.0}, "vcc": {105: 4.4, "corner": 4.0}}
+    held = bench.held_law(tmp_path, 105, driver, output, feeds, currents)
+    assert held["gain_db"] == pytest.approx(10 * np.log10(1600.0), abs=1e-3)
+    assert held["p1db_dbm"] == pytest.approx(corner_op1db + 10 * np.log10(0.8), abs=2e-3)
+    assert held["pdc_mw"] == pytest.approx(11.0 + 44.0, rel=1e-6)
+    assert held["current_ratio"] == pytest.approx(1.1)
+
+
+def test_held_law_without_its_record_or_currents_fails(tmp_path):
+    bench = load_bench()
+    driver = matched_stage("driver", 20.0, model.Rapp(20.0, 1e3, 2.0))
+    output = matched_stage("output", 100.0, model.Rapp(100.0, 0.01, 2.0))
+    feeds = (model.Feed([-60.0, 10.0], [0.010, 0.010]), model.Feed([-60.0, 20.0], [0.040, 0.040]))
+    currents = {"output": {105: 17.6, "corner": 16.0}, "vcc": {105: 4.4, "corner": 4.0}}
+    with pytest.raises(OSError):
+        bench.held_law(tmp_path, 105, driver, output, feeds, currents)
+    held_case(tmp_path, bench, 13.0, 19.0)
+    with pytest.raises(KeyError):
+        bench.held_law(tmp_path, 105, driver, output, feeds, {"output": currents["output"], "vcc": {"corner": 4.0}})
+
+
+def test_temperature_currents_are_read_with_their_vcc_current(tmp_path):
+    bench = load_bench()
+    lines = [f"temperature {t} C: output-stage current {16 + t / 100:.4f} mA and VCC current 4.5 mA" for t in (-40, 27, 105)]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    with pytest.raises(OSError):
+        bench.temperature_gains(tmp_path)
+    lines[1] = lines[1].replace("VCC current 4.5", "VCC current nan")
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    with pytest.raises(bench.BenchError):
+        bench.temperature_gains(tmp_path)

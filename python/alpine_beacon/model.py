@@ -100,6 +100,13 @@ def fit_rapp(pin_dbm, pout_dbm, gain_steps=2, most_compression_db=4.0):
     return law, float(np.max(np.abs(result.fun)))
 
 
+def with_input_compression_kept(law, gain_ratio):
+    """The law of the same stage at another gain, compressing at the same available input power."""
+    if not (np.isfinite(gain_ratio) and gain_ratio > 0):
+        raise ValueError(f"a law cannot take a gain ratio of {gain_ratio}")
+    return Rapp(law.gain * gain_ratio, law.psat_w * gain_ratio, law.smoothness)
+
+
 # stages and the path
 
 @dataclass
@@ -222,6 +229,12 @@ class Feed:
         if np.any(np.diff(self.levels_dbm) <= 0) or np.any(self.power_w <= 0):
             raise ValueError("a feed's levels must rise and its DC power must be positive")
 
+    def scaled(self, power_ratio):
+        """The feed of the same stage at another quiescent current, its DC power scaled at every level."""
+        if not (np.isfinite(power_ratio) and power_ratio > 0):
+            raise ValueError(f"a feed cannot be scaled by {power_ratio}")
+        return Feed(self.levels_dbm, self.power_w * power_ratio)
+
     def at(self, level_dbm):
         if not self.levels_dbm[0] <= level_dbm <= self.levels_dbm[-1]:
             raise ValueError(f"{level_dbm:.2f} dBm lies outside the sweep's {self.levels_dbm[0]:.2f} to "
@@ -231,14 +244,31 @@ class Feed:
 
 # gain over temperature after one calibration
 
-def gain_drift_db(temperatures, gains_db, calibration_temperature=27.0):
-    """Largest change of gain from its value at the calibration temperature."""
+def _gains_over_temperature(temperatures, gains_db, calibration_temperature, low, high):
     temperatures = np.asarray(temperatures, dtype=float)
     gains_db = np.asarray(gains_db, dtype=float)
+    if temperatures.ndim != 1 or temperatures.shape != gains_db.shape:
+        raise ValueError("every temperature needs exactly one gain")
+    if not (np.all(np.isfinite(temperatures)) and np.all(np.isfinite(gains_db))):
+        raise ValueError("the temperatures and gains must be finite")
+    if temperatures.min() > low or temperatures.max() < high:
+        raise ValueError(f"the gains cover {temperatures.min():.0f} to {temperatures.max():.0f} C, not {low:.0f} to {high:.0f} C")
     match = np.flatnonzero(np.isclose(temperatures, calibration_temperature))
     if match.size != 1:
         raise ValueError(f"the gains need exactly one point at {calibration_temperature} C")
-    return float(np.max(np.abs(gains_db - gains_db[match[0]])))
+    return gains_db, gains_db[match[0]]
+
+
+def gain_drift_db(temperatures, gains_db, calibration_temperature=27.0, low=-40.0, high=105.0):
+    """Range of the gain over temperature, largest less smallest, with the calibration point among them."""
+    gains_db, _ = _gains_over_temperature(temperatures, gains_db, calibration_temperature, low, high)
+    return float(gains_db.max() - gains_db.min())
+
+
+def gain_change_db(temperatures, gains_db, calibration_temperature=27.0, low=-40.0, high=105.0):
+    """Largest change of gain from its value at the calibration temperature, either way."""
+    gains_db, reference = _gains_over_temperature(temperatures, gains_db, calibration_temperature, low, high)
+    return float(np.max(np.abs(gains_db - reference)))
 
 
 # calibration residual
