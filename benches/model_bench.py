@@ -22,9 +22,11 @@ BOLTZMANN = 1.380649e-23
 
 # drive levels of the stage sweeps, in dB from the input at which the linear path gives 8 dBm
 # The two lowest give each stage's gain. The driver compresses well above the output stage, and the
-# fit stops at 4 dB of compression, so each stage gets its own levels above those two.
+# fit stops at 4 dB of compression, so each stage gets its own levels above those two. The output
+# stage keeps its steps at -4 and -1 dB: at slow_hot it is 0.3 to 0.7 dB compressed there, and a fit
+# without them put the path's P1dB 0.2 dB high.
 DRIVER_OFFSETS_DB = np.array([-20, -14, 2, 5, 8, 12, 16.0])
-OUTPUT_OFFSETS_DB = np.array([-20, -14, 0, 1, 2, 3, 5.0])
+OUTPUT_OFFSETS_DB = np.array([-20, -14, -4, -1, 0, 2, 3, 5.0])
 LINEAR_STEPS = 2
 CURRENT_FLATNESS = 0.002
 
