@@ -278,10 +278,44 @@ Found while building the model
      - A model fitted to sweeps that have not settled would move with the dwell.
      - Blocks ``model_p1db``
      - The stage sweeps hold their first level for 4 dwells and refuse a record whose supply current
-       moves more than 0.2% over the two lowest steps.
+       moves more than 0.2% over the two lowest steps. They now hold it for one dwell, as the sweeps
+       at the held code did, since they start settled from their operating point (M3).
      - ``make model-dwell`` on commit f025399, slow_hot: with 2 ns and 4 ns steps the model's output
        P1dB is 7.367 and 7.393 dBm, the transistors' 7.269 and 7.296 dBm, and ``p1db_error_db``
        +0.098 and +0.097 dB.
+   * - M3
+     - The model bench took about 37 CPU-minutes a corner on a lightly loaded machine and 61 to 63 in
+       the CI run of commit 8bd7ce5: its own whole-path sweep of 14 levels, two stage sweeps of 14
+       levels behind 4 dwells of hold, and four stage sweeps at the held code.
+     - Degrades the CI time aim
+     - The path sweep (``model_path.sp``) takes five 1 dB steps about the 1 dB point, read against the
+       small-signal gain, with one more dwell on its first level. Each stage sweep takes seven levels
+       of its own and holds its first level for one dwell, since it starts settled from its operating
+       point. The held-code figures come from the model's laws (M4), and the bench runs one deck at a
+       time unless ``MODEL_JOBS`` allows more.
+     - ``signoff sim`` of ``model`` at tt on commit 8bd7ce5 and in ``make held-check`` on commit
+       abc26c6: 37.4 and 11.0 CPU-minutes for the decks that CI runs (the second on a busier machine),
+       12.3 at slow_hot. The model's P1dB at tt 8.372 and 8.373 dBm, the stages' sweep gains -0.011
+       and -0.015 dB both times, ``p1db_error_db`` +0.056 and +0.089 dB. At slow_hot the model's P1dB
+       is 7.083 dBm against 7.04 dBm in the CI run of commit c5eddfe, ``p1db_error_db`` +0.091 dB.
+       The short path sweep gives 8.284 and 6.992 dBm at tt and slow_hot, against 8.316 and 7.048 dBm
+       from the 14 levels of ``pcomp.sp`` at the same corner (``signoff sim`` of ``model`` on commit
+       8bd7ce5 and of ``pcomp`` on commit 80e3d37). Its steps read the same output powers as the full
+       sweep's to 0.01 dB, and the difference is the small-signal reference: AC instead of the two
+       lowest steps.
+   * - M4
+     - With the held-code figures from laws, a Psat that follows the square of the held output-stage
+       current reads the P1dB at 105 C 0.98 dB high and the PAE 2.6 points high at tt against the
+       stage sweeps at the held code, because compression softens at the hot end while the held
+       current rises.
+     - Falsifies ``pae_hot_held``
+     - Each stage keeps the available input power at which it compresses, so its Psat follows its own
+       gain at the held temperature, and each feed's DC power follows its supply's quiescent current.
+     - ``make held-check`` on commit abc26c6, law against sweep: at tt 7.91 against 7.90 dBm and
+       10.15 against 10.15% at 105 C, 8.77 against 8.51 dBm at -40 C. At slow_hot 105 C is the
+       corner's own temperature and the held code its own, so there the check compares only the
+       stage sweeps (7.08 against 7.06 dBm, 9.28 against 9.24%), and at -40 C the law reads 8.33
+       against 8.17 dBm.
 
 Review after the specification
 ------------------------------

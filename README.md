@@ -131,10 +131,15 @@ no GDS is committed.
 The `model` bench of the models configuration builds the Python model of the transmit path
 (`python/alpine_beacon/model.py`: stage two-ports through scikit-rf, Rapp compression fitted to each
 stage's own drive sweep, in which the other stage is biased but not driven, gain against temperature, the trim residual) from block runs at each corner,
-runs one power sweep of the whole path on the transistors, and prints the difference of their output
-P1dB, with the noise floor from `.noise` as an estimate. It also repeats the stage sweeps at -40 and
-105 C with the code of a 27 C trim held, for the model's P1dB and PAE after one calibration (rows
-`op1db_cold_held` and `pae_hot_held`). `MODEL_JOBS` caps how many of its decks run at once (4 unless set).
+runs a short power sweep of the whole path on the transistors (`benches/model_path.sp`, five levels
+about the 1 dB point, against the small-signal gain), and prints the difference of their output
+P1dB, with the noise floor from `.noise` as an estimate. The model's P1dB and PAE after one
+calibration at 27 C, with the code held at -40 and 105 C (rows `op1db_cold_held` and `pae_hot_held`),
+come from the stage two-ports at those temperatures and the corner's own laws and feeds, and
+`make held-check` sets them beside transistor sweeps at the held code. The gain drift is the range of
+the model gain from -40 to 105 C with the code held (`gain_drift_db`), and the largest change from
+the gain at 27 C is printed beside it (`gain_change_from_27c_db`). The bench runs its decks one at a
+time, since they share the cores with the rest of the run, and `MODEL_JOBS` allows more at once.
 The build also takes the SAR controller through the stock OpenROAD flow (`make flow`, about a
 minute with two threads: 55 s in the clean-clone CI run of commit f025399) into `build/flow/`. The `flow` bench times the routed block one Liberty corner at a
 time, and the `logic` bench runs the testbench on the RTL and on the routed netlist.
@@ -143,7 +148,7 @@ Both install what they need first (`scripts/setup.sh`: Debian's make and rsync w
 Python packages of `requirements.txt`). `make ground-sweep` and `make mismatch-corners` run the two-port against
 the ground inductance and the calibration's 20 mismatch samples at the three extreme corners. Longer runs are make targets whose results are recorded in
 `doc/design_review.rst`: `mismatch-core`, `comparator`, `bias-chain`, `logic-tb`, `calib-20mhz`, `crossings`,
-`pae-code-high`, `pcomp-dwell`, `model-dwell` and `driver-sweep`. `make layout-plot` draws `doc/pa_core_layout.png`
+`pae-code-high`, `pcomp-dwell`, `model-dwell`, `held-check` and `driver-sweep`. `make layout-plot` draws `doc/pa_core_layout.png`
 from the built GDS (`scripts/layout_plot.py`). `make touchstone` runs the `sparam` bench at every corner
 with 0.35 nH of bond wire and 50 pH of bypass inductance, and writes the two-port of the transmit path
 from 0.1 to 60 GHz as `build/touchstone/alpine_beacon_CORNER.s2p` for system simulation

@@ -155,8 +155,9 @@ its own with the other stage biased but not driven (failure note "Stage sweeps o
 shared ground lead"). In the cascade the driver
 delivers into the output stage's input, which takes its share of the power available from the driver,
 so the model's small-signal gain is exactly that of the cascaded two-ports. The `model` bench of the
-run makes these block runs at each corner, and also one power sweep of the whole path on the
-transistors, against which the model's output P1dB is judged.
+run makes these block runs at each corner, and also a short power sweep of the whole path on the
+transistors, five 1 dB steps about its 1 dB point read against the small-signal gain, against which
+the model's output P1dB is judged.
 
 | Corner | Transistors' output P1dB (dBm) | Model output P1dB (dBm) | Difference (dB) | Output stage Psat, p | Driver stage Psat, p |
 |---|---|---|---|---|---|
@@ -179,17 +180,37 @@ P1dB at each corner's own calibrated bias.
 
 The code found at power-up is held while the die warms or cools, so the model also gives the output
 P1dB and the PAE at P1dB at -40 and 105 C with the code that a calibration at 27 C finds at the
-corner's process and supply. For each of the two temperatures the bench reruns the stage sweep deck,
-which first trims at 27 C and then holds the code at that temperature, with stand-ins and levels from
-that temperature's own two-ports. These sweeps start from their own operating point, so they hold the
-first level for one dwell instead of four and leave out the -8 and -2 dB steps. On the full sweeps at
-tt the cuts moved the P1dB by under 0.02 dB and the PAE by under 0.1 point. The DC power under drive
-comes from the same sweeps. VCC feeds the driver and the bias, VCCO the output stage alone, so the
-model takes the driver's DC power from VCC in the driver's sweep at the input level, and the output
-stage's from VCCO in its own sweep at the power that the driver hands it. The rise of the output
-stage's base current under drive, which VCC carries, is left out, well under 1% of the DC power. At the corner's own temperature the same reading gives the model's PAE, which is
-set against the transistors' in the table. The bench checks that each held sweep found the code of
-the temperature runs and draws the output-stage current that they give at its temperature.
+corner's process and supply. The bench takes them from the two-ports of its temperature runs, which
+trim at 27 C and then hold the code, and from the corner's own laws and feeds, with no transient at
+the held code. Each stage keeps the available input power at which it compresses, so its Psat moves
+with its own small-signal gain at that temperature. The DC power of each feed moves with the
+quiescent current of its supply there, VCCO for the output stage and VCC for the driver and the bias.
+VCC feeds the driver and the bias, VCCO the output stage alone, so the model takes the driver's DC
+power from VCC in the driver's sweep at the input level, and the output stage's from VCCO in its own
+sweep at the power that the driver hands it. The rise of the output stage's base current under drive,
+which VCC carries, is left out, well under 1% of the DC power. At the corner's own temperature the same
+reading gives the model's PAE, which is set against the transistors' in the table.
+
+We chose that law from the stage sweeps at the held code at tt. `make held-check` reruns those sweeps
+at the held code (the deck trims at 27 C and then holds the code at the temperature, with stand-ins and
+levels from that temperature's own two-ports) and prints the law's figures beside theirs. At tt a
+Psat that followed the square of the held output-stage current, as for a swing limited by current
+alone, read the P1dB at 105 C 0.98 dB high and the PAE 2.6 points high against those sweeps, because
+the compression softens at the hot end while the held current rises. The held check gave:
+
+| Corner | Temperature (C) | P1dB, law (dBm) | P1dB, sweep (dBm) | PAE, law (%) | PAE, sweep (%) |
+|---|---|---|---|---|---|
+| tt | -40 | 8.77 | 8.51 | 14.15 | 13.35 |
+| tt | 105 | 7.91 | 7.90 | 10.15 | 10.15 |
+| slow_hot | -40 | 8.33 | 8.17 | 13.98 | 13.42 |
+| slow_hot | 105 | 7.08 | 7.06 | 9.28 | 9.24 |
+
+These come from `make held-check` on commit abc26c6 (drawn core extracted, other blocks from their
+schematics). At slow_hot the corner's own temperature is 105 C and its code is the held one, so there
+the check at 105 C compares only the stage sweeps of the bench with those at the held code. At the hot
+end, where the PAE row bites, the law is within 0.03 dB and 0.04 point of the sweeps. At the cold end
+it reads the P1dB up to 0.25 dB and the PAE up to 0.8 point high, where the P1dB row has more than
+2 dB of margin.
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|
@@ -202,7 +223,10 @@ the temperature runs and draws the output-stage current that they give at its te
 | Model PAE at the corner (%) | 12.15 | 13.37 | 9.20 | 11.93 | |
 | Transistors' PAE at the corner (%) | 12.05 | 13.77 | 9.29 | 11.28 | |
 
-Every corner comes from the model bench of the CI run named at the top. All come on stage runs with the drawn
+Every corner comes from the model bench of the CI run named at the top, in which the held-code
+figures still came from the stage sweeps at the held code and the gain drift row took the largest
+change from 27 C. The row now takes the range of the gain from -40 to 105 C (1.78 dB at tt, from
+18.43 to 16.65 dB), and the largest change from 27 C is printed beside it. All come on stage runs with the drawn
 core extracted and the other blocks from their schematics, except the transistors' PAE, which is the
 power sweep of the whole path (extracted). The gain with the code held falls by about 2.3 dB from
 -40 to 105 C at the slow corners (16.84 to 14.51 dB at slow_cold), against 4.4 dB before the feedback,
