@@ -356,7 +356,7 @@ def test_feed_scaled_to_another_current():
             feed.scaled(bad)
 
 
-def held_case(folder, bench, driver_gain_db, output_gain_db):
+def held_case(folder, driver_gain_db, output_gain_db):
     """A temperature record of two matched stages, and the corner's stages with their laws and feeds."""
     (folder / "temperature").mkdir()
     names = ["s11", "s21", "s12", "s22", "t11", "t21", "t12", "t22"]
@@ -375,7 +375,7 @@ def held_case(folder, bench, driver_gain_db, output_gain_db):
 
 def test_held_law_keeps_the_input_compression_and_scales_the_dc_power(tmp_path):
     bench = load_bench()
-    driver, output = held_case(tmp_path, bench, 10 * np.log10(20.0), 10 * np.log10(80.0))
+    driver, output = held_case(tmp_path, 10 * np.log10(20.0), 10 * np.log10(80.0))
     corner = model.Path(driver, output)
     _, corner_op1db = corner.p1db()
     feeds = (model.Feed([-60.0, 10.0], [0.010, 0.010]), model.Feed([-60.0, 20.0], [0.040, 0.040]))
@@ -395,7 +395,7 @@ def test_held_law_without_its_record_or_currents_fails(tmp_path):
     currents = {"output": {105: 17.6, "corner": 16.0}, "vcc": {105: 4.4, "corner": 4.0}}
     with pytest.raises(OSError):
         bench.held_law(tmp_path, 105, driver, output, feeds, currents)
-    held_case(tmp_path, bench, 13.0, 19.0)
+    held_case(tmp_path, 13.0, 19.0)
     with pytest.raises(KeyError):
         bench.held_law(tmp_path, 105, driver, output, feeds, {"output": currents["output"], "vcc": {"corner": 4.0}})
 
