@@ -305,17 +305,17 @@ Found while building the model
        lowest steps.
    * - M4
      - With the held-code figures from laws, a Psat that follows the square of the held output-stage
-       current reads the P1dB at 105 C 0.98 dB high and the PAE 2.6 points high at tt against the
+       current reads the P1dB at 105 C 0.98 dB high and the PAE about 2.5 points high at tt against the
        stage sweeps at the held code, because compression softens at the hot end while the held
        current rises.
      - Falsifies ``pae_hot_held``
      - Each stage keeps the available input power at which it compresses, so its Psat follows its own
        gain at the held temperature, and each feed's DC power follows its supply's quiescent current.
-     - ``make held-check`` on commit abc26c6, law against sweep: at tt 7.91 against 7.90 dBm and
-       10.15 against 10.15% at 105 C, 8.77 against 8.51 dBm at -40 C. At slow_hot 105 C is the
-       corner's own temperature and the held code its own, so there the check compares only the
-       stage sweeps (7.08 against 7.06 dBm, 9.28 against 9.24%), and at -40 C the law reads 8.33
-       against 8.17 dBm.
+     - ``make held-check`` on commit abc26c6, law against sweep at 105 C: tt 7.91 against 7.90 dBm
+       and 10.15 against 10.15%, slow_cold 7.19 against 7.20 dBm and 8.63 against 8.68%, fast_cold
+       7.87 against 7.74 dBm and 8.92 against 8.71%, slow_hot (its own temperature and code) 7.08
+       against 7.06 dBm and 9.28 against 9.24%. At -40 C the law reads the P1dB 0.02 dB low to 0.25
+       dB high (tt 8.77 against 8.51 dBm).
 
 Review after the specification
 ------------------------------

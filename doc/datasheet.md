@@ -195,7 +195,7 @@ We chose that law from the stage sweeps at the held code at tt. `make held-check
 at the held code (the deck trims at 27 C and then holds the code at the temperature, with stand-ins and
 levels from that temperature's own two-ports) and prints the law's figures beside theirs. At tt a
 Psat that followed the square of the held output-stage current, as for a swing limited by current
-alone, read the P1dB at 105 C 0.98 dB high and the PAE 2.6 points high against those sweeps, because
+alone, read the P1dB at 105 C 0.98 dB high and the PAE about 2.5 points high against those sweeps, because
 the compression softens at the hot end while the held current rises. The held check gave:
 
 | Corner | Temperature (C) | P1dB, law (dBm) | P1dB, sweep (dBm) | PAE, law (%) | PAE, sweep (%) |
@@ -204,13 +204,18 @@ the compression softens at the hot end while the held current rises. The held ch
 | tt | 105 | 7.91 | 7.90 | 10.15 | 10.15 |
 | slow_hot | -40 | 8.33 | 8.17 | 13.98 | 13.42 |
 | slow_hot | 105 | 7.08 | 7.06 | 9.28 | 9.24 |
+| slow_cold | -40 | 8.56 | 8.55 | 13.35 | 13.34 |
+| slow_cold | 105 | 7.19 | 7.20 | 8.63 | 8.68 |
+| fast_cold | -40 | 8.41 | 8.43 | 11.82 | 11.89 |
+| fast_cold | 105 | 7.87 | 7.74 | 8.92 | 8.71 |
 
 These come from `make held-check` on commit abc26c6 (drawn core extracted, other blocks from their
-schematics). At slow_hot the corner's own temperature is 105 C and its code is the held one, so there
-the check at 105 C compares only the stage sweeps of the bench with those at the held code. At the hot
-end, where the PAE row bites, the law is within 0.03 dB and 0.04 point of the sweeps. At the cold end
-it reads the P1dB up to 0.25 dB and the PAE up to 0.8 point high, where the P1dB row has more than
-2 dB of margin.
+schematics). Where the corner's own temperature is the held one (slow_hot at 105 C, the cold
+corners at -40 C) the code is the corner's own, so there the check compares only the stage sweeps
+of the bench with those at the held code. At the hot end, where the PAE row bites, the law reads the
+P1dB from 0.01 dB low to 0.12 dB high and the PAE from 0.06 point low to 0.21 point high (fast_cold,
+8.92 against 8.71%). At -40 C at tt and slow_hot it reads the P1dB up to 0.25 dB and the PAE up to
+0.8 point high, where the P1dB row has more than 2 dB of margin.
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|
