@@ -300,7 +300,7 @@ Found while building the model
        is 7.083 dBm against 7.04 dBm in the CI run of commit c5eddfe, ``p1db_error_db`` +0.091 dB.
        The short path sweep gives 8.284 and 6.992 dBm at tt and slow_hot, against 8.316 and 7.048 dBm
        from the 14 levels of ``pcomp.sp`` at the same corner (``signoff sim`` of ``model`` on commit
-       8bd7ce5 and of ``pcomp`` on commit 80e3d37). Its steps read the same output powers as the full
+       8bd7ce5, and of ``pcomp``, whose deck and netlists are that commit's). Its steps read the same output powers as the full
        sweep's to 0.01 dB, and the difference is the small-signal reference: AC instead of the two
        lowest steps.
    * - M4
