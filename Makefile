@@ -6,7 +6,7 @@ CONFIGS := signoff/pa_core.toml $(CONFIG)
 JOBS ?= $(shell nproc)
 export MODEL_JOBS ?= 1
 
-.PHONY: setup rtl tables layout layout-plot flow build main test signoff ground-sweep mismatch-corners mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell model-drift crossings driver-sweep touchstone clean
+.PHONY: setup rtl tables layout layout-plot flow build main test signoff ground-sweep mismatch-corners mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell model-drift held-check crossings driver-sweep touchstone clean
 
 setup:
 	scripts/setup.sh
@@ -103,6 +103,21 @@ model-drift: build
 	    { echo "model-drift: no figures in $(DRIFT)/$$run.log"; exit 1; }; \
 	  echo "$$run: $${line#model_drift tt: }"; \
 	done
+
+# the held-code figures of the model's laws against transistor sweeps at the held code, both printed
+# signoff sim fails on a missed row, so the table checks for the figures instead.
+HELD_CORNERS ?= tt slow_cold slow_hot fast_cold
+HELD_JOBS ?= 2
+HELD_RUNS := build/held_check
+
+held-check: build
+	mkdir -p $(HELD_RUNS)
+	for corner in $(HELD_CORNERS); do \
+	  rm -rf $(HELD_RUNS)/$$corner; \
+	  MODEL_HELD_SWEEPS=1 MODEL_JOBS=$(HELD_JOBS) signoff sim $(CONFIG) model --corner $$corner -j 1 \
+	    --out $(HELD_RUNS)/$$corner > $(HELD_RUNS)/$$corner.log 2>&1 || true; \
+	done
+	$(PYTHON) scripts/held_check.py $(HELD_RUNS) $(HELD_CORNERS)
 
 # design review DR5: the driver alone into a stand-in of the output-stage input, against the cascade's P1dB
 # The cascade's figures at each corner are kept, so a rerun with another DWELL only reruns the driver.
