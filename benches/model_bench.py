@@ -350,7 +350,7 @@ def held_sweep(folder, temperature):
     link = model.interface(driver, output)
     levels, outputs, texts = stage_sweeps(folder, f"held_{temperature}", link, 8 - model.small_signal_gain_db(driver, output),
                                           (HELD_OFFSETS_DB, HELD_OFFSETS_DB), hold=HELD_HOLD, trim="benches/trim_held.inc",
-                                          extra=f".csparam held_temp={temperature}")
+                                          extra=f".temp 27\n.csparam held_temp={temperature}")
     return driver, output, link, levels, outputs, texts
 
 
@@ -514,7 +514,7 @@ def main():
         figures["swept_pae_cold_held_pct"] = swept[-40]["pae_pct"]
         figures["swept_p1db_hot_held_dbm"] = swept[105]["p1db_dbm"]
         figures["held_fit_misfit_db"] = max(entry["misfit_db"] for entry in swept.values())
-    up = model.interface(*networks(folder / "temperature" / "step_up.txt"))
+    up = model.interface(*networks(folder / "stages" / "step_up.txt"))
     figures["output_gain_per_pct_db"] = 10 * np.log10(up.output_gain / link.output_gain) / figures["dac_step_pct"]
     low, high = model.calibration_residual(figures["dac_step_pct"])
     figures["trim_residual_low_pct"], figures["trim_residual_high_pct"] = low, high

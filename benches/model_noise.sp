@@ -2,9 +2,6 @@
 * ngspice has no periodic noise analysis, so this is the small-signal noise about the operating point.
 .include benches/rf_fixture.inc
 
-* Sparse and not KLU, because KLU breaks .noise
-.options sparse
-
 VSRC SRC 0 dc 0 ac 1
 RSRC SRC P1 50
 LB1 P1 RFIN {lbond}

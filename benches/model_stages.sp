@@ -23,5 +23,12 @@ let icc_ma = -1000*i(vvcc)
 print icc_ma
 sp lin 33 20.125G 28.125G 0
 wrdata stages.txt s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
+
+* one code step up from the corner's own trim, for the trim residual and the gain's current sensitivity
+alterparam trim_offset=1
+reset
+.include benches/trim_search.inc
+sp lin 5 24.0G 24.25G 0
+wrdata step_up.txt s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
 .endc
 .end

@@ -1,4 +1,4 @@
-* model_temperature: the stage two-ports one trim step up, and over temperature with the code of a 27 C trim
+* model_temperature: the stage two-ports over temperature with the code of a 27 C trim
 * The model bench runs it with the split fixture, in which XDUT brings out B2 (match_inter's side) and
 * B2C (the output stage's base and its bias feed).
 .include benches/rf_fixture.inc
@@ -17,24 +17,13 @@ CDC3 P3 B2C 10n
 VP4 P4 0 dc 0 ac 0 portnum 4 z0 50
 LB2 RFOUT P4 {lbond}
 
-.control
-* one code step up from the corner's own trim, for the trim residual and the gain's current sensitivity
-alterparam trim_offset=1
-reset
-.include benches/trim_search.inc
-sp lin 5 24.0G 24.25G 0
-wrdata step_up.txt s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
+* The trim search resets the circuit between decisions, and a reset takes the temperature back to
+* the last .temp card, whatever an option set before it. So the deck sets 27 C by .temp, after the
+* corner's own card, and moves off it only after the search.
+.temp 27
 
+.control
 * one trim at 27 C, then the code held from -40 to 105 C
-alterparam b4=1
-alterparam b3=0
-alterparam b2=0
-alterparam b1=0
-alterparam b0=0
-alterparam cal=1
-alterparam trim_offset=0
-option temp=27
-reset
 .include benches/trim_search.inc
 let code_27 = trim_code
 print code_27

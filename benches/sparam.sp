@@ -1,6 +1,10 @@
 * sparam: two-port of the transmit path at the trimmed bias
 .include benches/rf_fixture.inc
 
+* KLU solves this deck about a third faster than Sparse with the same figures. The model's temperature
+* deck failed its operating point at 105 C with KLU, so the other decks keep Sparse.
+.options klu
+
 * RF ports through the bond wires
 VP1 P1 0 dc 0 ac 1 portnum 1 z0 50
 LB1 P1 RFIN {lbond}

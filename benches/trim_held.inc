@@ -1,6 +1,4 @@
-* trim search at 27 C, then the code held at the temperature held_temp of the deck
-option temp=27
-reset
+* trim search at 27 C, which the deck sets by .temp, then the code held at its temperature held_temp
 .include benches/trim_search.inc
 let code_27 = trim_code
 print code_27

@@ -8,11 +8,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model_bench  # noqa: E402
 from alpine_beacon import model  # noqa: E402
 
-# The deck's trim search resets the circuit, and each reset takes the temperature back to the corner's
-# own .temp, so its trim is a 27 C trim only at a 27 C corner.
-if float(os.environ.get("SIGNOFF_TEMP", "nan")) != 27:
-    raise SystemExit(f"model_drift: runs at a 27 C corner only, not at {os.environ.get('SIGNOFF_TEMP')} C")
-
 try:
     folder = Path(os.environ["SIGNOFF_DIR"])
     model_bench.top_levels(folder)
