@@ -25,6 +25,13 @@ sp lin 33 20.125G 28.125G 0
 wrdata stages.txt s_1_1 s_2_1 s_1_2 s_2_2 s_3_3 s_4_3 s_3_4 s_4_4
 
 * one code step up from the corner's own trim, for the trim residual and the gain's current sensitivity
+* The search starts again from the reset code with the replica on.
+alterparam b4=1
+alterparam b3=0
+alterparam b2=0
+alterparam b1=0
+alterparam b0=0
+alterparam cal=1
 alterparam trim_offset=1
 reset
 .include benches/trim_search.inc

@@ -95,10 +95,12 @@ takes the logic's signals at 1.2 V and is what the RF benches drive with a fixed
 
 The part is stable on a real board ground. Every bench places the die's VSS on the board through one
 inductance `lgnd`, common to the RF returns, the supplies and the bypass leads, 10 pH by default, and
-every row is judged there. The gain is set by feedback in both stages (13.4 to 20.0 dB over the
-corners in the CI run of commit c5eddfe), so the loop that the ground closes around the path stays well damped. `make ground-sweep`
-on commit a544279 records K at 0, 5, 10 and 15 pH at each corner's bond and lead of least K: the least K at 15 pH is
-1.77 (fast_cold), so the package must keep the common ground inductance at or under 15 pH.
+every row is judged there. The gain is set by feedback in both stages (GAINRANGE over the corners
+in the CI run of commit CIRUN), so the loop that the ground closes around the path stays damped.
+`make ground-sweep` on commit c4150b5 records K at 0, 5, 10 and 15 pH at each corner's bond and lead
+of least K. At 15 pH the least K is 1.26 at fast_cold and the nodal loop at the output-stage base turns
+negative there, while at 10 pH K is at least 2.28, so the package must keep the common ground
+inductance at or under 10 pH.
 
 ## Calibration
 

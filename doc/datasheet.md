@@ -3,7 +3,7 @@
 alpine-beacon is a 24.125 GHz transmit power amplifier for an automotive FMCW radar on IHP SG13G2. At tt it
 has about 17 dB of small-signal gain and reaches its output 1 dB compression point of 8.3 dBm into 50 Ohm,
 from a 2.5 V supply, and it works over -40 to 105 C on a board whose common ground inductance is up to
-15 pH. Two npn13G2 cascodes sit between lumped L-C matches: a driver of 6 + 6 units at 4 mA and an
+10 pH. Two npn13G2 cascodes sit between lumped L-C matches: a driver of 6 + 6 units at 4 mA and an
 output stage of 16 + 16 units at 16 mA. Both stages carry shunt feedback, so the gain rests on
 resistor ratios rather than on the HBTs' gm and fT, and the output pad is terminated below the band.
 The output stage sets its own quiescent current at power-up. A 5-bit SAR loop trims a current DAC
@@ -42,20 +42,22 @@ reset, for example after a large change of temperature, since the code is held w
 
 The die has one ground, the exposed paddle. The RF source and load return on the board, so every RF
 return, the supply decoupling and the bypass leads share the paddle's downbonds. Every figure on this
-page is taken with 10 pH there. The feedback holds the path's gain at 13.4 to 20.0 dB over the corners (CI run of commit c5eddfe),
+page is taken with 10 pH there. The feedback holds the path's gain at GAINRANGE over the corners (CI run of commit CIRUN),
 so the loop that this inductance closes around the path stays damped. At each corner's bond and lead
-of least K (0.2 nH, 100 pH), `make ground-sweep` on commit a544279 gives:
+of least K (0.2 nH, 100 pH), `make ground-sweep` on commit c4150b5 (extracted core) gives:
 
 | Common ground inductance (pH) | 0 | 5 | 10 | 15 |
 |---|---|---|---|---|
-| Least K, tt | 16.6 | 9.24 | 4.03 | 2.50 |
-| Least K, slow_cold | 15.8 | 8.56 | 4.01 | 2.52 |
-| Least K, slow_hot | 21.4 | 11.3 | 5.61 | 3.69 |
-| Least K, fast_cold | 13.7 | 7.25 | 2.96 | 1.77 |
+| Least K, tt | 11.9 | 6.23 | 3.10 | 1.87 |
+| Least K, slow_cold | 11.4 | 5.49 | 2.93 | 1.82 |
+| Least K, slow_hot | 16.8 | 7.82 | 4.22 | 2.77 |
+| Least K, fast_cold | 9.56 | 5.61 | 2.28 | 1.26 |
 
-The package must therefore keep the common ground inductance at or under 15 pH. The same runs put
-abs(Delta) at most 0.53 and the output stage's input resistance at 24.125 GHz at 5.7 to 17.5 Ohm, so
-that stage is no longer regenerative.
+At fast_cold with 15 pH the nodal loop at the output-stage base also turns negative (-938 Ohm), where
+it is 25.1 Ohm with 10 pH, so the package must keep the common ground inductance at or under 10 pH.
+The rework of the bias feed and the output match took part of the margin that the path had at 15 pH
+(K 1.77 at fast_cold on commit a544279). The same runs put abs(Delta) at most 0.48 and the output stage's input
+resistance at 24.125 GHz at 9.4 to 20.1 Ohm, so that stage is not regenerative.
 
 ## Operating conditions
 
