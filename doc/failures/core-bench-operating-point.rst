@@ -17,3 +17,9 @@ The bench first set its bias node with an unbounded servo (1.1 V plus 1e5 times 
 On commit 040cb59, ``signoff sim signoff/pa_core.toml core --corner slow_hot --samples 0`` did not
 converge, because the first iteration put hundreds of volts on the bases. The servo is now bounded by
 a tanh to 0.6 to 1.6 V, and all four corners converge with the output stage within 0.03% of 16 mA.
+
+With the output stage fed through its 1 nH choke, the servo drove the bias node directly and
+nothing limited the base current between iterations. ``signoff run`` of ``signoff/pa_core.toml`` on
+commit 2503679 lost the operating point at slow_hot and in 14 of the 20 samples at tt, again with NaN
+from the self-heating. The servo now drives the node through 130 Ohm, about the follower's own output
+resistance, and all four corners and 20 samples converge (commit ee64349).

@@ -91,6 +91,18 @@ takes the logic's signals at 1.2 V and is what the RF benches drive with a fixed
 | CODE[4:0] | output | 1.2 V | trim code, for test |
 | BYPD, BYPO | passive | | feet of the driver's and the output stage's base bypass capacitors, grounded through their lead |
 
+## Bias
+
+Both stages take their base bias from one emitter follower in `bias_mirror`, whose reference device
+carries the DAC's current. The output stage's 16 bases are fed through a 1 nH choke and the driver's
+input through a 2 nH choke, both of the Q 15 inductor model `ind_q15` and outside the drawn core.
+A choke is stiff below the band and 150 Ohm or more at 24 GHz, so the base holds its voltage under
+drive without costing gain. With the 1 kOhm feed that it replaces, the output-stage current fell from
+16.1 to 12.4 mA at the top of the power sweep at slow_hot. Now it rises from 16.3 mA in the linear
+steps to 18.2 mA there, as in class AB (`pcomp`, commit ae39787, extracted core). The replica takes the
+same follower's voltage through its enable switch, so no resistor drop or second Vbe lies between the
+replica and the output stage that it stands for.
+
 ## Ground
 
 The part is stable on a real board ground. Every bench places the die's VSS on the board through one
@@ -117,13 +129,13 @@ and ends 1.7 us later. The deck puts its release time on the node RELEASE of its
 script places its reset and start-up windows by it, so the two cannot disagree.
 
 After calibration the code is held, so the bias follows `ptat_ref` over temperature. Its PTAT and Vbe/R
-shares are equal, and with the code of a 27 C trim held the output-stage current rises by 10.2%
-(slow), 13.1% (tt) and 16.3% (fast) from -40 to 105 C. The `held` bench trims at 27 C and reads that
-current at both ends of the range, and the project's row `iq_held_rise` keeps the rise between 7 and
-20% at every corner. The planted fault `ptat_share_long` draws xr1 30.5 um long in place of 20.5 um,
-which drops the rise to 2.5% at the slow corners and 5.1% at tt. `make model-drift` runs the model's
-temperature deck alone at tt, on the present circuits and on a copy with that fault, and prints the
-model's gain drift of each.
+shares are equal, and with the code of a 27 C trim held the output-stage current rises by 10.6%
+(slow), 12.4% (tt) and 14.7% (fast) from -40 to 105 C (`held` bench, commit ee64349). The `held` bench
+trims at 27 C and reads that current at both ends of the range, and the project's row `iq_held_rise`
+keeps the rise between 7 and 20% at every corner. The planted fault `ptat_share_long` draws xr1 30.5 um
+long in place of 20.5 um, which drops the rise to 2.6% at the slow corners and 6.5% at fast_cold.
+`make model-drift` runs the model's temperature deck alone at tt, on the present circuits and on a copy
+with that fault, and prints the model's gain drift of each.
 
 ## Tools and running it
 
