@@ -13,12 +13,13 @@ RP2 P2 0 50
 
 .save i(vvcco) v(vcc)
 
-* Steps of at most 0.25 us. With 2 us the solver stalled (timestep too small) in a driver HBT at
+* Steps of at most 0.1 us. With 2 us the solver stalled (timestep too small) in a driver HBT at
 * 0.21 to 0.22 ms, where the reference kicks on while the driver still sits at zero current with its
 * thermal node, and with 0.5 us it stalled at slow_cold at 0.61 ms in the mirror's follower once the
-* feedback networks were added. Wherever both ran, the figures are the same.
+* feedback networks were added. With the driver fed through its choke, 0.25 us stalled there again
+* in a driver HBT. Wherever both ran, the figures are the same.
 .control
-tran 1u 1.1m 0 0.25u
+tran 1u 1.1m 0 0.1u
 wrdata startup_tran.txt i(vvcco) v(vcc)
 .endc
 .end

@@ -154,7 +154,12 @@ alone: DRC, LVS, extraction and the replica-to-output ratio of its `core` bench 
 netlist. `signoff/alpine_beacon.toml` (kind models) holds every row of the whole circuit. In it
 `pa_core` is simulated from its extracted layout (capacitance only) and every other block from its
 schematic. The build draws the core with `layout/pa_core.py` (gdstk) into `build/gds/pa_core.gds`, and
-no GDS is committed.
+no GDS is committed. `make test` runs signoff with one job a core, and the model bench runs one deck
+at a time, so no more simulators run at once than there are cores. The `pcomp_crossing` bench runs
+`pcomp` from slow_hot's header with the resistor and capacitor libraries moved to their fast corner,
+for the project's rows `op1db_crossing` and `pae_crossing` at that crossing of the ranges. `sparam` and
+`pcomp` solve with KLU, about a third faster than Sparse, and every other deck keeps Sparse (failure
+note 'KLU and the operating point over temperature').
 The `model` bench of the models configuration builds the Python model of the transmit path
 (`python/alpine_beacon/model.py`: stage two-ports through scikit-rf, Rapp compression fitted to each
 stage's own drive sweep, in which the other stage is biased but not driven, gain against temperature, the trim residual) from block runs at each corner,
@@ -174,8 +179,9 @@ time, and the `logic` bench runs the testbench on the RTL and on the routed netl
 Both install what they need first (`scripts/setup.sh`: Debian's make and rsync where missing, and the
 Python packages of `requirements.txt`). `make ground-sweep` and `make mismatch-corners` run the two-port against
 the ground inductance and the calibration's 20 mismatch samples at the three extreme corners. Longer runs are make targets whose results are recorded in
-`doc/design_review.rst`: `mismatch-core`, `comparator`, `bias-chain`, `logic-tb`, `calib-20mhz`, `crossings`,
-`pae-code-high`, `pcomp-dwell`, `model-dwell`, `held-check` and `driver-sweep`. `make layout-plot` draws `doc/pa_core_layout.png`
+`doc/design_review.rst`: `mismatch-core`, `comparator`, `bias-chain`, `logic-tb`, `calib-20mhz`, `crossings`
+(five crossings of the ranges, the two hot, low-supply ones with the HBTs and passives apart among
+them), `pae-code-high`, `pcomp-dwell`, `model-dwell`, `held-check`, `model-drift` and `driver-sweep`. `make layout-plot` draws `doc/pa_core_layout.png`
 from the built GDS (`scripts/layout_plot.py`). `make touchstone` runs the `sparam` bench at every corner
 with 0.35 nH of bond wire and 50 pH of bypass inductance, and writes the two-port of the transmit path
 from 0.1 to 60 GHz as `build/touchstone/alpine_beacon_CORNER.s2p` for system simulation
