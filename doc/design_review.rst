@@ -315,7 +315,10 @@ Found while building the model
        and 10.15 against 10.15%, slow_cold 7.19 against 7.20 dBm and 8.63 against 8.68%, fast_cold
        7.87 against 7.74 dBm and 8.92 against 8.71%, slow_hot (its own temperature and code) 7.08
        against 7.06 dBm and 9.28 against 9.24%. At -40 C the law reads the P1dB 0.02 dB low to 0.25
-       dB high (tt 8.77 against 8.51 dBm).
+       dB high (tt 8.77 against 8.51 dBm). On that commit the trim away from tt was taken at the
+       corner's own temperature, not at 27 C (failure note 'Trim temperature of the model's held-code
+       runs'), and the circuits were those before the chokes, so only the tt rows compare the law at a
+       27 C code. HELDCHECK
 
 Review after the specification
 ------------------------------
@@ -323,8 +326,9 @@ Review after the specification
 This review read the netlists and the CI records of commit a562238 and ran the path once with its
 ground through an inductance, before the rework below. Figures marked CI are from the ``signoff run``
 of commit c5eddfe made by ``.ci/run`` on a clean clone (2972 s on 8 cores, exit 0), with the drawn
-core simulated from its extracted layout and every other block from its schematic. The circuits have not
-changed since commit a544279, so the runs on that commit describe the present design.
+core simulated from its extracted layout and every other block from its schematic. The runs on commit
+a544279 describe the design up to commit 8bd7ce5. The rework for drive margin that followed, with its
+new figures, is in the section 'Review of the drive-margin plan'.
 
 .. list-table::
    :header-rows: 1
@@ -489,7 +493,8 @@ Review of the drive-margin plan
 The path of commit 8bd7ce5 met every binding row on 10 pH of common ground, but a review of that
 commit found its large-signal margin thin at the hot, low-supply end and its CI run at 4024 s on 8
 cores. The plan for the rework was reviewed again by hand (DR16 to DR19). Figures marked CI are from
-the ``signoff run`` of commit CIRUN made by ``.ci/run`` on a clean clone. The drawn core is simulated
+the ``signoff run`` of commit d10a2d9 made by ``.ci/run`` on a clean clone (exit 0 in 2397 s on 8
+cores, spec stage 1257 s, faults 1066 s). The drawn core is simulated
 from its extracted layout (capacitance only) and every other block from its schematic in every run
 below.
 
@@ -516,7 +521,7 @@ below.
        ``pcomp_crossing``, which runs ``pcomp`` with slow_hot's resistors and capacitors moved to
        their fast corner.
      - ``signoff sim`` of ``pcomp_crossing`` on commit ae39787: 7.26 dBm, 9.57%, Psat 10.25 dBm.
-       CI: CIXC.
+       CI: 7.26 dBm and 9.57%.
    * - H2
      - In ``pcomp`` at slow_hot the output-stage current fell from 16.08 mA in the linear steps to
        14.64 mA two steps past P1dB and 12.38 mA at the top level, and at the crossing of H1 from 16.14
@@ -530,7 +535,8 @@ below.
      - ``signoff sim`` of ``pcomp`` on commit ae39787 (2 ns steps): at slow_hot 16.29 mA in the linear
        steps, 16.80 mA at the step past P1dB and 18.19 mA at the top level, at the crossing 16.11, 16.64
        and 17.97 mA, so the current now rises under drive as in class AB. P1dB and PAE at every
-       corner and both crossings in the crossings table below. CI: CIOP.
+       corner and both crossings in the crossings table below. CI: P1dB 7.11 to 9.04 dBm and PAE 9.23
+       to 13.9% over the four corners, worst at slow_hot.
    * - H3
      - ``gain_drift_db`` was the largest change of the model's gain from its value at 27 C, 0.95 dB
        at tt, while the model's own gains with the 27 C code held span 1.78 dB over -40 to 105 C.
@@ -538,7 +544,8 @@ below.
      - ``gain_drift_db`` is now the range (largest less smallest) of the model's gain from -40 to 105
        C with the 27 C code held, and the largest change from 27 C is printed beside it as
        ``gain_change_from_27c_db``.
-     - CI: CIDRIFT.
+     - CI: 2.05 dB at tt (19.75 to 17.71 dB), so the stretch row is now missed and listed, with the
+       largest change from 27 C at 1.08 dB. 2.44 dB at the slow corners, 1.76 dB at fast_cold.
    * - H4
      - No planted fault moved a figure of the model. ``sense_rs_wide`` and the former
        ``bias_feed_swapped`` are calibrated out at each corner, and the model's trim residual does
@@ -549,16 +556,16 @@ below.
        temperature. The ``held`` bench (a trim at 27 C, then operating points at -40 and 105 C with
        the code held, about 12 CPU-seconds a corner) catches it through the project's row
        ``iq_held_rise`` (7 to 20%).
-     - ``signoff sim`` of ``held`` on commit 9c2befe's successor ae39787: 10.6 to 14.7% clean, 2.65% at
-       slow_cold and 6.49% at fast_cold on a patched copy. ``make model-drift`` at tt: MODELDRIFT.
-       CI: the fault is caught (CIFAULT).
+     - ``signoff sim`` of ``held`` on commit ee64349: 10.6 to 14.7% clean, 2.65% at slow_cold and
+       6.49% at fast_cold on a patched copy. ``make model-drift`` at tt: MODELDRIFT.
+       CI: the fault is caught.
    * - H5
      - CI took 4024 s on 8 cores (481 CPU-minutes): spec stage 3313 s, faults 616 s. The model bench
        took 61 to 63 CPU-minutes a corner and ``pcomp`` about 18, and up to about 28 ngspice
        processes ran at once.
      - Degrades the CI time aim
      - See DR19.
-     - CI: CIWALL.
+     - CI: 2397 s, against the 25 minutes aimed at (open list).
    * - DR16
      - A resistive base feed that settles 4.6 pF in 1 ns (about 217 Ohm) would take 3 to 4 dB of the
        13.4 dB of gain at slow_hot, where the base is 240 to 350 Ohm in parallel form.
@@ -571,7 +578,7 @@ below.
      - ``signoff sim`` of ``sparam`` at the 36 points on commit ae39787: gain 14.14 to 21.64 dB, K at
        least 2.28, abs(Delta) at most 0.92, ``nyquist_output_base`` at least 23.0 Ohm, S11 at most
        -8.11 dB, follower base at least 0.51 Ohm. The current settles within one 2 ns step (H2,
-       DR19). CI: CISP.
+       DR19). CI: the same figures at every point.
    * - DR17
      - Releasing reset at 0.2 us would come before the current has settled at the slow corners, and
        the post script's fixed 2.2 us release would then read the wrong windows.
@@ -584,7 +591,8 @@ below.
        every figure as with the 2.2 us release, ``startup_us`` at slow_cold 0.1252 against 0.1250 us,
        and the reset current settled before release (``iq_reset_drift_pct`` 0.0000 at every corner).
        The run is only 4 to 8% cheaper, because the reset stretch held about 830 of its 8700 to 9100
-       time points. CI: CICAL.
+       time points. CI, on the chokes: final codes 15, 22, 18 and 12, errors -0.07 to +1.80%,
+       ``bias_startup`` at most 0.115 us, 20 samples at tt -3.26 to +3.28%, 7 cycles everywhere.
    * - DR18
      - Two scaled followers would put an unmatched Vbe between the output stage and the replica, 1.08%
        of current for eight units, and take the tt budget of 7.75% to 8.5%.
@@ -593,9 +601,9 @@ below.
        second Vbe lies between the replica and the output stage. ``core.sp`` feeds both bases from
        one node, the output stage through its choke and the replica through the switch, behind
        about the follower's own 130 Ohm.
-     - ``signoff run`` of ``signoff/pa_core.toml`` on commit CORECOMMIT: SIGNOFF PASS, ratio error
-       -0.05% at tt and -0.44% at slow_hot, 20 samples at tt -2.76 to +5.96% (sigma 2.13%). CI:
-       CIMM.
+     - ``signoff run`` of ``signoff/pa_core.toml`` on commit ee64349: SIGNOFF PASS, ratio error
+       -0.05% at tt and -0.44% at slow_hot, 20 samples at tt -2.76 to +5.96% (sigma 2.13%). CI: the same ratio
+       figures, and ``iq_calibrated_mismatch`` -3.26 to +3.28% over 20 samples of the whole circuit.
    * - DR19
      - The budget of 150 CPU-minutes did not add up: without the overload the run was about 321
        CPU-minutes, and the steps and dwells could not be cut without checks.
@@ -607,5 +615,137 @@ below.
        about its 1 dB point, sweeps each stage at fewer levels, and takes its held-code figures from
        its laws, with ``make held-check`` against transistor sweeps. ``calib`` and ``whole`` release
        reset at 1 us.
-     - ``make pcomp-dwell`` at slow_hot on commit 2503679, 2 against 10 ns steps: DWELL. CI:
-       CIBENCH.
+     - ``make pcomp-dwell`` at slow_hot on commit 2503679, 2 against 10 ns steps: P1dB 7.106 and
+       7.147 dBm, PAE 9.234 and 9.327%, Psat 10.229 and 10.234 dBm, ``pcomp_gain_agreement`` -0.018 dB
+       in both. CI:
+       CPU-minutes of every bench in the table below.
+
+CPU-minutes of each bench of the models configuration in the CI run of commit d10a2d9, by corner,
+from the creation of each run's log to its last file (``scripts/bench_minutes.py`` on the run's
+folder). With one simulator a core the wall time of a run is its CPU time to within its post
+script's seconds. The tt column of ``calib`` holds its 20 mismatch samples. The faults stage ran six
+faults on one core each: ``core_bypass_1pf`` and ``core_bypass_1pf_loop`` 31.2 and 31.8 minutes for
+their 36 ``sparam`` runs, ``sense_rs_wide`` 9.9, ``ptat_no_startup`` 1.4, ``ptat_share_long`` 0.6, and
+``sar_swapped_decision`` under 0.1 besides its flow build. The two bypass faults set the stage's
+1066 s, so the run stays over 25 minutes with a spec stage whose 131 CPU-minutes would take 16
+minutes on 8 cores when packed, and took 21, since the four model benches run their decks one at a
+time and start last.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - All
+   * - calib (tt with 20 samples)
+     - 29.5
+     - 2.7
+     - 1.5
+     - 2.5
+     - 36.3
+   * - model
+     - 9.2
+     - 9.6
+     - 11.7
+     - 9.5
+     - 39.9
+   * - sparam (nine bond and lead points a corner)
+     - 4.5
+     - 3.0
+     - 5.6
+     - 5.6
+     - 18.7
+   * - pcomp
+     - 4.2
+     - 4.3
+     - 4.0
+     - 4.5
+     - 17.0
+   * - pcomp_crossing
+     -
+     -
+     - 3.9
+     -
+     - 3.9
+   * - whole
+     - 1.7
+     - 1.6
+     - 1.8
+     - 1.9
+     - 7.0
+   * - startup
+     - 1.1
+     - 2.0
+     - 1.3
+     - 1.8
+     - 6.2
+   * - startup_zero
+     - 0.3
+     - 0.3
+     - 0.2
+     - 0.4
+     - 1.2
+   * - held
+     - 0.1
+     - 0.2
+     - 0.2
+     - 0.2
+     - 0.6
+   * - logic, flow
+     - under 0.1
+     -
+     -
+     -
+     - under 0.1
+   * - All
+     -
+     -
+     -
+     -
+     - 130.7
+
+Crossings on the drive-margin design
+------------------------------------
+
+The two hot, low-supply crossings with the HBTs and passives apart were run on the reworked design
+with ``make crossings CROSSING_CORNERS=hot_low_hbt_slow,hot_low_hbt_fast`` on commit 2503679 (sparam
+at the nine bond and lead points, pcomp, calib, whole and startup, no sample). ``hot_low_hbt_slow`` is
+process ss with hbt wcs and res and cap bcs, ``hot_low_hbt_fast`` process ff with hbt bcs and res and
+cap wcs, both at 2.375 V and 105 C. The other three crossings of the table above were not run again
+on this design. The make target ends in error because the project's gain-peak rows miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Row
+     - hbt wcs, res and cap bcs
+     - hbt bcs, res and cap wcs
+   * - op1db, pae, vcb_peak
+     - 7.26 dBm, 9.57%, 1.46 V
+     - 8.42 dBm, 13.01%, 1.28 V
+   * - psat, pcomp_gain_agreement
+     - 10.25 dBm, -0.015 dB
+     - 12.12 dBm, -0.018 dB
+   * - gain, s11, rollett_k, rollett_delta (worst of nine)
+     - 14.57 dB, -11.16 dB, at least 2.5, at most 0.92, over both crossings
+     -
+   * - base_re_driver, base_re_output, nyquist_output_base (worst of 18)
+     - 12.0 Ohm, 43.6 Ohm, 28.6 Ohm over both crossings
+     -
+   * - gain_peak_frequency, gain_peak_excess
+     - 18.4 to 22.2 GHz (15 of 18 points under 22 GHz), up to 5.59 dB (9 points over 2 dB) over both
+     -
+   * - iq_calibrated, cal_cycles, iq_precal
+     - +0.68%, 7, +15.6%
+     - -0.31%, 7, +2.4%
+   * - bias_startup, supply_power, transmit, bias_startup_slow
+     - 0.102 us, 52.3 mW, 15.2 dB, 0 us
+     - 0.102 us, 50.7 mW, 18.5 dB, 0 us
+
+The ``startup`` bench of that run took steps of at most 0.25 us, and at slow_cold it later stalled in
+the solver (failure note 'Solver stall in the slow start-up bench'), so it now steps by 0.1 us. The
+crossing with fast passives and slow HBTs is also run in CI, by ``pcomp_crossing`` (row H1).

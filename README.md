@@ -18,56 +18,62 @@ cascode draws the current that the system's reference current sets (16.0 mA). Th
 
 ## Results
 
-The table is `build/signoff/alpine_beacon/spec/table.md` of the `signoff run` of commit c5eddfe made
-by `.ci/run` on a clean clone on 8 cores, which ended with exit 0 in 2972 s, its spec stage of the
-models configuration taking 2392 s. Every row is judged with the die's ground on the board through 10 pH
+The table is `build/signoff/alpine_beacon/spec/table.md` of the `signoff run` of commit d10a2d9 made
+by `.ci/run` on a clean clone on 8 cores, which ended with exit 0 in 2397 s, its spec stage of the
+models configuration taking 1257 s. Every row is judged with the die's ground on the board through 10 pH
 (section Ground). The output core `pa_core` is simulated there from its drawn and extracted layout
 (capacitance only), and every other block from its schematic, which signoff's status column calls "on
 the schematic". The model rows come from the model bench, whose block runs use the same netlists.
-Every binding row of the specification is met at every corner, `pa_core` ends in SIGNOFF PASS and
-`alpine_beacon` in SIGNOFF OPEN: the project's rows on the frequency and excess of the gain peak,
-missed at the slow corners, stand on the open list `signoff/pending` with the CI wall time and the
-planted fault `core_bypass_1pf`, which the design tolerates.
+Every binding row of the specification is met at every corner, with P1dB at least 7.11 dBm and PAE at
+least 9.23% (slow_hot), and 7.26 dBm and 9.57% at the crossing of slow HBTs with fast passives.
+`pa_core` ends in SIGNOFF PASS and `alpine_beacon` in SIGNOFF OPEN: the project's rows on the frequency
+and excess of the gain peak stand on the open list `signoff/pending`, with the CI wall time, the
+stretch row on gain drift (2.05 dB of range against 2) and the planted fault `core_bypass_1pf`, whose
+K stays just above 1.5.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Small-signal gain S21 at 24.125 GHz | at least 12 | 13.414 | dB | slow_hot lbond=0.2n lbyp=0 | 13.414 | 20.036 | met on the schematic |
-| Worst S11 over 24.0 to 24.25 GHz | at most -8 | -8.4349 | dB | fast_cold lbond=0.5n lbyp=100p | -21.484 | -8.4349 | met on the schematic |
-| Least Rollett K from 0.1 to 60 GHz | at least 1.5 | 2.9563 |  | fast_cold lbond=0.2n lbyp=100p | 2.9563 | 5.9535 | met on the schematic |
-| Greatest \|Delta\| from 0.1 to 60 GHz | at most 1 | 0.9016 |  | slow_hot lbond=0.5n lbyp=50p | 0.4924 | 0.9016 | met on the schematic |
-| Least real part of the impedance into the driver cascode base, through its R1, where its bypass is inductive, 0.1 to 60 GHz | at least 0 | 10.746 | Ohm | fast_cold lbond=0.2n lbyp=0 | 10.746 | 16.382 | met on the schematic |
-| Least real part of the impedance into the output cascode base, through R1, where its bypass is inductive, 0.1 to 60 GHz | at least 0 | 45.179 | Ohm | fast_cold lbond=0.2n lbyp=0 | 45.179 | 50.632 | met on the schematic |
-| Output 1 dB compression point into 50 Ohm | at least 6 | 7.048 | dBm | slow_hot lbond=0.35n lbyp=50p | 7.048 | 8.6752 | met on the schematic |
-| Highest peak collector-base voltage of any HBT at the P1dB drive | at most 4 | 2.0716 | V | fast_cold lbond=0.35n lbyp=50p | 1.4979 | 2.0716 | met on the schematic |
-| Power-added efficiency at P1dB, DC power from every 2.5 V and 1.2 V supply | at least 8 | 9.2895 | % | slow_hot lbond=0.35n lbyp=50p | 9.2895 | 13.767 | met on the schematic |
-| Saturated output power | at least 10 | 10.522 | dBm | tt lbond=0.35n lbyp=50p | 10.522 | 10.522 | met on the schematic (stretch) |
-| Output-stage quiescent current after calibration, error from target | at least -8, at most 8 | 1.4819 | % | slow_cold | 0.3352 | 1.4819 | met on the schematic |
-| Output-stage quiescent current after calibration, error from target, every mismatch sample | at least -8, at most 8 | 4.7141 | % | tt sample 3 | -3.3684 | 4.7141 | met on the schematic |
+| Small-signal gain S21 at 24.125 GHz | at least 12 | 14.139 | dB | slow_hot lbond=0.5n lbyp=0 | 14.139 | 21.637 | met on the schematic |
+| Worst S11 over 24.0 to 24.25 GHz | at most -8 | -8.1107 | dB | fast_cold lbond=0.5n lbyp=100p | -23.245 | -8.1107 | met on the schematic |
+| Least Rollett K from 0.1 to 60 GHz | at least 1.5 | 2.2781 |  | fast_cold lbond=0.2n lbyp=100p | 2.2781 | 4.4867 | met on the schematic |
+| Greatest \|Delta\| from 0.1 to 60 GHz | at most 1 | 0.9215 |  | slow_hot lbond=0.5n lbyp=50p | 0.4306 | 0.9215 | met on the schematic |
+| Least real part of the impedance into the driver cascode base, through its R1, where its bypass is inductive, 0.1 to 60 GHz | at least 0 | 10.419 | Ohm | fast_cold lbond=0.35n lbyp=0 | 10.419 | 15.936 | met on the schematic |
+| Least real part of the impedance into the output cascode base, through R1, where its bypass is inductive, 0.1 to 60 GHz | at least 0 | 45.43 | Ohm | fast_cold lbond=0.2n lbyp=0 | 45.43 | 51.011 | met on the schematic |
+| Output 1 dB compression point into 50 Ohm | at least 6 | 7.1062 | dBm | slow_hot lbond=0.35n lbyp=50p | 7.1062 | 9.0354 | met on the schematic |
+| Highest peak collector-base voltage of any HBT at the P1dB drive | at most 4 | 1.7339 | V | fast_cold lbond=0.35n lbyp=50p | 1.2416 | 1.7339 | met on the schematic |
+| Power-added efficiency at P1dB, DC power from every 2.5 V and 1.2 V supply | at least 8 | 9.2341 | % | slow_hot lbond=0.35n lbyp=50p | 9.2341 | 13.907 | met on the schematic |
+| Saturated output power | at least 10 | 12.05 | dBm | tt lbond=0.35n lbyp=50p | 12.05 | 12.05 | met on the schematic (stretch) |
+| Output-stage quiescent current after calibration, error from target | at least -8, at most 8 | 1.8017 | % | slow_hot | -0.0697 | 1.8017 | met on the schematic |
+| Output-stage quiescent current after calibration, error from target, every mismatch sample | at least -8, at most 8 | 3.2752 | % | tt sample 7 | -3.2643 | 3.2752 | met on the schematic |
 | Clock cycles from reset release to calibration done | at most 8 | 7 | cycles | tt | 7 | 7 | met on the schematic |
 | Clock cycles from reset release to calibration done, every mismatch sample | at most 8 | 7 | cycles | tt sample 1 | 7 | 7 | met on the schematic |
-| Output-stage quiescent current before calibration (reset code), error from target | no limit | -1.5198 | % | tt | -17.179 | 5.7303 | measured on the schematic (stretch) |
-| Output-stage quiescent current before calibration (reset code), error from target, every mismatch sample | no limit | 12.205 | % | tt sample 1 | -17.086 | 15.984 | measured on the schematic (stretch) |
-| Start-up of the self-biased reference and bias: supply at 90% to output-stage current within 5% of its settled reset value | at most 2 | 0.125 | us | slow_cold | 0.102 | 0.125 | met on the schematic |
-| Supply power from every 2.5 V and 1.2 V rail after calibration, no RF input | at most 80 | 54.331 | mW | tt | 54.331 | 54.331 | met on the schematic |
-| Whole circuit with logic: gain at 24.125 GHz, -20 dBm in, after power-up calibration, typical corner | at least 12 | 17.283 | dB | tt | 17.283 | 17.283 | met on the schematic |
-| Whole circuit with logic: gain at 24.125 GHz, -20 dBm in, after power-up calibration | at least 12 | 13.912 | dB | slow_hot | 13.912 | 19.542 | met on the schematic |
-| Model output P1dB less the transistors' output P1dB at the same corner | at least -1, at most 1 | 0.2654 | dB | fast_cold | -0.1137 | 0.2654 | met on the schematic |
-| Model gain drift from -40 to 105 C after one calibration at 27 C | at most 2 | 0.9485 | dB | tt | 0.9485 | 0.9485 | met on the schematic (stretch) |
+| Output-stage quiescent current before calibration (reset code), error from target | no limit | 3.7101 | % | tt | -12.332 | 11.294 | measured on the schematic (stretch) |
+| Output-stage quiescent current before calibration (reset code), error from target, every mismatch sample | no limit | 18.788 | % | tt sample 1 | -12.731 | 22.472 | measured on the schematic (stretch) |
+| Start-up of the self-biased reference and bias: supply at 90% to output-stage current within 5% of its settled reset value | at most 2 | 0.1154 | us | slow_cold | 0.0887 | 0.1154 | met on the schematic |
+| Supply power from every 2.5 V and 1.2 V rail after calibration, no RF input | at most 80 | 54.276 | mW | tt | 54.276 | 54.276 | met on the schematic |
+| Whole circuit with logic: gain at 24.125 GHz, -20 dBm in, after power-up calibration, typical corner | at least 12 | 18.383 | dB | tt | 18.383 | 18.383 | met on the schematic |
+| Whole circuit with logic: gain at 24.125 GHz, -20 dBm in, after power-up calibration | at least 12 | 14.717 | dB | slow_hot | 14.717 | 21.228 | met on the schematic |
+| Model output P1dB less the transistors' output P1dB at the same corner | at least -1, at most 1 | -0.1692 | dB | slow_cold | -0.1692 | 0.1287 | met on the schematic |
+| Model gain drift from -40 to 105 C after one calibration at 27 C | at most 2 | 2.045 | dB | tt | 2.045 | 2.045 | missed on the schematic (stretch) |
 | Self-checking SAR bench around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Reset test in Icarus: output bits unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack after routing, slow Liberty corner, 5% derate | at least 0 | 14.497 | ns | tt | 14.497 | 14.497 | met |
 | Worst hold slack after routing, fast Liberty corner, 5% derate | at least 0 | 0.17919 | ns | tt | 0.17919 | 0.17919 | met |
 | Routing DRC violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Output 1 dB compression point into 50 Ohm, slow HBTs and MOS with fast resistors and capacitors, 2.375 V, 105 C | at least 6 | 7.2648 | dBm | slow_hot lbond=0.35n lbyp=50p | 7.2648 | 7.2648 | met on the schematic |
+| Power-added efficiency at P1dB, every supply, slow HBTs and MOS with fast resistors and capacitors, 2.375 V, 105 C | at least 8 | 9.5746 | % | slow_hot lbond=0.35n lbyp=50p | 9.5746 | 9.5746 | met on the schematic |
 | Start-up of the reference and bias with supplies rising in 1 ms: end of the ramp to output-stage current within 5% of its settled value | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Start-up of the reference and bias from an all-zero state with static supplies: t = 0 to output-stage current within 5% of its settled value | at most 2 | 0.1766 | us | slow_cold | 0.1087 | 0.1766 | met on the schematic |
-| Least loop resistance at a resonance of the output-stage base, output stage against the interstage match with the driver behind it, 0.1 to 60 GHz | at least 0 | 22.605 | Ohm | fast_cold lbond=0.5n lbyp=0 | 22.605 | 34.522 | met on the schematic |
-| Frequency of the highest small-signal gain S21 from 0.1 to 60 GHz | at least 22, at most 26.5 | 19.093 | GHz | slow_cold lbond=0.5n lbyp=0 | 19.093 | 23.742 | missed on the schematic |
-| Highest small-signal gain S21 from 0.1 to 60 GHz less S21 at 24.125 GHz | at most 2 | 3.4148 | dB | slow_cold lbond=0.5n lbyp=100p | 0.0115 | 3.4148 | missed on the schematic |
-| Model output P1dB at -40 C at the corner's process and supply, with the trim code of a calibration at 27 C held | at least 6 | 8.1681 | dBm | slow_hot | 8.1681 | 8.5537 | met on the schematic |
-| Model PAE at P1dB at 105 C at the corner's process and supply, with the trim code of a calibration at 27 C held, DC power from both 2.5 V supplies | at least 8 | 8.6813 | % | slow_cold | 8.6813 | 10.152 | met on the schematic |
-| Gain of the power sweep's lowest step less the small-signal gain at 24.125 GHz, same corner and leads: the transient's integration error | at least -0.05, at most 0.05 | -0.0193 | dB | slow_hot lbond=0.35n lbyp=50p | -0.0193 | -0.009 | met on the schematic |
-| Small-signal gain of the Rapp law fitted to the driver's transient sweep less the driver's two-port gain, model bench | at least -0.05, at most 0.05 | -0.012 | dB | slow_hot | -0.012 | -0.0112 | met on the schematic |
-| Small-signal gain of the Rapp law fitted to the output stage's transient sweep less its two-port gain, model bench | at least -0.05, at most 0.05 | -0.0325 | dB | slow_hot | -0.0325 | -0.0076 | met on the schematic |
+| Start-up of the reference and bias from an all-zero state with static supplies: t = 0 to output-stage current within 5% of its settled value | at most 2 | 0.1696 | us | slow_cold | 0.1029 | 0.1696 | met on the schematic |
+| Least loop resistance at a resonance of the output-stage base, output stage against the interstage match with the driver behind it, 0.1 to 60 GHz | at least 0 | 23.003 | Ohm | fast_cold lbond=0.5n lbyp=100p | 23.003 | 40.435 | met on the schematic |
+| Least real part of the impedance into the bias follower's base node, 0.1 to 60 GHz | at least 0 | 0.5068 | Ohm | slow_hot lbond=0.5n lbyp=100p | 0.5068 | 0.6744 | met on the schematic |
+| Frequency of the highest small-signal gain S21 from 0.1 to 60 GHz | at least 22, at most 26.5 | 17.881 | GHz | slow_cold lbond=0.5n lbyp=0 | 17.881 | 20.029 | missed on the schematic |
+| Highest small-signal gain S21 from 0.1 to 60 GHz less S21 at 24.125 GHz | at most 2 | 6.0384 | dB | slow_cold lbond=0.5n lbyp=100p | 0.9067 | 6.0384 | missed on the schematic |
+| Model output P1dB at -40 C at the corner's process and supply, with the trim code of a calibration at 27 C held | at least 6 | 8.5406 | dBm | slow_cold | 8.5406 | 9.2437 | met on the schematic |
+| Model PAE at P1dB at 105 C at the corner's process and supply, with the trim code of a calibration at 27 C held, DC power from both 2.5 V supplies | at least 8 | 8.7634 | % | slow_cold | 8.7634 | 10.913 | met on the schematic |
+| Rise of the output-stage quiescent current from -40 to 105 C at the corner's process and supply, with the trim code of a calibration at 27 C held | at least 7, at most 20 | 10.616 | % | slow_cold | 10.616 | 14.691 | met on the schematic |
+| Gain of the power sweep's lowest step less the small-signal gain at 24.125 GHz, same corner and leads: the transient's integration error | at least -0.05, at most 0.05 | -0.0182 | dB | slow_hot lbond=0.35n lbyp=50p | -0.0182 | -0.0133 | met on the schematic |
+| Small-signal gain of the Rapp law fitted to the driver's transient sweep less the driver's two-port gain, model bench | at least -0.05, at most 0.05 | -0.0114 | dB | slow_hot | -0.0114 | -0.0095 | met on the schematic |
+| Small-signal gain of the Rapp law fitted to the output stage's transient sweep less its two-port gain, model bench | at least -0.05, at most 0.05 | -0.0304 | dB | slow_hot | -0.0304 | -0.0107 | met on the schematic |
 
 The datasheet (`doc/datasheet.md`) has these figures by corner and the curves behind them.
 
@@ -107,8 +113,8 @@ replica and the output stage that it stands for.
 
 The part is stable on a real board ground. Every bench places the die's VSS on the board through one
 inductance `lgnd`, common to the RF returns, the supplies and the bypass leads, 10 pH by default, and
-every row is judged there. The gain is set by feedback in both stages (GAINRANGE over the corners
-in the CI run of commit CIRUN), so the loop that the ground closes around the path stays damped.
+every row is judged there. The gain is set by feedback in both stages (14.1 to 21.6 dB over the corners
+in the CI run of commit d10a2d9), so the loop that the ground closes around the path stays damped.
 `make ground-sweep` on commit c4150b5 records K at 0, 5, 10 and 15 pH at each corner's bond and lead
 of least K. At 15 pH the least K is 1.26 at fast_cold and the nodal loop at the output-stage base turns
 negative there, while at 10 pH K is at least 2.28, so the package must keep the common ground
@@ -170,7 +176,8 @@ calibration at 27 C, with the code held at -40 and 105 C (rows `op1db_cold_held`
 come from the stage two-ports at those temperatures and the corner's own laws and feeds, and
 `make held-check` sets them beside transistor sweeps at the held code. The gain drift is the range of
 the model gain from -40 to 105 C with the code held (`gain_drift_db`), and the largest change from
-the gain at 27 C is printed beside it (`gain_change_from_27c_db`). The bench runs its decks one at a
+the gain at 27 C is printed beside it (`gain_change_from_27c_db`): 2.05 and 1.08 dB at tt in the
+CI run of commit d10a2d9, so the stretch row on the range is missed. The bench runs its decks one at a
 time, since they share the cores with the rest of the run, and `MODEL_JOBS` allows more at once.
 The build also takes the SAR controller through the stock OpenROAD flow (`make flow`, about a
 minute with two threads: 55 s in the clean-clone CI run of commit f025399) into `build/flow/`. The `flow` bench times the routed block one Liberty corner at a

@@ -1,11 +1,13 @@
 # alpine-beacon datasheet
 
 alpine-beacon is a 24.125 GHz transmit power amplifier for an automotive FMCW radar on IHP SG13G2. At tt it
-has about 17 dB of small-signal gain and reaches its output 1 dB compression point of 8.3 dBm into 50 Ohm,
+has about 18 dB of small-signal gain and reaches its output 1 dB compression point of 8.9 dBm into 50 Ohm,
 from a 2.5 V supply, and it works over -40 to 105 C on a board whose common ground inductance is up to
 10 pH. Two npn13G2 cascodes sit between lumped L-C matches: a driver of 6 + 6 units at 4 mA and an
 output stage of 16 + 16 units at 16 mA. Both stages carry shunt feedback, so the gain rests on
 resistor ratios rather than on the HBTs' gm and fT, and the output pad is terminated below the band.
+Both stages take their base bias through chokes from one emitter follower, so the output stage's
+current holds under drive and rises towards saturation as in class AB.
 The output stage sets its own quiescent current at power-up. A 5-bit SAR loop trims a current DAC
 until a 1:8 replica of the output cascode draws the current that the system's 100 uA reference sets
 through a pair of matched resistors, so the output stage runs at 16.0 mA whatever the process and
@@ -22,7 +24,7 @@ temperature at power-up.
 ```
 
 Unless a line says otherwise, every figure on this page comes from the `signoff run` of commit
-c5eddfe made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
+d10a2d9 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
 bypass lead. Its source is given with it: "extracted" means the whole path with the output core
 `pa_core` simulated from its drawn and extracted layout (capacitance only) and every other block from
 its schematic, and "model" means the Python model of the transmit path, whose parameters come from
@@ -42,7 +44,7 @@ reset, for example after a large change of temperature, since the code is held w
 
 The die has one ground, the exposed paddle. The RF source and load return on the board, so every RF
 return, the supply decoupling and the bypass leads share the paddle's downbonds. Every figure on this
-page is taken with 10 pH there. The feedback holds the path's gain at GAINRANGE over the corners (CI run of commit CIRUN),
+page is taken with 10 pH there. The feedback holds the path's gain at 14.1 to 21.6 dB over the corners (CI run of commit d10a2d9),
 so the loop that this inductance closes around the path stays damped. At each corner's bond and lead
 of least K (0.2 nH, 100 pH), `make ground-sweep` on commit c4150b5 (extracted core) gives:
 
@@ -70,7 +72,7 @@ resistance at 24.125 GHz at 9.4 to 20.1 Ohm, so that stage is not regenerative.
 | CLK during calibration | | 10 | 20 | MHz |
 | Bond wire at each RF port | 0.2 | 0.35 | 0.5 | nH |
 | Bypass lead inductance | 0 | 50 | 100 | pH |
-| Common ground inductance, paddle to board | 0 | 10 | 15 | pH |
+| Common ground inductance, paddle to board | 0 | 10 | 10 | pH |
 | Source and load impedance | | 50 | | Ohm |
 
 ## Ports
@@ -98,31 +100,38 @@ and fast_cold (ff, 2.625 V, -40 C). Small-signal rows give the range over the ni
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Small-signal gain at 24.125 GHz (dB) | 16.6 to 17.6 | 15.6 to 16.5 | 13.4 to 14.2 | 18.5 to 20.0 | at least 12 | extracted |
-| Frequency of the highest gain (GHz) | 20.5 to 22.2 | 19.1 to 20.4 | 19.9 to 21.3 | 21.4 to 23.7 | 22 to 26.5 (missed) | extracted |
-| Highest gain less the gain at 24.125 GHz (dB) | 1.85 | 3.41 | 2.69 | 0.76 | at most 2 (missed) | extracted |
-| Worst S11, 24.0 to 24.25 GHz (dB) | -10.9 | -13.0 | -12.5 | -8.43 | at most -8 | extracted |
-| Least Rollett K, 0.1 to 60 GHz | 4.03 | 4.01 | 5.61 | 2.96 | above 1.5 | extracted |
-| Greatest \|Delta\| | 0.884 | 0.898 | 0.902 | 0.858 | below 1 | extracted |
-| Least loop resistance at the output-stage base (Ohm) | 27.5 | 27.3 | 33.3 | 22.6 | above 0 | extracted |
-| Output-stage input resistance at 24.125 GHz (Ohm) | 11.7 to 16.7 | 15.0 to 17.0 | 15.7 to 17.1 | 6.0 to 13.4 | | extracted |
-| Output P1dB (dBm) | 8.32 | 8.68 | 7.05 | 8.18 | at least 6 | extracted |
-| Input P1dB (dBm) | -8.1 | -6.6 | -6.0 | -10.5 | | extracted |
-| PAE at P1dB (%) | 12.1 | 13.8 | 9.29 | 11.3 | at least 8 | extracted |
-| DC power at P1dB (mW) | 55.0 | 52.0 | 51.8 | 57.5 | | extracted |
-| Peak Vcb of any HBT at P1dB (V) | 1.80 | 1.56 | 1.50 | 2.07 | at most 4 | extracted |
-| Driver's own 1 dB point above the cascade's (dB) | 3.75 | 4.12 | 4.21 | 2.88 | | extracted |
-| Gain at -20 dBm in, after calibration (dB) | 17.3 | 16.2 | 13.9 | 19.5 | at least 12 | extracted |
-| Start-up, supply at 90% to bias within 5% (us) | 0.11 | 0.13 | 0.12 | 0.10 | at most 2 | extracted |
+| Small-signal gain at 24.125 GHz (dB) | 17.8 to 18.7 | 16.7 to 17.5 | 14.1 to 15.0 | 20.4 to 21.6 | at least 12 | extracted |
+| Frequency of the highest gain (GHz) | 18.8 to 20.0 | 17.9 to 18.7 | 18.4 to 19.8 | 18.9 to 19.7 | 22 to 26.5 (missed) | extracted |
+| Highest gain less the gain at 24.125 GHz (dB) | 4.18 | 6.04 | 4.61 | 3.03 | at most 2 (missed) | extracted |
+| Worst S11, 24.0 to 24.25 GHz (dB) | -10.8 | -13.1 | -12.6 | -8.11 | at most -8 | extracted |
+| Least Rollett K, 0.1 to 60 GHz | 3.10 | 2.93 | 4.22 | 2.28 | above 1.5 | extracted |
+| Greatest \|Delta\| | 0.907 | 0.917 | 0.922 | 0.885 | below 1 | extracted |
+| Least loop resistance at the output-stage base (Ohm) | 29.1 | 28.5 | 38.5 | 23.0 | above 0 | extracted |
+| Least real part into the bias follower's base (Ohm) | 0.54 | 0.53 | 0.51 | 0.57 | above 0 | extracted |
+| Output-stage input resistance at 24.125 GHz (Ohm) | 15.0 to 18.8 | 17.5 to 19.2 | 17.6 to 19.2 | 9.5 to 17.9 | | extracted |
+| Output P1dB (dBm) | 8.88 | 8.74 | 7.11 | 9.04 | at least 6 | extracted |
+| Input P1dB (dBm) | -8.6 | -7.5 | -6.7 | -11.3 | | extracted |
+| PAE at P1dB (%) | 13.6 | 13.9 | 9.23 | 13.7 | at least 8 | extracted |
+| DC power at P1dB (mW) | 56.0 | 52.5 | 53.3 | 58.0 | | extracted |
+| Peak Vcb of any HBT at P1dB (V) | 1.41 | 1.24 | 1.25 | 1.73 | at most 4 | extracted |
+| Driver's own 1 dB point above the cascade's (dB) | 3.43 | 4.47 | 5.01 | 1.99 | | extracted |
+| Gain at -20 dBm in, after calibration (dB) | 18.4 | 17.2 | 14.7 | 21.2 | at least 12 | extracted |
+| Start-up, supply at 90% to bias within 5% (us) | 0.10 | 0.12 | 0.11 | 0.09 | at most 2 | extracted |
 
-Saturated output power at tt is 10.5 dBm (stretch row, at least 10), and the supply power after
+Saturated output power at tt is 12.05 dBm (stretch row, at least 10), and the supply power after
 calibration with no RF input is 54.3 mW at tt (at most 80). The frequency of the highest gain, its
-excess and the loop resistance at the output-stage base are rows of the project's own. The power
-sweeps integrate with trapezoidal steps of at most 0.5 ps and dwell 4 ns a level, and their lowest
-step agrees with the small-signal gain within 0.02 dB at every corner (failure note "Gain lost to the
-transient's step size"). At slow_hot five times the dwell moves the output P1dB by 0.011 dB and the
-PAE by 0.06 point (`make pcomp-dwell` on commit 62c588a, extracted). The model's figures by corner
-are in the next sections.
+excess, the loop resistance at the output-stage base and the real part into the follower's base are
+rows of the project's own. With slow HBTs and MOS and fast resistors and capacitors at 2.375 V and
+105 C, a crossing of the ranges that CI runs as the bench `pcomp_crossing`, the output P1dB is 7.26
+dBm and PAE at P1dB 9.57% (project's rows, at least 6 dBm and 8%). With fast HBTs and MOS and slow
+passives at the same supply and temperature they are 8.42 dBm and 13.0% (`make crossings` on commit
+2503679, extracted). Under drive the output-stage current rises from 16.3 mA in the linear steps to
+16.8 mA near P1dB and 18.2 mA at the top of the sweep at slow_hot. The power sweeps integrate with
+trapezoidal steps of at most 0.5 ps and dwell 2 ns a level, and their lowest step agrees with the
+small-signal gain within 0.02 dB at every corner (failure note "Gain lost to the transient's step
+size"). At slow_hot five times the dwell moves the output P1dB by 0.04 dB and the PAE by 0.09 point
+(`make pcomp-dwell` on commit 2503679, extracted). The model's figures by corner are in the next
+sections.
 
 ## Calibration
 
@@ -133,17 +142,17 @@ leaves with the half-step offset (model bench, extracted).
 
 | Corner | Final code | Current error after calibration (%) | Current error at the reset code (%) | DAC step (% of target) | Truncation window (%) |
 |---|---|---|---|---|---|
-| tt | 17 | +0.97 | -1.5 | 2.49 | ±1.25 |
-| slow_cold | 25 | +1.48 | -17.2 | 2.06 | ±1.03 |
-| slow_hot | 20 | +0.48 | -8.5 | 2.24 | ±1.12 |
-| fast_cold | 14 | +0.34 | +5.7 | 2.70 | ±1.35 |
+| tt | 15 | +1.04 | +3.7 | 2.67 | ±1.34 |
+| slow_cold | 22 | +1.00 | -12.3 | 2.22 | ±1.11 |
+| slow_hot | 18 | +1.80 | -3.2 | 2.51 | ±1.25 |
+| fast_cold | 12 | -0.07 | +11.3 | 2.84 | ±1.42 |
 
-Over 20 fixed-seed mismatch samples at tt the calibrated current error runs from -3.37 to +4.71%,
-while at the reset code it spreads from -17.1 to +16.0%. The model puts the residual together from
+Over 20 fixed-seed mismatch samples at tt the calibrated current error runs from -3.26 to +3.28%,
+while at the reset code it spreads from -12.7 to +22.5%. The model puts the residual together from
 its terms (`calibration_residual` in the model): the truncation window above, the replica-to-output
-ratio of the drawn core (2.14% sigma over 20 samples of `pa_core` alone, taken at three sigma) and the
+ratio of the drawn core (2.13% sigma over 20 samples of `pa_core` alone, taken at three sigma) and the
 comparator threshold (at most 0.30 mV against the 400 mV across Rs, `make comparator`, so 0.08%).
-At tt that gives -7.75 to +7.75%, inside the ±8% of the specification, with the ratio spread as
+At tt that gives -7.81 to +7.81%, inside the ±8% of the specification, with the ratio spread as
 the largest term.
 
 ## Model
@@ -163,16 +172,17 @@ the model's output P1dB is judged.
 
 | Corner | Transistors' output P1dB (dBm) | Model output P1dB (dBm) | Difference (dB) | Output stage Psat, p | Driver stage Psat, p |
 |---|---|---|---|---|---|
-| tt | 8.32 | 8.37 | +0.06 | 11.00 dBm, 1.90 | 2.44 dBm, 1.12 |
-| slow_cold | 8.68 | 8.56 | -0.11 | 10.28 dBm, 2.36 | -0.17 dBm, 1.56 |
-| slow_hot | 7.05 | 7.04 | -0.01 | 10.18 dBm, 1.69 | -0.57 dBm, 1.60 |
-| fast_cold | 8.18 | 8.44 | +0.27 | 11.15 dBm, 1.86 | 2.34 dBm, 1.03 |
+| tt | 8.85 | 8.73 | -0.13 | 11.41 dBm, 1.88 | 3.17 dBm, 1.07 |
+| slow_cold | 8.70 | 8.54 | -0.17 | 10.60 dBm, 2.12 | 0.40 dBm, 1.52 |
+| slow_hot | 7.07 | 7.09 | +0.02 | 10.48 dBm, 1.60 | 0.18 dBm, 1.55 |
+| fast_cold | 9.02 | 9.15 | +0.13 | 11.20 dBm, 2.16 | 2.37 dBm, 1.08 |
 
-The Rapp laws fit their sweeps within 0.22 dB up to 4 dB of compression, the held-code sweeps
-included. The driver's Psat is the power that it delivers into the output stage's input. Each
-stage's sweep agrees with its two-port within 0.033 dB at its lowest step, and the transistors' sweep
-with the small-signal gain within 0.02 dB. In the CI run of commit 62c588a, which swept both stages in
-one transient, the driver's sweep read 0.69 to 1.05 dB low and the model's P1dB 0.02 to 0.42 dB high.
+The transistors' P1dB here is that of the model bench's short sweep about the 1 dB point, read against
+the small-signal gain, and lies within 0.04 dB of the full `pcomp` sweep at every corner. The Rapp laws
+fit their sweeps within 0.13 dB up to 4 dB of compression. The driver's Psat is the power that it
+delivers into the output stage's input. Each stage's sweep agrees with its two-port within 0.031 dB at
+its lowest step. In the CI run of commit 62c588a, which swept both stages in one transient, the
+driver's sweep read 0.69 to 1.05 dB low and the model's P1dB 0.02 to 0.42 dB high.
 
 Gain against temperature comes from the stage two-ports at -40 to 105 C with the trim code held from a
 calibration at 27 C. For the curves over mismatch the output stage's gain follows its current by the
@@ -200,44 +210,28 @@ Psat that followed the square of the held output-stage current, as for a swing l
 alone, read the P1dB at 105 C 0.98 dB high and the PAE about 2.5 points high against those sweeps, because
 the compression softens at the hot end while the held current rises. The held check gave:
 
-| Corner | Temperature (C) | P1dB, law (dBm) | P1dB, sweep (dBm) | PAE, law (%) | PAE, sweep (%) |
-|---|---|---|---|---|---|
-| tt | -40 | 8.77 | 8.51 | 14.15 | 13.35 |
-| tt | 105 | 7.91 | 7.90 | 10.15 | 10.15 |
-| slow_hot | -40 | 8.33 | 8.17 | 13.98 | 13.42 |
-| slow_hot | 105 | 7.08 | 7.06 | 9.28 | 9.24 |
-| slow_cold | -40 | 8.56 | 8.55 | 13.35 | 13.34 |
-| slow_cold | 105 | 7.19 | 7.20 | 8.63 | 8.68 |
-| fast_cold | -40 | 8.41 | 8.43 | 11.82 | 11.89 |
-| fast_cold | 105 | 7.87 | 7.74 | 8.92 | 8.71 |
-
-These come from `make held-check` on commit abc26c6 (drawn core extracted, other blocks from their
-schematics). Where the corner's own temperature is the held one (slow_hot at 105 C, the cold
-corners at -40 C) the code is the corner's own, so there the check compares only the stage sweeps
-of the bench with those at the held code. At the hot end, where the PAE row bites, the law reads the
-P1dB from 0.01 dB low to 0.12 dB high and the PAE from 0.06 point low to 0.21 point high (fast_cold,
-8.92 against 8.71%). At -40 C at tt and slow_hot it reads the P1dB up to 0.25 dB and the PAE up to
-0.8 point high, where the P1dB row has more than 2 dB of margin.
+HELDTABLE
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|
-| Output P1dB at -40 C, code held (dBm) | 8.51 | 8.55 | 8.17 | 8.43 | at least 6 |
-| Output P1dB at 105 C, code held (dBm) | 7.90 | 7.20 | 7.06 | 7.74 | |
-| PAE at P1dB at -40 C, code held (%) | 13.35 | 13.34 | 13.42 | 11.89 | |
-| PAE at P1dB at 105 C, code held (%) | 10.15 | 8.68 | 9.24 | 8.71 | at least 8 |
-| Largest gain change from 27 C, code held (dB) | 0.95 | 1.34 | 1.23 | 0.76 | at most 2 (stretch, tt) |
-| Model output P1dB less the transistors' (dB) | +0.06 | -0.11 | -0.01 | +0.27 | within ±1 |
-| Model PAE at the corner (%) | 12.15 | 13.37 | 9.20 | 11.93 | |
-| Transistors' PAE at the corner (%) | 12.05 | 13.77 | 9.29 | 11.28 | |
+| Output P1dB at -40 C, code held (dBm) | 9.24 | 8.54 | 8.55 | 9.17 | at least 6 |
+| Output P1dB at 105 C, code held (dBm) | 8.15 | 7.06 | 7.06 | 8.45 | |
+| PAE at P1dB at -40 C, code held (%) | 15.68 | 13.92 | 13.95 | 14.86 | |
+| PAE at P1dB at 105 C, code held (%) | 10.74 | 8.76 | 8.77 | 10.91 | at least 8 |
+| Gain range from -40 to 105 C, code held (dB) | 2.05 | 2.44 | 2.44 | 1.76 | at most 2 (stretch, tt) |
+| Largest gain change from 27 C, code held (dB) | 1.08 | 1.34 | 1.34 | 0.90 | |
+| Model output P1dB less the transistors' (dB) | -0.13 | -0.17 | +0.02 | +0.13 | within ±1 |
+| Model PAE at the corner (%) | 13.12 | 13.33 | 9.24 | 14.03 | |
+| Transistors' PAE at the corner (%) | 13.49 | 13.82 | 9.16 | 13.67 | |
 
-Every corner comes from the model bench of the CI run named at the top, in which the held-code
-figures still came from the stage sweeps at the held code and the gain drift row took the largest
-change from 27 C. The row now takes the range of the gain from -40 to 105 C (1.78 dB at tt, from
-18.43 to 16.65 dB), and the largest change from 27 C is printed beside it. All come on stage runs with the drawn
-core extracted and the other blocks from their schematics, except the transistors' PAE, which is the
-power sweep of the whole path (extracted). The gain with the code held falls by about 2.3 dB from
--40 to 105 C at the slow corners (16.84 to 14.51 dB at slow_cold), against 4.4 dB before the feedback,
-and no bias slope was added.
+Every corner comes from the model bench of the CI run named at the top. Each trims at 27 C at the
+corner's process and supply before the code is held, so slow_cold and slow_hot hold the same code
+and differ only through their own laws. All come from stage runs with the drawn core extracted and the other blocks from their
+schematics, except the transistors' PAE, which is the short power sweep of the whole path
+(extracted). With the code held the gain falls from 19.75 to 17.71 dB from -40 to 105 C at tt and
+from 17.82 to 15.38 dB at the slow corners. The chokes raised the gain at tt by about 1.2 dB, and with
+it the drift, so the stretch row on the range is missed (open list), while the largest change from
+27 C stays at 1.08 dB. No bias slope was added.
 
 The output noise at 24.125 GHz comes from `.noise` of the whole path about its trimmed operating point
 with 50 Ohm at both ports, and the noise figure takes the source resistor at the corner's
@@ -246,10 +240,10 @@ folded by the large-signal swing.
 
 | Corner | Output noise (dBm/Hz) | Noise figure (dB) |
 |---|---|---|
-| tt | -148.6 | 7.8 |
-| slow_cold | -150.4 | 8.3 |
-| slow_hot | -150.1 | 8.7 |
-| fast_cold | -148.1 | 7.2 |
+| tt | -147.5 | 7.8 |
+| slow_cold | -149.4 | 8.2 |
+| slow_hot | -149.4 | 8.7 |
+| fast_cold | -146.4 | 7.2 |
 
 ## Curves
 
@@ -263,15 +257,15 @@ folded by the large-signal swing.
 
 ![Gain, output P1dB and PAE against temperature with the code of a 27 C calibration held, at the four corners (model)](datasheet_held.png)
 
-The small-signal gain is flat-topped: at 0.35 nH and 50 pH its highest point lies at 19.8 to 22.6
-GHz, 0.21 to 2.34 dB above the gain at 24.125 GHz (the project's rows on the peak, open list). The bump near
-2 GHz is the ballast bypass corner. The model's Pout curves at tt take -40, 27 and 105 C with the
+The small-signal gain is flat-topped: at 0.35 nH and 50 pH its highest point lies at 18.3 to 19.4
+GHz, 1.7 to 4.6 dB above the gain at 24.125 GHz (the project's rows on the peak, open list). The bump
+near 2 GHz is the ballast bypass corner. The model's Pout curves at tt take -40, 27 and 105 C with the
 code of the 27 C calibration, each at the calibrated current error of the mismatch samples' extremes
-(-3.4 and +4.7%) and at none. With the code held, the gain falls by 1.5 to 2.3 dB from -40 to 105 C
-over the corners. The held-code plot has the 27 C point at tt only, since the model bench of the
-other corners runs at their own temperature. Every plot is written by `scripts/datasheet_plots.py`
-from the folder of the run named above (`scripts/datasheet_plots.py RUN LABEL`), and each names its
-source in its title.
+(-3.3 and +3.3%) and at none. With the code held, the gain falls by 1.8 to 2.4 dB from -40 to 105 C
+over the corners. The held-code plot has the 27 C point at tt only, and slow_cold lies under
+slow_hot there, since both trim at 27 C at the same process and supply. Every plot is written by
+`scripts/datasheet_plots.py` from the folder of the run named above (`scripts/datasheet_plots.py RUN
+LABEL`), and each names its source in its title.
 
 ## Drawn output core
 
@@ -281,9 +275,11 @@ The core holds the 16 + 16 output units and the 2 + 2 replica units in two mirro
 columns at a 15 um pitch, with a dummy column at each end and the replica in the middle column of
 both rows. The 2 pF emitter bypass capacitors sit in a field above and below the rows. It measures
 177.5 x 298.6 um (53,009 um2), passes the kit's DRC and LVS, and its extraction adds 37.9, 30.1 and
-47.7 fF to VSS at IN, OUT and CBB (`signoff extract signoff/pa_core.toml pa_core`). The
-replica-to-output ratio error of the core alone is within 0.01% at every corner, and 20 mismatch
-samples at tt give 2.14% sigma and +6.03% worst (`signoff run signoff/pa_core.toml` of the same run).
+47.7 fF to VSS at IN, OUT and CBB (`signoff extract signoff/pa_core.toml pa_core` on commit d10a2d9). The
+replica-to-output ratio error of the core alone, with both bases fed from one node as in the mirror,
+is -0.44 to 0.00% over the corners, and 20 mismatch samples at tt give -2.76 to +5.96%, 2.13% sigma
+(`signoff run signoff/pa_core.toml` of the same run). The common-base divider was redrawn for a bias
+at 0.86 of VCC, which left the area unchanged.
 
 ## Open items
 
@@ -292,6 +288,7 @@ open cases, each with its full reason in the open list `signoff/pending`, are th
 
 | Item | State |
 |---|---|
-| Frequency of the highest gain and its excess (rows of the project's own) | the flat response of the feedback path peaks at 19.1 to 23.7 GHz and up to 3.41 dB above the band at the slow corners with long bond wires |
-| CI wall time | 50 minutes against the 30 aimed at, since the power sweeps integrate with 0.5 ps trapezoidal steps and 4 ns dwells, and the model bench sweeps each stage on its own |
-| Planted fault `core_bypass_1pf` | a listed miss, since the present design tolerates a 1 pF bypass (least K 2.08 over the 36 points in the faults run) |
+| Frequency of the highest gain and its excess (rows of the project's own) | the flat response peaks at 17.9 to 20.0 GHz and up to 6.04 dB above the band (slow_cold, 0.5 nH) |
+| Gain drift as a range (stretch row) | 2.05 dB at tt against 2 dB, with the largest change from 27 C at 1.08 dB |
+| CI wall time | 2397 s on 8 cores against the 25 minutes aimed at, 1257 s of it in the spec stage and 1066 s in the faults stage |
+| Planted fault `core_bypass_1pf` | a listed miss, since with a 1 pF bypass K stays at 1.514 over the 36 points. The same slip, aimed at the nodal loop at the output-stage base (`core_bypass_1pf_loop`), is caught |
