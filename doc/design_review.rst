@@ -318,7 +318,12 @@ Found while building the model
        dB high (tt 8.77 against 8.51 dBm). On that commit the trim away from tt was taken at the
        corner's own temperature, not at 27 C (failure note 'Trim temperature of the model's held-code
        runs'), and the circuits were those before the chokes, so only the tt rows compare the law at a
-       27 C code. HELDCHECK
+       27 C code. ``make held-check`` on the chokes (commit 2e64be6, the four corners run side by side
+       with two decks each): at 105 C the law reads the P1dB 0.10 to 0.38 dB low and the PAE 0.25 to
+       1.00 point low, so it errs to the safe side where ``pae_hot_held`` bites (sweep 9.02% at the
+       slow corners against the law's 8.76%). At -40 C it reads the P1dB 0.28 to 0.55 dB and the PAE
+       0.9 to 1.9 points high, where the sweeps give at least 8.26 dBm against the 6 dBm of
+       ``op1db_cold_held``. The gains and DC powers of law and sweep agree within 0.01 dB and 0.4%.
 
 Review after the specification
 ------------------------------
@@ -557,7 +562,11 @@ below.
        the code held, about 12 CPU-seconds a corner) catches it through the project's row
        ``iq_held_rise`` (7 to 20%).
      - ``signoff sim`` of ``held`` on commit ee64349: 10.6 to 14.7% clean, 2.65% at slow_cold and
-       6.49% at fast_cold on a patched copy. ``make model-drift`` at tt: MODELDRIFT.
+       6.49% at fast_cold on a patched copy. ``make model-drift`` at tt on commit 2e64be6: the clean
+       deck gave the CI run's gains, and in the patched copy the operating point at -25 C failed, so
+       the make target stopped there. The model's own gain code on the patched copy's other six
+       temperatures gives a range of 2.20 dB (19.79 to 17.59 dB) against 2.05 dB clean, and a largest
+       change from 27 C of 1.17 against 1.08 dB.
        CI: the fault is caught.
    * - H5
      - CI took 4024 s on 8 cores (481 CPU-minutes): spec stage 3313 s, faults 616 s. The model bench

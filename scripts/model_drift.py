@@ -12,7 +12,7 @@ try:
     folder = Path(os.environ["SIGNOFF_DIR"])
     model_bench.top_levels(folder)
     model_bench.simulate(folder / "temperature", "benches/model_temperature.sp", "fixture_split.inc")
-    gains, currents = model_bench.temperature_gains(folder / "temperature")
+    gains, currents, _ = model_bench.temperature_gains(folder / "temperature")
 except (model_bench.BenchError, OSError, ValueError, KeyError) as error:
     raise SystemExit(f"model_drift: {error}")
 

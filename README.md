@@ -141,7 +141,9 @@ trims at 27 C and reads that current at both ends of the range, and the project'
 keeps the rise between 7 and 20% at every corner. The planted fault `ptat_share_long` draws xr1 30.5 um
 long in place of 20.5 um, which drops the rise to 2.6% at the slow corners and 6.5% at fast_cold.
 `make model-drift` runs the model's temperature deck alone at tt, on the present circuits and on a copy
-with that fault, and prints the model's gain drift of each.
+with that fault, and prints the model's gain drift of each. On commit 2e64be6 the patched copy lost
+its operating point at -25 C, and the model's gain on its other six temperatures spans 2.20 dB
+against 2.05 dB clean (design review, row H4).
 
 ## Tools and running it
 

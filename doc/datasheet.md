@@ -210,7 +210,24 @@ Psat that followed the square of the held output-stage current, as for a swing l
 alone, read the P1dB at 105 C 0.98 dB high and the PAE about 2.5 points high against those sweeps, because
 the compression softens at the hot end while the held current rises. The held check gave:
 
-HELDTABLE
+| Corner | Temperature (C) | P1dB, law (dBm) | P1dB, sweep (dBm) | PAE, law (%) | PAE, sweep (%) |
+|---|---|---|---|---|---|
+| tt | -40 | 9.24 | 8.69 | 15.68 | 13.81 |
+| tt | 105 | 8.15 | 8.53 | 10.74 | 11.74 |
+| slow_cold | -40 | 8.54 | 8.26 | 13.92 | 13.03 |
+| slow_cold | 105 | 7.06 | 7.16 | 8.76 | 9.02 |
+| slow_hot | -40 | 8.55 | 8.26 | 13.95 | 13.03 |
+| slow_hot | 105 | 7.06 | 7.16 | 8.77 | 9.02 |
+| fast_cold | -40 | 9.17 | 8.85 | 14.86 | 13.75 |
+| fast_cold | 105 | 8.45 | 8.75 | 10.91 | 11.70 |
+
+These come from `make held-check` on commit 2e64be6 (drawn core extracted, other blocks from their
+schematics), where every corner trims at 27 C. At 105 C, where the PAE row bites, the law reads the
+P1dB 0.10 to 0.38 dB and the PAE 0.25 to 1.00 point under the sweeps, so it errs to the safe side. At
+-40 C it reads the P1dB 0.28 to 0.55 dB and the PAE 0.9 to 1.9 points over them, where the sweeps
+still give at least 8.26 dBm against the row's 6 dBm. The held check on the resistive feed had read
+within 0.26 dB, so the chokes made the stage's compression over temperature follow its gain less
+closely.
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|
