@@ -139,7 +139,8 @@ shares are equal, and with the code of a 27 C trim held the output-stage current
 (slow), 12.4% (tt) and 14.7% (fast) from -40 to 105 C (`held` bench, commit ee64349). The `held` bench
 trims at 27 C and reads that current at both ends of the range, and the project's row `iq_held_rise`
 keeps the rise between 7 and 20% at every corner. The planted fault `ptat_share_long` draws xr1 30.5 um
-long in place of 20.5 um, which drops the rise to 2.6% at the slow corners and 6.5% at fast_cold.
+long in place of 20.5 um, which drops the rise to 2.6% at the slow corners and 6.5% at fast_cold
+(`held` bench on a patched copy of commit ee64349).
 `make model-drift` runs the model's temperature deck alone at tt, on the present circuits and on a copy
 with that fault, and prints the model's gain drift of each. On commit 2e64be6 the patched copy lost
 its operating point at -25 C, and the model's gain on its other six temperatures spans 2.20 dB
@@ -166,8 +167,9 @@ no GDS is committed. `make test` runs signoff with one job a core, and the model
 at a time, so no more simulators run at once than there are cores. The `pcomp_crossing` bench runs
 `pcomp` from slow_hot's header with the resistor and capacitor libraries moved to their fast corner,
 for the project's rows `op1db_crossing` and `pae_crossing` at that crossing of the ranges. `sparam` and
-`pcomp` solve with KLU, about a third faster than Sparse, and every other deck keeps Sparse (failure
-note 'KLU and the operating point over temperature').
+`pcomp` solve with KLU, which ran a `sparam` deck of commit 8bd7ce5 at slow_hot in 16 s against 24 s
+with the same figures, and every other deck keeps Sparse (failure note 'KLU and the operating point
+over temperature').
 The `model` bench of the models configuration builds the Python model of the transmit path
 (`python/alpine_beacon/model.py`: stage two-ports through scikit-rf, Rapp compression fitted to each
 stage's own drive sweep, in which the other stage is biased but not driven, gain against temperature, the trim residual) from block runs at each corner,
