@@ -618,8 +618,8 @@ below.
        CPU-minutes, and the steps and dwells could not be cut without checks.
      - Degrades the CI time aim
      - ``make test`` runs signoff with one job a core and the model bench with one deck at a time
-       (``MODEL_JOBS`` 1), so no more simulators run than cores. KLU solves every deck but the noise
-       run, a third faster than Sparse on ``sparam`` with the same figures. ``pcomp`` steps by 2 ns
+       (``MODEL_JOBS`` 1), so no more simulators run than cores. KLU solves ``sparam`` and ``pcomp``, and
+       every other deck keeps Sparse (failure note 'KLU and the operating point over temperature'). ``pcomp`` steps by 2 ns
        behind one dwell of hold, which the chokes allow. The model bench sweeps the whole path only
        about its 1 dB point, sweeps each stage at fewer levels, and takes its held-code figures from
        its laws, with ``make held-check`` against transistor sweeps. ``calib`` and ``whole`` release
