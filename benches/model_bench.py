@@ -33,7 +33,7 @@ CURRENT_FLATNESS = 0.002
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 # MODEL_DWELL lengthens every step of the stage sweeps, for a check that the figures have settled
-# The path's sweep keeps its own 4 ns dwell unless MODEL_DWELL is set.
+# The path's sweep takes the same 2 ns from its own deck unless MODEL_DWELL is set.
 DWELL = os.environ.get("MODEL_DWELL", "2n")
 SHORTEST_DWELL = 2e-9
 HOLD = 1

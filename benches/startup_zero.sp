@@ -15,6 +15,9 @@ RP2 P2 0 50
 * No operating point is solved, since it would hand the reference its running state. With uic every
 * node, inductor current and thermal node starts at zero, and the die's rails charge through their
 * bond wires within 1 ns. The run lasts twice the row's 2 us, so a late start still fails.
+* KLU: the same steps and figures as Sparse in a third less time (calib at tt: 47.6 s against 74.5 s)
+.options klu
+
 .control
 tran 1n 4u 0 2n uic
 wrdata startup_zero_tran.txt i(vvcco) v(vcc)

@@ -1,34 +1,53 @@
 * trim search: the SAR's five decisions, each on an operating point at the trial code
+* During the decisions a code line is moved by alter on its source, which keeps the parsed circuit:
+* alterparam takes effect only through a reset, and a reset parses the whole deck again, 0.3 to 0.7 s
+* each time. The parameter is moved as well, so that the resets after the decisions keep the code.
 op
+* the logic high of the code lines, from the reset code's top bit (the trim reads c4l..c0l, so every
+* deck saves them), and a run that cannot read it ends with an error rather than a wrong code
+let vlogic = 0
+let vlogic = v(c4l)
+if vlogic < 0.6
+  echo "trim search: code line c4l reads under 0.6 V at the reset code"
+  quit 1
+end
+set vlogic = "$&vlogic"
 if v(xdut.repc) lt v(iref)
   alterparam b4=0
+  alter @vc4[dc] = 0
 end
 alterparam b3=1
-reset
+alter @vc3[dc] = $vlogic
 op
 if v(xdut.repc) lt v(iref)
   alterparam b3=0
+  alter @vc3[dc] = 0
 end
 alterparam b2=1
-reset
+alter @vc2[dc] = $vlogic
 op
 if v(xdut.repc) lt v(iref)
   alterparam b2=0
+  alter @vc2[dc] = 0
 end
 alterparam b1=1
-reset
+alter @vc1[dc] = $vlogic
 op
 if v(xdut.repc) lt v(iref)
   alterparam b1=0
+  alter @vc1[dc] = 0
 end
 alterparam b0=1
-reset
+alter @vc0[dc] = $vlogic
 op
 if v(xdut.repc) lt v(iref)
   alterparam b0=0
+  alter @vc0[dc] = 0
 end
 
-* final code with the replica and comparator off
+* final code with the replica and comparator off, on a circuit parsed again at that code, so that what
+* the deck runs next starts from the state that it had before the decisions used alter (the model's
+* temperature deck lost its operating point at -25 C at tt without this reset)
 alterparam cal=0
 reset
 op

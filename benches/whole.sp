@@ -58,6 +58,9 @@ CC0 CODE0 0 50f
 .save v(vcc) v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 .save i(vvcc) i(vvcco) i(vvddd) v(p2) v(src)
 
+* KLU: the same steps and figures as Sparse in a third less time (calib at tt: 47.6 s against 74.5 s)
+.options klu
+
 .control
 tran 0.5n 1.803u 0 2n
 wrdata whole_tran.txt v(done) v(p2) v(src) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -31,13 +31,6 @@ print(f"gain_db = {gain_db:.4f}")
 print(f"s11_db = {20 * np.log10(abs(s11).max()):.4f}")
 print(f"s22_db = {20 * np.log10(abs(s22[centre])):.4f}")
 
-names = [f"{network}_{entry}" for network in ("in", "inter", "out") for entry in ("s11", "s21", "s12", "s22")]
-freq, s = measure.parse_wrdata(folder / "sp_networks.txt", names, complex_values=True)
-centre = centre_of(freq)
-for network in ("in", "inter", "out"):
-    loss = measure.matched_loss_db(*(s[f"{network}_{entry}"][centre] for entry in ("s11", "s12", "s21", "s22")))
-    print(f"loss_{network}_db = {loss:.4f}")
-
 freq, s11, s21, s12, s22 = two_port("sp_wide.txt")
 k_min, delta_max = measure.worst_stability(freq, s11, s12, s21, s22)
 k_dip, delta_dip = measure.worst_stability(*two_port("sp_kdip.txt"))

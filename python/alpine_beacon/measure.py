@@ -6,6 +6,9 @@ import numpy as np
 import skrf
 
 SAMPLES_PER_PERIOD = 512
+# A frequency within this fraction of a band edge counts as on it: ngspice steps a sweep by repeated
+# products, and its last point may fall a few parts in 10^7 short of the stop.
+GRID = 1e-6
 
 
 # unit helpers
@@ -186,7 +189,7 @@ def worst_stability(freq, s11, s12, s21, s22, f_low=0.1e9, f_high=60e9):
     k, delta = rollett(s11, s12, s21, s22)
     _same_length(freq=freq, k=k)
 
-    band = (freq >= f_low) & (freq <= f_high)
+    band = (freq >= f_low * (1 - GRID)) & (freq <= f_high * (1 + GRID))
     if not np.any(band):
         raise ValueError(f"no frequency point between {f_low:.4g} and {f_high:.4g} Hz")
     return float(np.min(k[band])), float(np.max(delta[band]))
@@ -207,7 +210,7 @@ def gain_peak(freq, s21, f_low=0.1e9, f_high=60e9):
     if freq[0] <= 0:
         raise ValueError("freq must be positive")
 
-    band = (freq >= f_low * (1 - 1e-9)) & (freq <= f_high * (1 + 1e-9))
+    band = (freq >= f_low * (1 - GRID)) & (freq <= f_high * (1 + GRID))
     if band.sum() < 3:
         raise ValueError(f"fewer than three points between {f_low:.4g} and {f_high:.4g} Hz")
     x = np.log10(freq[band])
@@ -238,10 +241,10 @@ def bypass_resistance_window(freq, z_branch, l_bypass, f_high=60e9):
         raise ValueError("l_bypass must be zero or positive")
     if freq[0] <= 0:
         raise ValueError("freq must be positive")
-    if freq[-1] < f_high * (1 - 1e-9):
+    if freq[-1] < f_high * (1 - GRID):
         raise ValueError(f"sweep ends at {freq[-1]:.4g} Hz, below {f_high:.4g} Hz")
 
-    band = freq <= f_high
+    band = freq <= f_high * (1 + GRID)
     reactance = z_branch.imag + 2 * np.pi * freq * l_bypass
     inductive = band & (reactance > 0)
     if np.any(inductive):
@@ -255,9 +258,9 @@ def least_resistance(freq, z, f_low=0.1e9, f_high=60e9):
     z = _vector("z", z, complex_values=True)
     _same_length(freq=freq, z=z)
     _strictly_increasing("freq", freq)
-    if freq[0] > f_low * (1 + 1e-9) or freq[-1] < f_high * (1 - 1e-9):
+    if freq[0] > f_low * (1 + GRID) or freq[-1] < f_high * (1 - GRID):
         raise ValueError(f"sweep covers {freq[0]:.4g} to {freq[-1]:.4g} Hz, not {f_low:.4g} to {f_high:.4g} Hz")
-    band = (freq >= f_low * (1 - 1e-9)) & (freq <= f_high * (1 + 1e-9))
+    band = (freq >= f_low * (1 - GRID)) & (freq <= f_high * (1 + GRID))
     index = int(np.argmin(np.where(band, z.real, np.inf)))
     return float(z.real[index]), float(freq[index])
 
@@ -301,7 +304,7 @@ def node_resonances(freq, z_left, z_right, f_low=0.1e9, f_high=60e9):
     if np.any(z_left == 0) or np.any(z_right == 0):
         raise ValueError("a side of the node is a short")
 
-    band = (freq >= f_low * (1 - 1e-9)) & (freq <= f_high * (1 + 1e-9))
+    band = (freq >= f_low * (1 - GRID)) & (freq <= f_high * (1 + GRID))
     if band.sum() < 2:
         raise ValueError(f"fewer than two points between {f_low:.4g} and {f_high:.4g} Hz")
     freq, z_left, z_right = freq[band], z_left[band], z_right[band]
