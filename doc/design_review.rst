@@ -499,7 +499,8 @@ The path of commit 8bd7ce5 met every binding row on 10 pH of common ground, but 
 commit found its large-signal margin thin at the hot, low-supply end and its CI run at 4024 s on 8
 cores. The plan for the rework was reviewed again by hand (DR16 to DR19). Figures marked CI are from
 the ``signoff run`` of commit d10a2d9 made by ``.ci/run`` on a clean clone (exit 0 in 2397 s on 8
-cores, spec stage 1257 s, faults 1066 s). The drawn core is simulated
+cores, spec stage 1257 s, faults 1066 s), and for the CI time from that of commit 8f23556 (exit 0 in
+1319 s, spec stage 784 s, faults 451 s). The drawn core is simulated
 from its extracted layout (capacitance only) and every other block from its schematic in every run
 below.
 
@@ -574,7 +575,7 @@ below.
        processes ran at once.
      - Degrades the CI time aim
      - See DR19.
-     - CI: 2397 s, against the 25 minutes aimed at (open list).
+     - CI: 1319 s on 8 cores (2397 s on commit d10a2d9).
    * - DR16
      - A resistive base feed that settles 4.6 pF in 1 ns (about 217 Ohm) would take 3 to 4 dB of the
        13.4 dB of gain at slow_hot, where the base is 240 to 350 Ohm in parallel form.
@@ -618,27 +619,37 @@ below.
        CPU-minutes, and the steps and dwells could not be cut without checks.
      - Degrades the CI time aim
      - ``make test`` runs signoff with one job a core and the model bench with one deck at a time
-       (``MODEL_JOBS`` 1), so no more simulators run than cores. KLU solves ``sparam`` and ``pcomp``, and
-       every other deck keeps Sparse (failure note 'KLU and the operating point over temperature'). ``pcomp`` steps by 2 ns
-       behind one dwell of hold, which the chokes allow. The model bench sweeps the whole path only
-       about its 1 dB point, sweeps each stage at fewer levels, and takes its held-code figures from
-       its laws, with ``make held-check`` against transistor sweeps. ``calib`` and ``whole`` release
-       reset at 1 us.
+       (``MODEL_JOBS`` 1), so no more simulators run than cores. ``pcomp`` steps by 2 ns behind one
+       dwell of hold, which the chokes allow, and the model's whole-path sweep does too. The model
+       bench sweeps the whole path only about its 1 dB point, sweeps each stage at fewer levels, and
+       takes its held-code figures from its laws, with ``make held-check`` against transistor sweeps.
+       ``calib`` and ``whole`` release reset at 1 us. The operating point, not the sweep, set the cost
+       of ``sparam``: each ``ac`` run solved its own, about 1 to 2 s of gmin stepping. Its two-port
+       sweeps are now ``sp`` runs with probe ports of 1 GOhm at the follower's base and behind both
+       bypass pins, five operating points after the trim in place of nine; the networks-alone losses,
+       which no row held, left the deck, since ``sp`` with 9, 10 and 11 ports took 4.5 s, 32 s and over
+       2 minutes for three points. The trim search makes its five decisions by ``alter`` and parses the
+       deck twice in place of six times (failure note 'The trim search without its resets').
+       ``sparam`` takes Sparse with ``noopiter``, and the transients KLU (failure note 'KLU and the
+       operating point over temperature').
      - ``make pcomp-dwell`` at slow_hot on commit 2503679, 2 against 10 ns steps: P1dB 7.106 and
        7.147 dBm, PAE 9.234 and 9.327%, Psat 10.229 and 10.234 dBm, ``pcomp_gain_agreement`` -0.018 dB
-       in both. CI:
-       CPU-minutes of every bench in the table below.
+       in both. CI: exit 0 in 1319 s, spec stage 784 s, faults 451 s, every row's worst figure
+       as in the run of commit d10a2d9 to the fourth decimal apart from ``model_p1db`` (the path's
+       sweep at 2 ns, -0.16 to +0.14 dB against -0.17 to +0.13) and ``bias_startup_zero`` (0.1690 against
+       0.1696 us), and the CPU-minutes of every bench in the table below.
 
-CPU-minutes of each bench of the models configuration in the CI run of commit d10a2d9, by corner,
+CPU-minutes of each bench of the models configuration in the CI run of commit 8f23556, by corner,
 from the creation of each run's log to its last file (``scripts/bench_minutes.py`` on the run's
 folder). With one simulator a core the wall time of a run is its CPU time to within its post
-script's seconds. The tt column of ``calib`` holds its 20 mismatch samples. The faults stage ran six
-faults on one core each: ``core_bypass_1pf`` and ``core_bypass_1pf_loop`` 31.2 and 31.8 minutes for
-their 36 ``sparam`` runs, ``sense_rs_wide`` 9.9, ``ptat_no_startup`` 1.4, ``ptat_share_long`` 0.6, and
-``sar_swapped_decision`` under 0.1 besides its flow build. The two bypass faults set the stage's
-1066 s, so the run stays over 25 minutes with a spec stage whose 131 CPU-minutes would take 16
-minutes on 8 cores when packed, and took 21, since the four model benches run their decks one at a
-time and start last.
+script's seconds. The tt column of ``calib`` holds its 20 mismatch samples. The run ended with exit 0
+in 1319 s, against 2397 s for commit d10a2d9, whose table held 130.7 CPU-minutes: ``sparam`` 18.7,
+``calib`` 36.3, ``model`` 39.9, ``whole`` 7.0 and ``startup`` 6.2. The spec stage took 784 s for
+86.5 CPU-minutes, 11 minutes when packed on 8 cores; the four model benches, at 6.6 to 7.1 minutes
+each, still start last. The faults stage (451 s) ran six faults on one core each, from the first
+file of each fault's folder to its last: ``core_bypass_1pf`` and ``core_bypass_1pf_loop`` 7.5 minutes
+each for their layout build and 36 ``sparam`` runs, ``sense_rs_wide`` 3.2, ``ptat_no_startup`` 0.9,
+``sar_swapped_decision`` 0.7 with its flow build, and ``ptat_share_long`` 0.5.
 
 .. list-table::
    :header-rows: 1
@@ -650,29 +661,29 @@ time and start last.
      - fast_cold
      - All
    * - calib (tt with 20 samples)
-     - 29.5
-     - 2.7
-     - 1.5
-     - 2.5
-     - 36.3
+     - 17.9
+     - 0.8
+     - 0.8
+     - 1.0
+     - 20.5
    * - model
-     - 9.2
-     - 9.6
-     - 11.7
-     - 9.5
-     - 39.9
+     - 6.6
+     - 7.1
+     - 6.7
+     - 7.1
+     - 27.5
    * - sparam (nine bond and lead points a corner)
-     - 4.5
-     - 3.0
-     - 5.6
-     - 5.6
-     - 18.7
+     - 1.4
+     - 2.2
+     - 2.9
+     - 2.2
+     - 8.6
    * - pcomp
-     - 4.2
-     - 4.3
+     - 3.9
      - 4.0
-     - 4.5
-     - 17.0
+     - 3.9
+     - 4.1
+     - 15.9
    * - pcomp_crossing
      -
      -
@@ -680,29 +691,29 @@ time and start last.
      -
      - 3.9
    * - whole
-     - 1.7
-     - 1.6
-     - 1.8
-     - 1.9
-     - 7.0
-   * - startup
-     - 1.1
-     - 2.0
+     - 1.4
+     - 1.4
      - 1.3
-     - 1.8
-     - 6.2
+     - 1.7
+     - 5.8
+   * - startup
+     - 0.7
+     - 0.7
+     - 0.7
+     - 0.7
+     - 2.8
    * - startup_zero
-     - 0.3
+     - 0.2
      - 0.3
      - 0.2
-     - 0.4
-     - 1.2
+     - 0.3
+     - 1.0
    * - held
      - 0.1
-     - 0.2
-     - 0.2
-     - 0.2
-     - 0.6
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.5
    * - logic, flow
      - under 0.1
      -
@@ -714,7 +725,7 @@ time and start last.
      -
      -
      -
-     - 130.7
+     - 86.5
 
 Crossings on the drive-margin design
 ------------------------------------

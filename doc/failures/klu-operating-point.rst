@@ -21,7 +21,7 @@ and 686 (``.options acct``, the first operating point of a ``sparam`` deck). Wit
 gmin stepping of the ``sparam`` deck at slow_cold ran on for over 15 minutes. Sparse with
 ``noopiter``, which skips the failing Newton start, ran the ``sparam`` deck at all 36 points of the
 four corners in 7 to 19 s (473 s in all, one deck a core), against 12 to 47 s with KLU at 12 of those
-points, with the same figures to the fourth decimal as the clean-clone CI run of commit d10a2d9
+points, with the same figures to the fourth decimal as the clean-clone CI run of commit fea46be
 (only ``base_re_follower`` moved, by 0.003 Ohm, from its finer sweep). ``sparam`` now takes Sparse
 with ``noopiter``.
 
@@ -29,5 +29,6 @@ Transients gain from KLU throughout: ``calib`` at tt ran in 47.6 s against 74.5 
 the same 8669 accepted steps and every figure the same. ``calib``, ``whole``, ``startup``,
 ``startup_zero`` and the model's two sweep decks (``model_sweeps``, ``model_path``) now take KLU as
 ``pcomp`` does; runs by ``signoff sim`` of each at the four corners, ``calib`` with its 20 mismatch
-samples at tt, gave the CI run's figures. The decks that solve operating points alone
+samples at tt, gave that CI run's figures, apart from ``bias_startup_zero`` at slow_cold, 0.1690
+against 0.1696 us. The decks that solve operating points alone
 (``held``, ``model_stages``, ``model_temperature``, ``model_noise``) keep Sparse.

@@ -16,7 +16,7 @@ after the trim starts from the same state as it did. The search now parses the d
 of six times. A run whose code lines cannot be read (a deck whose ``.save`` lacks ``c4l``, as
 ``pcomp``'s first did in this change, which set every bit to 0 and trimmed to code 0) ends with exit
 code 1 instead of measuring at a wrong code. Runs by ``signoff sim`` afterwards gave the figures of
-the clean-clone CI run of commit d10a2d9 at the four corners for ``held``, ``model`` (apart from the
+the clean-clone CI run of commit fea46be at the four corners for ``held``, ``model`` (apart from the
 path's dwell, below), ``sparam``, ``calib`` and ``pcomp`` at slow_hot with its crossing.
 
 The model's whole-path sweep went from 4 ns to 2 ns steps in the same change, as ``pcomp`` had

@@ -24,7 +24,7 @@ temperature at power-up.
 ```
 
 Unless a line says otherwise, every figure on this page comes from the `signoff run` of commit
-d10a2d9 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
+8f23556 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
 bypass lead. Its source is given with it: "extracted" means the whole path with the output core
 `pa_core` simulated from its drawn and extracted layout (capacitance only) and every other block from
 its schematic, and "model" means the Python model of the transmit path, whose parameters come from
@@ -44,7 +44,7 @@ reset, for example after a large change of temperature, since the code is held w
 
 The die has one ground, the exposed paddle. The RF source and load return on the board, so every RF
 return, the supply decoupling and the bypass leads share the paddle's downbonds. Every figure on this
-page is taken with 10 pH there. The feedback holds the path's gain at 14.1 to 21.6 dB over the corners (CI run of commit d10a2d9),
+page is taken with 10 pH there. The feedback holds the path's gain at 14.1 to 21.6 dB over the corners (CI run of commit 8f23556),
 so the loop that this inductance closes around the path stays damped. At each corner's bond and lead
 of least K (0.2 nH, 100 pH), `make ground-sweep` on commit c4150b5 (extracted core) gives:
 
@@ -172,13 +172,13 @@ the model's output P1dB is judged.
 
 | Corner | Transistors' output P1dB (dBm) | Model output P1dB (dBm) | Difference (dB) | Output stage Psat, p | Driver stage Psat, p |
 |---|---|---|---|---|---|
-| tt | 8.85 | 8.73 | -0.13 | 11.41 dBm, 1.88 | 3.17 dBm, 1.07 |
-| slow_cold | 8.70 | 8.54 | -0.17 | 10.60 dBm, 2.12 | 0.40 dBm, 1.52 |
-| slow_hot | 7.07 | 7.09 | +0.02 | 10.48 dBm, 1.60 | 0.18 dBm, 1.55 |
-| fast_cold | 9.02 | 9.15 | +0.13 | 11.20 dBm, 2.16 | 2.37 dBm, 1.08 |
+| tt | 8.85 | 8.73 | -0.12 | 11.41 dBm, 1.88 | 3.17 dBm, 1.07 |
+| slow_cold | 8.70 | 8.54 | -0.16 | 10.60 dBm, 2.12 | 0.40 dBm, 1.52 |
+| slow_hot | 7.05 | 7.09 | +0.04 | 10.48 dBm, 1.60 | 0.18 dBm, 1.55 |
+| fast_cold | 9.02 | 9.15 | +0.14 | 11.20 dBm, 2.16 | 2.37 dBm, 1.08 |
 
 The transistors' P1dB here is that of the model bench's short sweep about the 1 dB point, read against
-the small-signal gain, and lies within 0.04 dB of the full `pcomp` sweep at every corner. The Rapp laws
+the small-signal gain, and lies within 0.06 dB of the full `pcomp` sweep at every corner. The Rapp laws
 fit their sweeps within 0.13 dB up to 4 dB of compression. The driver's Psat is the power that it
 delivers into the output stage's input. Each stage's sweep agrees with its two-port within 0.031 dB at
 its lowest step. In the CI run of commit 62c588a, which swept both stages in one transient, the
@@ -237,9 +237,9 @@ closely.
 | PAE at P1dB at 105 C, code held (%) | 10.74 | 8.76 | 8.77 | 10.91 | at least 8 |
 | Gain range from -40 to 105 C, code held (dB) | 2.05 | 2.44 | 2.44 | 1.76 | at most 2 (stretch, tt) |
 | Largest gain change from 27 C, code held (dB) | 1.08 | 1.34 | 1.34 | 0.90 | |
-| Model output P1dB less the transistors' (dB) | -0.13 | -0.17 | +0.02 | +0.13 | within ±1 |
+| Model output P1dB less the transistors' (dB) | -0.12 | -0.16 | +0.04 | +0.14 | within ±1 |
 | Model PAE at the corner (%) | 13.12 | 13.33 | 9.24 | 14.03 | |
-| Transistors' PAE at the corner (%) | 13.49 | 13.82 | 9.16 | 13.67 | |
+| Transistors' PAE at the corner (%) | 13.46 | 13.79 | 9.12 | 13.64 | |
 
 Every corner comes from the model bench of the CI run named at the top. Each trims at 27 C at the
 corner's process and supply before the code is held, so slow_cold and slow_hot hold the same code
@@ -307,5 +307,4 @@ open cases, each with its full reason in the open list `signoff/pending`, are th
 |---|---|
 | Frequency of the highest gain and its excess (rows of the project's own) | the flat response peaks at 17.9 to 20.0 GHz and up to 6.04 dB above the band (slow_cold, 0.5 nH) |
 | Gain drift as a range (stretch row) | 2.05 dB at tt against 2 dB, with the largest change from 27 C at 1.08 dB |
-| CI wall time | 2397 s on 8 cores against the 25 minutes aimed at, 1257 s of it in the spec stage and 1066 s in the faults stage |
 | Planted fault `core_bypass_1pf` | a listed miss, since with a 1 pF bypass K stays at 1.514 over the 36 points. The same slip, aimed at the nodal loop at the output-stage base (`core_bypass_1pf_loop`), is caught |
