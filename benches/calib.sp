@@ -57,7 +57,7 @@ CC0 CODE0 0 50f
 .save i(vvcc) i(vvcco) i(vvddd)
 .csparam calib_stop={release+1.7u}
 
-* KLU: the same steps and figures as Sparse in a third less time (calib at tt: 47.6 s against 74.5 s)
+* KLU: at tt the same 8669 steps and every figure of Sparse, in 47.6 s against 74.5 s
 .options klu
 
 .control

@@ -37,12 +37,13 @@ wrdata sp_band.txt s_1_1 s_2_1 s_1_2 s_2_2
 * 160 points a decade: at fast_cold the gain peak near 19.7 GHz is sharp enough that 20 points a
 * decade put K at 2.45 where it dips under 1
 * sp steps by the decade from its start and stops at the last point under its stop, so each sweep
-* starts a whole number of steps under 60 GHz (just under 0.1 GHz) to end on it
-let start160 = 60e9/10^(445/160)
+* starts a whole number of steps under 60 GHz (just under 0.1 GHz) and 0.5 ppm high, to end on 60 GHz
+* within the few parts in 10^7 that its repeated products lose, and never under it
+let start160 = 60e9*(1 + 5e-7)/10^(445/160)
 set start160 = "$&start160"
-let start40 = 60e9/10^(112/40)
+let start40 = 60e9*(1 + 5e-7)/10^(112/40)
 set start40 = "$&start40"
-sp dec 160 $start160 60G 0
+sp dec 160 $start160 60.1G 0
 wrdata sp_wide.txt s_1_1 s_2_1 s_1_2 s_2_2
 * bias follower's base, which drives the chokes and its own decoupling
 let z_follower = 1e9*(1 + s_3_3)/(1 - s_3_3)
@@ -75,7 +76,7 @@ alter @ib2[acmag] = 0
 * impedance into each bypass pin, its lead opened by a 1 H value
 alter lbd = 1
 alter lbo = 1
-sp dec 40 $start40 60G 0
+sp dec 40 $start40 60.1G 0
 let z_byp_driver = 1e9*(1 + s_4_4)/(1 - s_4_4)
 let z_byp_output = 1e9*(1 + s_5_5)/(1 - s_5_5)
 wrdata z_byp_driver.txt z_byp_driver

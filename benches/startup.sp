@@ -18,7 +18,8 @@ RP2 P2 0 50
 * thermal node, and with 0.5 us it stalled at slow_cold at 0.61 ms in the mirror's follower once the
 * feedback networks were added. With the driver fed through its choke, 0.25 us stalled there again
 * in a driver HBT. Wherever both ran, the figures are the same.
-* KLU: the same steps and figures as Sparse in a third less time (calib at tt: 47.6 s against 74.5 s)
+* KLU, as in calib, where it took a third less time than Sparse; at the four corners this bench gave
+* Sparse's figures
 .options klu
 
 .control

@@ -15,7 +15,9 @@ RP2 P2 0 50
 * No operating point is solved, since it would hand the reference its running state. With uic every
 * node, inductor current and thermal node starts at zero, and the die's rails charge through their
 * bond wires within 1 ns. The run lasts twice the row's 2 us, so a late start still fails.
-* KLU: the same steps and figures as Sparse in a third less time (calib at tt: 47.6 s against 74.5 s)
+* KLU, as in calib, where it took a third less time than Sparse. It moved this bench's start-up time
+* by under 1 ns: at most 0.1690 us against 0.1696 us with Sparse (slow_cold), and at least 0.1025 us
+* against 0.1029 us
 .options klu
 
 .control

@@ -58,7 +58,8 @@ CC0 CODE0 0 50f
 .save v(vcc) v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0)
 .save i(vvcc) i(vvcco) i(vvddd) v(p2) v(src)
 
-* KLU: the same steps and figures as Sparse in a third less time (calib at tt: 47.6 s against 74.5 s)
+* KLU, as in calib, where it took a third less time than Sparse; at the four corners this bench gave
+* Sparse's figures
 .options klu
 
 .control

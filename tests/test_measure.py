@@ -672,16 +672,18 @@ def test_loop_margin_rejects_bad_input(tmp_path):
         measure.parse_wrdata(garbled, ["v", "i"], complex_values=True)
 
 
-def test_sweep_ending_a_rounding_short_of_its_stop_covers_the_band():
-    # ngspice's decade sweeps end a few parts in 10^7 under the stop; 1% under is a sweep too short
-    for last, covered in ((60e9 * (1 - 3e-7), True), (59.4e9, False)):
+def test_sweep_must_reach_its_top_and_a_point_just_above_counts():
+    # a decade sweep that ends 0.3 ppm under 60 GHz has not reached it; one that ends 0.7 ppm above
+    # has, and that last point stands for 60 GHz
+    for last, covered in ((60e9 * (1 + 7e-7), True), (60e9 * (1 - 3e-7), False), (59.4e9, False)):
         freq = np.geomspace(0.1e9, last, 200)
-        z = (5.0 + 0.01 * freq / 1e9) + 1j * (-100 + freq / 1e9)
+        z = (5.0 - 0.01 * freq / 1e9) + 1j * (-100 + freq / 1e9)
         if covered:
-            value, _ = measure.least_resistance(freq, z)
-            assert value == pytest.approx(5.001, abs=1e-3)
+            value, where = measure.least_resistance(freq, z)
+            assert where == last
+            assert value == pytest.approx(4.4, abs=1e-3)
             # capacitive up to 60 GHz, so the real part there
-            assert measure.bypass_resistance_window(freq, z, 0.0) == pytest.approx(5.6, rel=1e-4)
+            assert measure.bypass_resistance_window(freq, z, 0.0) == pytest.approx(4.4, rel=1e-4)
         else:
             with pytest.raises(ValueError):
                 measure.least_resistance(freq, z)

@@ -29,6 +29,6 @@ Transients gain from KLU throughout: ``calib`` at tt ran in 47.6 s against 74.5 
 the same 8669 accepted steps and every figure the same. ``calib``, ``whole``, ``startup``,
 ``startup_zero`` and the model's two sweep decks (``model_sweeps``, ``model_path``) now take KLU as
 ``pcomp`` does; runs by ``signoff sim`` of each at the four corners, ``calib`` with its 20 mismatch
-samples at tt, gave that CI run's figures, apart from ``bias_startup_zero`` at slow_cold, 0.1690
-against 0.1696 us. The decks that solve operating points alone
+samples at tt, gave that CI run's figures, apart from ``bias_startup_zero``, whose greatest and least
+times moved from 0.1696 and 0.1029 us to 0.1690 and 0.1025 us. The decks that solve operating points alone
 (``held``, ``model_stages``, ``model_temperature``, ``model_noise``) keep Sparse.

@@ -6,8 +6,9 @@ import numpy as np
 import skrf
 
 SAMPLES_PER_PERIOD = 512
-# A frequency within this fraction of a band edge counts as on it: ngspice steps a sweep by repeated
-# products, and its last point may fall a few parts in 10^7 short of the stop.
+# A point within this fraction above a band's top counts as on it: ngspice steps a decade sweep by
+# repeated products, so a deck that wants a point on the top ends its sweep a few parts in 10^7 above
+# it. A sweep must still reach the band's ends to within 1e-9.
 GRID = 1e-6
 
 
@@ -241,7 +242,7 @@ def bypass_resistance_window(freq, z_branch, l_bypass, f_high=60e9):
         raise ValueError("l_bypass must be zero or positive")
     if freq[0] <= 0:
         raise ValueError("freq must be positive")
-    if freq[-1] < f_high * (1 - GRID):
+    if freq[-1] < f_high * (1 - 1e-9):
         raise ValueError(f"sweep ends at {freq[-1]:.4g} Hz, below {f_high:.4g} Hz")
 
     band = freq <= f_high * (1 + GRID)
@@ -258,7 +259,7 @@ def least_resistance(freq, z, f_low=0.1e9, f_high=60e9):
     z = _vector("z", z, complex_values=True)
     _same_length(freq=freq, z=z)
     _strictly_increasing("freq", freq)
-    if freq[0] > f_low * (1 + GRID) or freq[-1] < f_high * (1 - GRID):
+    if freq[0] > f_low * (1 + 1e-9) or freq[-1] < f_high * (1 - 1e-9):
         raise ValueError(f"sweep covers {freq[0]:.4g} to {freq[-1]:.4g} Hz, not {f_low:.4g} to {f_high:.4g} Hz")
     band = (freq >= f_low * (1 - GRID)) & (freq <= f_high * (1 + GRID))
     index = int(np.argmin(np.where(band, z.real, np.inf)))
