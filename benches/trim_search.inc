@@ -2,6 +2,8 @@
 * During the decisions a code line is moved by alter on its source, which keeps the parsed circuit:
 * alterparam takes effect only through a reset, and a reset parses the whole deck again, 0.3 to 0.7 s
 * each time. The parameter is moved as well, so that the resets after the decisions keep the code.
+* After each operating point the code on the lines is read back against the trial code, kept in the
+* string trial, and a run where alter did not reach a line ends with an error.
 op
 * the logic high of the code lines, from the reset code's top bit (the trim reads c4l..c0l, so every
 * deck saves them), and a run that cannot read it ends with an error rather than a wrong code
@@ -12,37 +14,81 @@ if vlogic < 0.6
   quit 1
 end
 set vlogic = "$&vlogic"
+set trial = 16
+let lines = 16*(v(c4l) gt 0.6) + 8*(v(c3l) gt 0.6) + 4*(v(c2l) gt 0.6) + 2*(v(c1l) gt 0.6) + (v(c0l) gt 0.6)
+if lines ne $trial
+  echo "trim search: the code lines read $&lines at trial code $trial"
+  quit 1
+end
 if v(xdut.repc) lt v(iref)
   alterparam b4=0
   alter @vc4[dc] = 0
+  let code = $trial - 16
+  set trial = "$&code"
 end
 alterparam b3=1
 alter @vc3[dc] = $vlogic
+let code = $trial + 8
+set trial = "$&code"
 op
+let lines = 16*(v(c4l) gt 0.6) + 8*(v(c3l) gt 0.6) + 4*(v(c2l) gt 0.6) + 2*(v(c1l) gt 0.6) + (v(c0l) gt 0.6)
+if lines ne $trial
+  echo "trim search: the code lines read $&lines at trial code $trial"
+  quit 1
+end
 if v(xdut.repc) lt v(iref)
   alterparam b3=0
   alter @vc3[dc] = 0
+  let code = $trial - 8
+  set trial = "$&code"
 end
 alterparam b2=1
 alter @vc2[dc] = $vlogic
+let code = $trial + 4
+set trial = "$&code"
 op
+let lines = 16*(v(c4l) gt 0.6) + 8*(v(c3l) gt 0.6) + 4*(v(c2l) gt 0.6) + 2*(v(c1l) gt 0.6) + (v(c0l) gt 0.6)
+if lines ne $trial
+  echo "trim search: the code lines read $&lines at trial code $trial"
+  quit 1
+end
 if v(xdut.repc) lt v(iref)
   alterparam b2=0
   alter @vc2[dc] = 0
+  let code = $trial - 4
+  set trial = "$&code"
 end
 alterparam b1=1
 alter @vc1[dc] = $vlogic
+let code = $trial + 2
+set trial = "$&code"
 op
+let lines = 16*(v(c4l) gt 0.6) + 8*(v(c3l) gt 0.6) + 4*(v(c2l) gt 0.6) + 2*(v(c1l) gt 0.6) + (v(c0l) gt 0.6)
+if lines ne $trial
+  echo "trim search: the code lines read $&lines at trial code $trial"
+  quit 1
+end
 if v(xdut.repc) lt v(iref)
   alterparam b1=0
   alter @vc1[dc] = 0
+  let code = $trial - 2
+  set trial = "$&code"
 end
 alterparam b0=1
 alter @vc0[dc] = $vlogic
+let code = $trial + 1
+set trial = "$&code"
 op
+let lines = 16*(v(c4l) gt 0.6) + 8*(v(c3l) gt 0.6) + 4*(v(c2l) gt 0.6) + 2*(v(c1l) gt 0.6) + (v(c0l) gt 0.6)
+if lines ne $trial
+  echo "trim search: the code lines read $&lines at trial code $trial"
+  quit 1
+end
 if v(xdut.repc) lt v(iref)
   alterparam b0=0
   alter @vc0[dc] = 0
+  let code = $trial - 1
+  set trial = "$&code"
 end
 
 * final code with the replica and comparator off, on a circuit parsed again at that code, so that what

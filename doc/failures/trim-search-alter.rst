@@ -15,7 +15,9 @@ Fix: the final code is set by ``alterparam`` and a reset, as before, so that wha
 after the trim starts from the same state as it did. The search now parses the deck twice in place
 of six times. A run whose code lines cannot be read (a deck whose ``.save`` lacks ``c4l``, as
 ``pcomp``'s first did in this change, which set every bit to 0 and trimmed to code 0) ends with exit
-code 1 instead of measuring at a wrong code. Runs by ``signoff sim`` afterwards gave the figures of
+code 1 instead of measuring at a wrong code, and so does a run where the code read back on the lines
+after a decision's operating point is not the trial code (a copy with one ``alter`` aimed at the
+wrong source stopped with 'the code lines read 10 at trial code 12'). Runs by ``signoff sim`` afterwards gave the figures of
 the clean-clone CI run of commit fea46be at the four corners for ``held``, ``model`` (apart from the
 path's dwell, below), ``sparam``, ``calib`` and ``pcomp`` at slow_hot with its crossing.
 
