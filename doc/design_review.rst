@@ -499,8 +499,8 @@ The path of commit 8bd7ce5 met every binding row on 10 pH of common ground, but 
 commit found its large-signal margin thin at the hot, low-supply end and its CI run at 4024 s on 8
 cores. The plan for the rework was reviewed again by hand (DR16 to DR19). Figures marked CI are from
 the ``signoff run`` of commit d10a2d9 made by ``.ci/run`` on a clean clone (exit 0 in 2397 s on 8
-cores, spec stage 1257 s, faults 1066 s), and for the CI time from that of commit 8f23556 (exit 0 in
-1319 s, spec stage 784 s, faults 451 s). The drawn core is simulated
+cores, spec stage 1257 s, faults 1066 s), and for the CI time from those of commits 8f23556 (exit 0 in
+1319 s, spec stage 784 s, faults 451 s) and 19f6656 (exit 0 in 1529 s, the same work). The drawn core is simulated
 from its extracted layout (capacitance only) and every other block from its schematic in every run
 below.
 
@@ -575,7 +575,8 @@ below.
        processes ran at once.
      - Degrades the CI time aim
      - See DR19.
-     - CI: 1319 s on 8 cores (2397 s on commit d10a2d9).
+     - CI: 1319 s on 8 cores on commit 8f23556 and 1529 s on commit 19f6656, the same work (2397 s on
+       commit d10a2d9; open list).
    * - DR16
      - A resistive base feed that settles 4.6 pF in 1 ns (about 217 Ohm) would take 3 to 4 dB of the
        13.4 dB of gain at slow_hot, where the base is 240 to 350 Ohm in parallel form.
@@ -634,7 +635,8 @@ below.
        operating point over temperature').
      - ``make pcomp-dwell`` at slow_hot on commit 2503679, 2 against 10 ns steps: P1dB 7.106 and
        7.147 dBm, PAE 9.234 and 9.327%, Psat 10.229 and 10.234 dBm, ``pcomp_gain_agreement`` -0.018 dB
-       in both. CI: exit 0 in 1319 s, spec stage 784 s, faults 451 s, every row's worst figure
+       in both. CI: exit 0 in 1319 s on commit 8f23556 (1529 s on 19f6656, the same work on a slower
+       machine, open list), spec stage 784 s, faults 451 s, every row's worst figure
        as in the run of commit d10a2d9 to the fourth decimal apart from ``model_p1db`` (the path's
        sweep at 2 ns, -0.16 to +0.14 dB against -0.17 to +0.13) and ``bias_startup_zero`` (0.1690 against
        0.1696 us), and the CPU-minutes of every bench in the table below.
@@ -650,6 +652,14 @@ each, still start last. The faults stage (451 s) ran six faults on one core each
 file of each fault's folder to its last: ``core_bypass_1pf`` and ``core_bypass_1pf_loop`` 7.5 minutes
 each for their layout build and 36 ``sparam`` runs, ``sense_rs_wide`` 3.2, ``ptat_no_startup`` 0.9,
 ``sar_swapped_decision`` 0.7 with its flow build, and ``ptat_share_long`` 0.5.
+
+The clean-clone CI run of commit 19f6656, which adds only a read-back of the code lines to the trim
+search, ended with exit 0 in 1529 s (spec stage 921 s for 100.3 CPU-minutes, faults 524 s) with the
+same table. Every bench took 10 to 30% longer, ``whole``, which has no trim search, 7.5 CPU-minutes
+against 5.8, so the machine ran slower, and the 25 minutes are met in one run and missed in the
+other. What sets the time is unchanged: the four model benches (8.0 to 8.7 minutes each there)
+start after ``sparam``, ``pcomp`` and ``calib``, and each bypass fault reruns 36 ``sparam`` points
+on one core.
 
 .. list-table::
    :header-rows: 1

@@ -18,16 +18,18 @@ cascode draws the current that the system's reference current sets (16.0 mA). Th
 
 ## Results
 
-The table is `build/signoff/alpine_beacon/spec/table.md` of the `signoff run` of commit 8f23556 made
-by `.ci/run` on a clean clone on 8 cores, which ended with exit 0 in 1319 s, its spec stage of the
-models configuration taking 784 s and its faults stage 451 s. Every row is judged with the die's ground on the board through 10 pH
+The table is `build/signoff/alpine_beacon/spec/table.md` of the `signoff run` of commit 19f6656 made
+by `.ci/run` on a clean clone on 8 cores, which ended with exit 0 in 1529 s, its spec stage of the
+models configuration taking 921 s and its faults stage 524 s (the same work took 1319 s on commit
+8f23556, with every bench 10 to 30% faster, so the 25 minutes aimed at are met in one run and missed
+in the other). Every row is judged with the die's ground on the board through 10 pH
 (section Ground). The output core `pa_core` is simulated there from its drawn and extracted layout
 (capacitance only), and every other block from its schematic, which signoff's status column calls "on
 the schematic". The model rows come from the model bench, whose block runs use the same netlists.
 Every binding row of the specification is met at every corner, with P1dB at least 7.11 dBm and PAE at
 least 9.23% (slow_hot), and 7.26 dBm and 9.57% at the crossing of slow HBTs with fast passives.
 `pa_core` ends in SIGNOFF PASS and `alpine_beacon` in SIGNOFF OPEN: the project's rows on the frequency
-and excess of the gain peak stand on the open list `signoff/pending`, with the
+and excess of the gain peak stand on the open list `signoff/pending`, with the CI wall time, the
 stretch row on gain drift (2.05 dB of range against 2) and the planted fault `core_bypass_1pf`, whose
 K stays just above 1.5.
 
@@ -114,7 +116,7 @@ replica and the output stage that it stands for.
 The part is stable on a real board ground. Every bench places the die's VSS on the board through one
 inductance `lgnd`, common to the RF returns, the supplies and the bypass leads, 10 pH by default, and
 every row is judged there. The gain is set by feedback in both stages (14.1 to 21.6 dB over the corners
-in the CI run of commit 8f23556), so the loop that the ground closes around the path stays damped.
+in the CI run of commit 19f6656), so the loop that the ground closes around the path stays damped.
 `make ground-sweep` on commit c4150b5 records K at 0, 5, 10 and 15 pH at each corner's bond and lead
 of least K. At 15 pH the least K is 1.26 at fast_cold and the nodal loop at the output-stage base turns
 negative there, while at 10 pH K is at least 2.28, so the package must keep the common ground
@@ -171,7 +173,7 @@ transients (`pcomp`, `calib`, `whole`, the start-up benches and the model's swee
 and the decks of operating points alone with Sparse, `sparam` with `noopiter`, which skips the plain
 Newton start that fails on every operating point of these decks (failure note 'KLU and the operating
 point over temperature'). `sparam` solves one operating point for each sweep, with probe ports of
-1 GOhm in its `sp` runs, and CI's run of commit 8f23556 took 1319 s against 2397 s for d10a2d9.
+1 GOhm in its `sp` runs, and CI's runs of commits 8f23556 and 19f6656 took 1319 and 1529 s against 2397 s for d10a2d9.
 The `model` bench of the models configuration builds the Python model of the transmit path
 (`python/alpine_beacon/model.py`: stage two-ports through scikit-rf, Rapp compression fitted to each
 stage's own drive sweep, in which the other stage is biased but not driven, gain against temperature, the trim residual) from block runs at each corner,
@@ -183,7 +185,7 @@ come from the stage two-ports at those temperatures and the corner's own laws an
 `make held-check` sets them beside transistor sweeps at the held code. The gain drift is the range of
 the model gain from -40 to 105 C with the code held (`gain_drift_db`), and the largest change from
 the gain at 27 C is printed beside it (`gain_change_from_27c_db`): 2.05 and 1.08 dB at tt in the
-CI run of commit 8f23556, so the stretch row on the range is missed. The bench runs its decks one at a
+CI run of commit 19f6656, so the stretch row on the range is missed. The bench runs its decks one at a
 time, since they share the cores with the rest of the run, and `MODEL_JOBS` allows more at once.
 The build also takes the SAR controller through the stock OpenROAD flow (`make flow`, about a
 minute with two threads: 55 s in the clean-clone CI run of commit f025399) into `build/flow/`. The `flow` bench times the routed block one Liberty corner at a

@@ -24,7 +24,7 @@ temperature at power-up.
 ```
 
 Unless a line says otherwise, every figure on this page comes from the `signoff run` of commit
-8f23556 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
+19f6656 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
 bypass lead. Its source is given with it: "extracted" means the whole path with the output core
 `pa_core` simulated from its drawn and extracted layout (capacitance only) and every other block from
 its schematic, and "model" means the Python model of the transmit path, whose parameters come from
@@ -44,7 +44,7 @@ reset, for example after a large change of temperature, since the code is held w
 
 The die has one ground, the exposed paddle. The RF source and load return on the board, so every RF
 return, the supply decoupling and the bypass leads share the paddle's downbonds. Every figure on this
-page is taken with 10 pH there. The feedback holds the path's gain at 14.1 to 21.6 dB over the corners (CI run of commit 8f23556),
+page is taken with 10 pH there. The feedback holds the path's gain at 14.1 to 21.6 dB over the corners (CI run of commit 19f6656),
 so the loop that this inductance closes around the path stays damped. At each corner's bond and lead
 of least K (0.2 nH, 100 pH), `make ground-sweep` on commit c4150b5 (extracted core) gives:
 
@@ -307,4 +307,5 @@ open cases, each with its full reason in the open list `signoff/pending`, are th
 |---|---|
 | Frequency of the highest gain and its excess (rows of the project's own) | the flat response peaks at 17.9 to 20.0 GHz and up to 6.04 dB above the band (slow_cold, 0.5 nH) |
 | Gain drift as a range (stretch row) | 2.05 dB at tt against 2 dB, with the largest change from 27 C at 1.08 dB |
+| CI wall time | 1529 s on 8 cores in the run of commit 19f6656 (spec stage 921 s, faults 524 s), and 1319 s for the same work on commit 8f23556, against the 25 minutes aimed at |
 | Planted fault `core_bypass_1pf` | a listed miss, since with a 1 pF bypass K stays at 1.514 over the 36 points. The same slip, aimed at the nodal loop at the output-stage base (`core_bypass_1pf_loop`), is caught |
