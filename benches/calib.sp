@@ -58,7 +58,11 @@ CC0 CODE0 0 50f
 .csparam calib_stop={release+1.7u}
 
 * KLU: at tt the same 8669 steps and every figure of Sparse, in 47.6 s against 74.5 s
-.options klu
+* reltol 1e-3 in place of the project's 1e-4: at tt 4653 steps in 23 s against 8669 in 49 s, and with
+* 20 samples at tt and at the other three corners every printed figure the same but startup_us,
+* which moves by at most 0.9 ns (0.0996 against 0.0987 us at tt), under the 2 ns largest step.
+* The RF benches keep 1e-4: pcomp at slow_hot moved PAE by 0.1 point and whole's gain by 0.3 dB.
+.options klu reltol=1e-3
 
 .control
 * power-up and calibration, then 1 us with the code held

@@ -36,7 +36,11 @@ OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 # The path's sweep takes the same 2 ns from its own deck unless MODEL_DWELL is set.
 DWELL = os.environ.get("MODEL_DWELL", "2n")
 SHORTEST_DWELL = 2e-9
-HOLD = 1
+# dwells of hold before the first level: none, since each stage's sweep starts at its linear levels,
+# where the first dwell settles. Against one dwell of hold the rows moved by at most 0.002 (model_p1db
+# and the held figures) at the four corners, the sweep gains not at all, and the flatness check below
+# guards the first two steps.
+HOLD = 0
 
 # decks at once, one unless MODEL_JOBS says otherwise, since the bench's own decks share the cores
 # with the rest of the run

@@ -26,12 +26,20 @@ IB2 0 xdut.b2 dc 0 ac 0
 
 
 .control
+* The trim search leaves its code on the lines without parsing the deck again, and the band's sp
+* reports it from its own operating point, which keepopinfo keeps as a plot: two operating points
+* and a parse fewer than a report from an op of its own, with the same figures.
+set trim_in_next
+option keepopinfo
 .include benches/trim_search.inc
+
+* two-port in the band, and the trimmed operating point that it solved
+sp lin 11 24.0G 24.25G 0
+setplot previous
+.include benches/trim_report.inc
 let driver_feed_v = v(xdut.xmir.vf)
 print driver_feed_v
-
-* two-port in the band
-sp lin 11 24.0G 24.25G 0
+setplot next
 wrdata sp_band.txt s_1_1 s_2_1 s_1_2 s_2_2
 
 * 160 points a decade: at fast_cold the gain peak near 19.7 GHz is sharp enough that 20 points a

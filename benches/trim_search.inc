@@ -91,33 +91,51 @@ if v(xdut.repc) lt v(iref)
   set trial = "$&code"
 end
 
-* final code with the replica and comparator off, on a circuit parsed again at that code, so that what
-* the deck runs next starts from the state that it had before the decisions used alter (the model's
-* temperature deck lost its operating point at -25 C at tt without this reset)
+* The code found, moved by the deck's trim offset (read at the last decision's operating point),
+* goes onto the lines by alter with the alterparams in step, and the replica and comparator go off.
+let moved = $trial + v(offn)
+let bit4 = floor(moved/16)
+let bit3 = floor((moved - 16*bit4)/8)
+let bit2 = floor((moved - 16*bit4 - 8*bit3)/4)
+let bit1 = floor((moved - 16*bit4 - 8*bit3 - 4*bit2)/2)
+let bit0 = moved - 16*bit4 - 8*bit3 - 4*bit2 - 2*bit1
+set trim_set = "$&moved"
+set value4 = "$&bit4"
+set value3 = "$&bit3"
+set value2 = "$&bit2"
+set value1 = "$&bit1"
+set value0 = "$&bit0"
+alterparam b4=$value4
+alterparam b3=$value3
+alterparam b2=$value2
+alterparam b1=$value1
+alterparam b0=$value0
 alterparam cal=0
-reset
-op
-let trim_code = 16*(v(c4l) gt 0.6) + 8*(v(c3l) gt 0.6) + 4*(v(c2l) gt 0.6) + 2*(v(c1l) gt 0.6) + (v(c0l) gt 0.6)
-if v(offn) ne 0
-  let moved = trim_code + v(offn)
-  let bit4 = floor(moved/16)
-  let bit3 = floor((moved - 16*bit4)/8)
-  let bit2 = floor((moved - 16*bit4 - 8*bit3)/4)
-  let bit1 = floor((moved - 16*bit4 - 8*bit3 - 4*bit2)/2)
-  let bit0 = moved - 16*bit4 - 8*bit3 - 4*bit2 - 2*bit1
-  set value4 = "$&bit4"
-  set value3 = "$&bit3"
-  set value2 = "$&bit2"
-  set value1 = "$&bit1"
-  set value0 = "$&bit0"
-  alterparam b4=$value4
-  alterparam b3=$value3
-  alterparam b2=$value2
-  alterparam b1=$value1
-  alterparam b0=$value0
+let line4 = bit4*$vlogic
+let line3 = bit3*$vlogic
+let line2 = bit2*$vlogic
+let line1 = bit1*$vlogic
+let line0 = bit0*$vlogic
+set line4 = "$&line4"
+alter @vc4[dc] = $line4
+set line3 = "$&line3"
+alter @vc3[dc] = $line3
+set line2 = "$&line2"
+alter @vc2[dc] = $line2
+set line1 = "$&line1"
+alter @vc1[dc] = $line1
+set line0 = "$&line0"
+alter @vc0[dc] = $line0
+alter @vcal[dc] = 0
+
+* A deck that sets trim_in_next takes the code into its next analysis as it stands, and reports it
+* from that analysis's operating point (trim_report.inc). Any other deck goes on from a circuit parsed
+* again at that code, so that what it runs next starts from the state that it had before the decisions
+* used alter (the model's temperature deck lost its operating point at -25 C at tt without this reset).
+if $?trim_in_next
+  echo "trim search: code $trim_set set, to be reported from the next analysis"
+else
   reset
   op
-  let trim_code = 16*(v(c4l) gt 0.6) + 8*(v(c3l) gt 0.6) + 4*(v(c2l) gt 0.6) + 2*(v(c1l) gt 0.6) + (v(c0l) gt 0.6)
+  .include benches/trim_report.inc
 end
-let iq_vcco_ma = -1000*i(vvcco)
-print trim_code iq_vcco_ma
