@@ -497,10 +497,11 @@ Review of the drive-margin plan
 
 The path of commit 8bd7ce5 met every binding row on 10 pH of common ground, but a review of that
 commit found its large-signal margin thin at the hot, low-supply end and its CI run at 4024 s on 8
-cores. The plan for the rework was reviewed again by hand (DR16 to DR19). Figures marked CI are from
+cores. The findings on the plan for the rework are DR16 to DR19. Figures marked CI are from
 the ``signoff run`` of commit d10a2d9 made by ``.ci/run`` on a clean clone (exit 0 in 2397 s on 8
 cores, spec stage 1257 s, faults 1066 s), and for the CI time from those of commits 8f23556 (exit 0 in
-1319 s, spec stage 784 s, faults 451 s) and 19f6656 (exit 0 in 1529 s, the same work). The drawn core is simulated
+1319 s, spec stage 784 s, faults 451 s), 19f6656 (exit 0 in 1529 s, the same work) and 12f8e18
+(exit 0 in 1126 s, spec stage 678 s, faults 370 s). The drawn core is simulated
 from its extracted layout (capacitance only) and every other block from its schematic in every run
 below.
 
@@ -575,8 +576,8 @@ below.
        processes ran at once.
      - Degrades the CI time aim
      - See DR19.
-     - CI: 1319 s on 8 cores on commit 8f23556 and 1529 s on commit 19f6656, the same work (2397 s on
-       commit d10a2d9; open list).
+     - CI: exit 0 in 1126 s on 8 cores on commit 12f8e18, spec stage 678 s, faults 370 s (1319 s on
+       commit 8f23556, 1529 s on commit 19f6656, 2397 s on commit d10a2d9).
    * - DR16
      - A resistive base feed that settles 4.6 pF in 1 ns (about 217 Ohm) would take 3 to 4 dB of the
        13.4 dB of gain at slow_hot, where the base is 240 to 350 Ohm in parallel form.
@@ -632,34 +633,46 @@ below.
        2 minutes for three points. The trim search makes its five decisions by ``alter`` and parses the
        deck twice in place of six times (failure note 'The trim search without its resets').
        ``sparam`` takes Sparse with ``noopiter``, and the transients KLU (failure note 'KLU and the
-       operating point over temperature').
-     - ``make pcomp-dwell`` at slow_hot on commit 2503679, 2 against 10 ns steps: P1dB 7.106 and
+       operating point over temperature'). ``sparam`` keeps the trimmed code on the lines without a
+       second parse and reports it from the operating point of its band sweep (``keepopinfo``), ten
+       operating points and one parse in place of eleven and two; a trim search by one DC sweep of
+       the code was slower (failure note 'The trim search as one DC sweep'). ``calib`` solves at a
+       relative tolerance of 1e-3 in place of the project's 1e-4, and the model's stage sweeps start
+       with no dwell of hold, since each begins at its linear levels.
+     - ``signoff sim`` of ``sparam`` at its 36 points on commit 12f8e18 against the deck before it: every
+       printed figure the same, 6.9 against 7.3 CPU-minutes. ``signoff sim`` of ``calib`` at reltol 1e-3
+       against 1e-4: at tt with 20 samples and at the other three corners every figure the same but
+       ``startup_us`` (0.0996 against 0.0987 us at tt, at most 0.9 ns apart), 9.7 against 17.8
+       CPU-minutes at tt. Tried and rejected at 1e-3: ``pcomp`` at slow_hot (PAE 9.330 against
+       9.234%, Psat 10.249 against 10.229 dBm, 5% faster) and ``whole`` at tt (gain 18.066 against
+       18.383 dB); ``sparam`` and ``startup`` gave the same figures and no time gain that the runs
+       could show, and ``startup_zero`` moved its start-up by 0.5 ns for 0.1 CPU-minute.
+       The model bench with no hold at the four corners: ``model_p1db`` and the held figures within
+       0.002 of one dwell of hold, the sweep gains the same. Also tried for it: one driver and one
+       output level fewer, which moved ``model_p1db`` by up to 0.09 dB and ``pae_hot_held`` by up to
+       0.26 point (8.61 against 8.77% at slow_hot) for 15% of its time, rejected.
+       ``make pcomp-dwell`` at slow_hot on commit 2503679, 2 against 10 ns steps: P1dB 7.106 and
        7.147 dBm, PAE 9.234 and 9.327%, Psat 10.229 and 10.234 dBm, ``pcomp_gain_agreement`` -0.018 dB
-       in both. CI: exit 0 in 1319 s on commit 8f23556 (1529 s on 19f6656, the same work on a slower
-       machine, open list), spec stage 784 s, faults 451 s, every row's worst figure
-       as in the run of commit d10a2d9 to the fourth decimal apart from ``model_p1db`` (the path's
-       sweep at 2 ns, -0.16 to +0.14 dB against -0.17 to +0.13) and ``bias_startup_zero`` (0.1690 against
-       0.1696 us), and the CPU-minutes of every bench in the table below.
+       in both. CI: exit 0 in 1126 s on commit 12f8e18, spec stage 678 s, faults 370 s, every row's
+       worst figure as in the run of commit 19f6656 to the fourth decimal apart from ``bias_startup``
+       (0.1157 against 0.1154 us) and ``model_p1db``, ``op1db_cold_held`` and ``pae_hot_held`` (within
+       0.001), and the CPU-minutes of every bench in the table below. On commit 8f23556 CI took 1319 s
+       and on 19f6656 1529 s, the same work on a slower machine.
 
-CPU-minutes of each bench of the models configuration in the CI run of commit 8f23556, by corner,
+CPU-minutes of each bench of the models configuration in the CI run of commit 12f8e18, by corner,
 from the creation of each run's log to its last file (``scripts/bench_minutes.py`` on the run's
 folder). With one simulator a core the wall time of a run is its CPU time to within its post
 script's seconds. The tt column of ``calib`` holds its 20 mismatch samples. The run ended with exit 0
-in 1319 s, against 2397 s for commit d10a2d9, whose table held 130.7 CPU-minutes: ``sparam`` 18.7,
-``calib`` 36.3, ``model`` 39.9, ``whole`` 7.0 and ``startup`` 6.2. The spec stage took 784 s for
-86.5 CPU-minutes, 11 minutes when packed on 8 cores; the four model benches, at 6.6 to 7.1 minutes
-each, still start last. The faults stage (451 s) ran six faults on one core each, from the first
-file of each fault's folder to its last: ``core_bypass_1pf`` and ``core_bypass_1pf_loop`` 7.5 minutes
-each for their layout build and 36 ``sparam`` runs, ``sense_rs_wide`` 3.2, ``ptat_no_startup`` 0.9,
-``sar_swapped_decision`` 0.7 with its flow build, and ``ptat_share_long`` 0.5.
-
-The clean-clone CI run of commit 19f6656, which adds only a read-back of the code lines to the trim
-search, ended with exit 0 in 1529 s (spec stage 921 s for 100.3 CPU-minutes, faults 524 s) with the
-same table. Every bench took 10 to 30% longer, ``whole``, which has no trim search, 7.5 CPU-minutes
-against 5.8, so the machine ran slower, and the 25 minutes are met in one run and missed in the
-other. What sets the time is unchanged: the four model benches (8.0 to 8.7 minutes each there)
-start after ``sparam``, ``pcomp`` and ``calib``, and each bypass fault reruns 36 ``sparam`` points
-on one core.
+in 1126 s. The spec stage took 678 s for 72.3 CPU-minutes, against 784 s for 86.5 in the run of
+commit 8f23556, whose table held ``calib`` 20.5, ``model`` 27.5 and ``sparam`` 8.6; the four model
+benches (5.9 to 6.3 minutes each) still start last. The faults stage (370 s against 451 s) ran six
+faults on one core each, from the first file of each fault's folder to its last:
+``core_bypass_1pf`` and ``core_bypass_1pf_loop`` 6.2 and 6.1 minutes each for their layout build
+and 36 ``sparam`` runs, ``sense_rs_wide`` 1.9, ``ptat_no_startup`` 0.8, ``sar_swapped_decision`` 0.7
+with its flow build, and ``ptat_share_long`` 0.5. What sets the time is still the model benches at
+the end of the spec stage and the 36 ``sparam`` runs of each bypass fault on one core. The run of
+commit 19f6656 had taken 1529 s and that of 8f23556 1319 s for the same work, every bench 10 to 30%
+slower in the first, so a run's time moves by that much with the machine.
 
 .. list-table::
    :header-rows: 1
@@ -671,59 +684,59 @@ on one core.
      - fast_cold
      - All
    * - calib (tt with 20 samples)
-     - 17.9
-     - 0.8
-     - 0.8
-     - 1.0
-     - 20.5
+     - 10.1
+     - 0.4
+     - 0.4
+     - 0.5
+     - 11.3
    * - model
-     - 6.6
-     - 7.1
-     - 6.7
-     - 7.1
-     - 27.5
+     - 5.9
+     - 6.3
+     - 6.0
+     - 6.3
+     - 24.5
    * - sparam (nine bond and lead points a corner)
-     - 1.4
-     - 2.2
-     - 2.9
-     - 2.2
-     - 8.6
+     - 1.2
+     - 1.9
+     - 2.3
+     - 1.6
+     - 7.0
    * - pcomp
-     - 3.9
+     - 3.8
      - 4.0
      - 3.9
-     - 4.1
+     - 4.2
      - 15.9
    * - pcomp_crossing
      -
      -
-     - 3.9
+     - 3.6
      -
-     - 3.9
+     - 3.6
    * - whole
+     - 1.5
      - 1.4
      - 1.4
-     - 1.3
-     - 1.7
-     - 5.8
+     - 1.5
+     - 5.7
    * - startup
      - 0.7
+     - 0.6
      - 0.7
-     - 0.7
-     - 0.7
-     - 2.8
+     - 0.6
+     - 2.7
    * - startup_zero
      - 0.2
-     - 0.3
+     - 0.2
      - 0.2
      - 0.3
      - 1.0
    * - held
      - 0.1
+     - 0.2
      - 0.1
      - 0.1
-     - 0.1
-     - 0.5
+     - 0.6
    * - logic, flow
      - under 0.1
      -
@@ -735,7 +748,7 @@ on one core.
      -
      -
      -
-     - 86.5
+     - 72.3
 
 Crossings on the drive-margin design
 ------------------------------------

@@ -24,7 +24,7 @@ temperature at power-up.
 ```
 
 Unless a line says otherwise, every figure on this page comes from the `signoff run` of commit
-19f6656 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
+12f8e18 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
 bypass lead. Its source is given with it: "extracted" means the whole path with the output core
 `pa_core` simulated from its drawn and extracted layout (capacitance only) and every other block from
 its schematic, and "model" means the Python model of the transmit path, whose parameters come from
@@ -44,7 +44,7 @@ reset, for example after a large change of temperature, since the code is held w
 
 The die has one ground, the exposed paddle. The RF source and load return on the board, so every RF
 return, the supply decoupling and the bypass leads share the paddle's downbonds. Every figure on this
-page is taken with 10 pH there. The feedback holds the path's gain at 14.1 to 21.6 dB over the corners (CI run of commit 19f6656),
+page is taken with 10 pH there. The feedback holds the path's gain at 14.1 to 21.6 dB over the corners (CI run of commit 12f8e18),
 so the loop that this inductance closes around the path stays damped. At each corner's bond and lead
 of least K (0.2 nH, 100 pH), `make ground-sweep` on commit c4150b5 (extracted core) gives:
 
@@ -173,9 +173,9 @@ the model's output P1dB is judged.
 | Corner | Transistors' output P1dB (dBm) | Model output P1dB (dBm) | Difference (dB) | Output stage Psat, p | Driver stage Psat, p |
 |---|---|---|---|---|---|
 | tt | 8.85 | 8.73 | -0.12 | 11.41 dBm, 1.88 | 3.17 dBm, 1.07 |
-| slow_cold | 8.70 | 8.54 | -0.16 | 10.60 dBm, 2.12 | 0.40 dBm, 1.52 |
+| slow_cold | 8.70 | 8.54 | -0.16 | 10.59 dBm, 2.12 | 0.40 dBm, 1.52 |
 | slow_hot | 7.05 | 7.09 | +0.04 | 10.48 dBm, 1.60 | 0.18 dBm, 1.55 |
-| fast_cold | 9.02 | 9.15 | +0.14 | 11.20 dBm, 2.16 | 2.37 dBm, 1.08 |
+| fast_cold | 9.02 | 9.15 | +0.14 | 11.20 dBm, 2.17 | 2.38 dBm, 1.08 |
 
 The transistors' P1dB here is that of the model bench's short sweep about the 1 dB point, read against
 the small-signal gain, and lies within 0.06 dB of the full `pcomp` sweep at every corner. The Rapp laws
@@ -233,8 +233,8 @@ closely.
 |---|---|---|---|---|---|
 | Output P1dB at -40 C, code held (dBm) | 9.24 | 8.54 | 8.55 | 9.17 | at least 6 |
 | Output P1dB at 105 C, code held (dBm) | 8.15 | 7.06 | 7.06 | 8.45 | |
-| PAE at P1dB at -40 C, code held (%) | 15.68 | 13.92 | 13.95 | 14.86 | |
-| PAE at P1dB at 105 C, code held (%) | 10.74 | 8.76 | 8.77 | 10.91 | at least 8 |
+| PAE at P1dB at -40 C, code held (%) | 15.68 | 13.93 | 13.95 | 14.86 | |
+| PAE at P1dB at 105 C, code held (%) | 10.74 | 8.76 | 8.77 | 10.92 | at least 8 |
 | Gain range from -40 to 105 C, code held (dB) | 2.05 | 2.44 | 2.44 | 1.76 | at most 2 (stretch, tt) |
 | Largest gain change from 27 C, code held (dB) | 1.08 | 1.34 | 1.34 | 0.90 | |
 | Model output P1dB less the transistors' (dB) | -0.12 | -0.16 | +0.04 | +0.14 | within ±1 |
@@ -307,5 +307,4 @@ open cases, each with its full reason in the open list `signoff/pending`, are th
 |---|---|
 | Frequency of the highest gain and its excess (rows of the project's own) | the flat response peaks at 17.9 to 20.0 GHz and up to 6.04 dB above the band (slow_cold, 0.5 nH) |
 | Gain drift as a range (stretch row) | 2.05 dB at tt against 2 dB, with the largest change from 27 C at 1.08 dB |
-| CI wall time | 1529 s on 8 cores in the run of commit 19f6656 (spec stage 921 s, faults 524 s), and 1319 s for the same work on commit 8f23556, against the 25 minutes aimed at |
 | Planted fault `core_bypass_1pf` | a listed miss, since with a 1 pF bypass K stays at 1.514 over the 36 points. The same slip, aimed at the nodal loop at the output-stage base (`core_bypass_1pf_loop`), is caught |
