@@ -22,10 +22,11 @@ tables:
 	cd $(TABLES) && ngspice -b ../../benches/tables/hv_mos_gmid.sp > hv_mos_gmid.log 2>&1
 	PYTHONPATH=python $(PYTHON) -m alpine_beacon.tables $(TABLES) doc/tables.png
 
-# the drawn output core
+# the drawn output core, and the inductance estimate of its wiring (both generated, in build/gds)
 layout:
 	mkdir -p build/gds
 	$(PYTHON) layout/pa_core.py build/gds/pa_core.gds
+	$(PYTHON) scripts/core_wiring.py build/gds/pa_core_strips.json build/gds/pa_core_wiring.inc
 
 # picture of the drawn core
 layout-plot: layout

@@ -47,6 +47,9 @@ CCMP CMPL 0 5f
 VOFF OFFN 0 {trim_offset}
 ROFF OFFN 0 1k
 
-* bypass leads
+* bypass leads. lcbt is the common-base track inside pa_core, from its 16 bases to R1 and C1, which
+* the extraction (capacitance only) lacks: in series with C1 and the lead, so it is added to the lead.
+* sparam takes it from the layout's estimate (build/gds/pa_core_wiring.inc); the other benches leave it 0.
+.param lcbt=0
 LBD BYPD PADDLE {lbyp}
-LBO BYPO PADDLE {lbyp}
+LBO BYPO PADDLE {lbyp + lcbt}

@@ -1,5 +1,7 @@
 * sparam: two-port of the transmit path at the trimmed bias
 .include benches/rf_fixture.inc
+* the common-base track's inductance, estimated from the drawn core by make layout
+.include build/gds/pa_core_wiring.inc
 
 * Every operating point of this deck starts with gmin stepping: the plain Newton start fails on a NaN
 * from the HBTs' thermal limiting. noopiter skips that start. With Sparse and noopiter the deck ran
@@ -81,7 +83,10 @@ ac dec 160 0.1G 60G
 wrdata z_b2.txt v(xdut.b2) l.xdut.xmint.xl1.l1#branch
 alter @ib2[acmag] = 0
 
-* impedance into each bypass pin, its lead opened by a 1 H value
+* impedance into each bypass pin, its lead opened by a 1 H value; the output stage's window adds the
+* common-base track to the lead, since the pin's probe sits outside both
+let output_lead_h = @lbo[inductance]
+print output_lead_h > output_lead.txt
 alter lbd = 1
 alter lbo = 1
 sp dec 40 $start40 60.1G 0

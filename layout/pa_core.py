@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Draws pa_core, the output cascode with its replica and self-bias, as a GDS: pa_core.py OUT.gds"""
+import json
 import os
 import sys
 
@@ -38,6 +39,12 @@ CAP_ROWS = 3
 RISER = (-3.8, -1.4)  # emitter island
 RISER_WIDTH = 6.0     # TopMetal2 from the island to the bypass capacitor
 CBB_METAL = "m5"
+
+# Heights in um of each routing metal's bottom over the top of the metal that returns its RF current,
+# from the kit's typical interconnect stack (libs.tech/parasitics/itf/sg13g2_typ.itf): TopMetal2 over
+# the Metal5 plane (ox5 1.34 less Metal5's 0.49, and oxTopMetal1 4.8), and Metal4 and Metal5 over the
+# Metal1 of the substrate ties, which carry the common-base track's return (ox1 to ox4 less Metal1).
+RETURN_HEIGHT = {"tm2": 5.65, "m5": 3.59, "m4": 2.56}
 
 
 def snap(value):
@@ -265,6 +272,18 @@ def build(path):
     core = library.new_cell("pa_core")
     d = Drawing(core)
 
+    # every strip that carries RF current, as drawn, for the wiring's inductance estimate
+    strips = []
+
+    def record(role, unit, metal, x0, y0, x1, y1, along):
+        """A strip from its drawn box: along is "x" or "y", the direction of its current."""
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        width, length = (y1 - y0, x1 - x0) if along == "x" else (x1 - x0, y1 - y0)
+        strips.append({"role": role, "unit": unit, "metal": metal, "box": [x0, y0, x1, y1], "along": along,
+                       "width_um": round(width, 3), "length_um": round(length, 3),
+                       "return_height_um": RETURN_HEIGHT[metal]})
+
     # 16 + 2 units in two mirrored rows of 11 columns
     for column in range(COLUMNS):
         kind = "dummy" if column in (0, COLUMNS - 1) else "replica" if column == REPLICA_COLUMN else "output"
@@ -284,12 +303,23 @@ def build(path):
         y0, y1 = g[net]
         for sign in (1, -1):
             d.box(metal, x, sign * y0, ends[net], sign * y1)
+            if net in ("in", "cbb"):
+                role = "input bus" if net == "in" else "common-base track"
+                for column in range(1, COLUMNS - 1):
+                    if column != REPLICA_COLUMN:
+                        # each output unit's share runs from the joint at the left to its own column
+                        record(role, f"output {column} {'upper' if sign > 0 else 'lower'}", metal,
+                               x, sign * y0, column * PITCH, sign * y1, "x")
         d.box(metal, x, -y1, x + (2.0 if metal == "tm2" else 1.5), y1)
 
     # Output bus on TopMetal2, one stack a column for both rows. The lower metals of the stack are
     # kept short for less capacitance, and the top vias keep their count of 4 and 2 for the 2 mA.
     out_end = right + 1.0
     d.box("tm2", PITCH - 3.0, g["out"][0], out_end, g["out"][1])
+    for column in range(1, COLUMNS - 1):
+        if column != REPLICA_COLUMN:
+            # each output column's share runs from its stack to the OUT end of the bus
+            record("output bus", f"output {column}", "tm2", column * PITCH, g["out"][0], out_end, g["out"][1], "x")
     for column in range(1, COLUMNS - 1):
         if column != REPLICA_COLUMN:
             x = column * PITCH
@@ -317,6 +347,11 @@ def build(path):
             x1 = x0 + RISER_WIDTH
             d.box("tm2", column * PITCH + RISER[0], sign * g["island"][0], column * PITCH + RISER[1], sign * field)
             d.box("tm2", x0, sign * (field - PLATE_GAP), x1, sign * (y0 + cl + 0.04))
+            unit = f"{'replica' if column == REPLICA_COLUMN else 'output'} {column} {'upper' if sign > 0 else 'lower'}"
+            record("emitter stub", unit, "tm2", column * PITCH + RISER[0], sign * g["island"][0],
+                   column * PITCH + RISER[1], sign * (field - PLATE_GAP), "y")
+            # the riser's current leaves it along the capacitor's top plate, taken at the plate's centre
+            record("emitter riser", unit, "tm2", x0, sign * (field - PLATE_GAP), x1, sign * (y0 + cl / 2), "y")
             plate = (max(x0, centre - cw / 2), min(x1, centre + cw / 2))
             d.array("tv2", plate[0], sign * y0, plate[1], sign * (y0 + cl), 0.9, 1.06, 0.5)
 
@@ -371,12 +406,15 @@ def build(path):
     route = (b.x(x_r1 + r1_w) + 2.3, b.x(x_r1 + r1_w) + 3.1)
     d.box("m4", route[0], b.y(r1_upper[1]), route[1], -g["cbb"][0])
     d.box("m4", route[0], -g["cbb"][1], cbb_x + 1.5, -g["cbb"][0])
+    record("common-base track to R1", "all", "m4", route[0], b.y(r1_upper[1]), route[1], -g["cbb"][0], "y")
+    record("common-base track to R1", "all", "m4", route[0], -g["cbb"][1], cbb_x + 1.5, -g["cbb"][0], "x")
     d.stack("m4", CBB_METAL, cbb_x, -g["cbb"][1], cbb_x + 1.5, -g["cbb"][0])
 
     # input feed from the left edge
     bias_left = left - 2.5
     in_feed = (-13.0, -11.0)
     d.box("tm2", bias_left, in_feed[0], joints["in"][0] + 2.0, in_feed[1])
+    record("input feed", "all", "tm2", bias_left, in_feed[0], joints["in"][0] + 2.0, in_feed[1], "x")
 
     # ports and probed nets
     d.label("tm2", "IN", bias_left + 1.0, sum(in_feed) / 2)
@@ -394,6 +432,9 @@ def build(path):
     d.label("m2", "E1", unit - 2.6, g["qe"] + 3.0)
 
     library.write_gds(path)
+    # written beside the layout, and never committed
+    with open(os.path.splitext(path)[0] + "_strips.json", "w") as handle:
+        json.dump({"cell": "pa_core", "unit": "um", "pitch_um": PITCH, "strips": strips}, handle, indent=1)
     return core
 
 

@@ -1,5 +1,6 @@
 """Figures of the sparam bench from the files its deck wrote."""
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -54,9 +55,18 @@ print(f"nyquist_margin_ghz = {margin_hz / 1e9:.4f}")
 for part, values in (("re", z_core.real), ("im", z_core.imag)):
     print(f"core_input_{part}_ohm = {np.interp(np.log(24.125e9), np.log(freq), values):.4f}")
 
-for port in ("driver", "output"):
+# The output stage's bypass pin sees its lead in series with the common-base track inside the core,
+# which the deck adds to the lead (lcbt) and writes with it; the driver's pin sees its lead alone.
+found = re.findall(r"^output_lead_h\s*=\s*(\S+)\s*$", (folder / "output_lead.txt").read_text(), re.M)
+if len(found) != 1:
+    raise SystemExit("sparam: output_lead.txt holds no single output_lead_h")
+output_lead = float(found[0])
+if not lbyp <= output_lead < lbyp + 1e-9:
+    raise SystemExit(f"sparam: the output lead of {output_lead:.4g} H is not the bypass lead of {lbyp:.4g} H and a track")
+print(f"output_track_ph = {1e12 * (output_lead - lbyp):.2f}")
+for port, lead in (("driver", lbyp), ("output", output_lead)):
     freq, z = measure.parse_wrdata(folder / f"z_byp_{port}.txt", ["z"], complex_values=True)
-    print(f"rez_{port}_ohm = {measure.bypass_resistance_window(freq, z['z'], lbyp):.4f}")
+    print(f"rez_{port}_ohm = {measure.bypass_resistance_window(freq, z['z'], lead):.4f}")
 
 freq, z = measure.parse_wrdata(folder / "z_follower.txt", ["z"], complex_values=True)
 follower_re, follower_hz = measure.least_resistance(freq, z["z"])
