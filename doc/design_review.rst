@@ -62,8 +62,9 @@ First review
        circuit resonated with the lead near 17 GHz and the output went negative near 55 GHz (K down
        to -8 at tt). C1 is 0.15 pF and R1 is 60 Ohm in the output stage, and 0.6 pF with 30 Ohm in
        the driver, with a damping resistor across the interstage feed (100 Ohm then, 260 Ohm in the refitted match). With the refitted
-       matches and the extracted core, a 1 pF C1 no longer breaks any row, so the planted fault
-       ``core_bypass_1pf`` is a listed miss on the open list.
+       matches and the extracted core, a 1 pF C1 left K at 1.514, so the planted fault
+       ``core_bypass_1pf`` was a listed miss, until the common-base track's inductance entered
+       ``sparam`` (DR14 in the review of the wiring plan): K 1.236 with it, caught.
      - ``sparam`` at every corner, bond and lead: ``rez_output_ohm`` at least 56.4, ``rez_driver_ohm``
        at least 20.7, ``k_min`` at least 2.45, gain 23.4 to 39.0 dB. ``vcb_peak`` in ``pcomp`` at most
        1.82 V (fast_cold).
@@ -672,7 +673,9 @@ and 36 ``sparam`` runs, ``sense_rs_wide`` 1.9, ``ptat_no_startup`` 0.8, ``sar_sw
 with its flow build, and ``ptat_share_long`` 0.5. What sets the time is still the model benches at
 the end of the spec stage and the 36 ``sparam`` runs of each bypass fault on one core. The run of
 commit 19f6656 had taken 1529 s and that of 8f23556 1319 s for the same work, every bench 10 to 30%
-slower in the first, so a run's time moves by that much with the machine.
+slower in the first, so a run's time moves by that much with the machine. The run of commit 9514356,
+which adds the common-base track to ``sparam``, ended with exit 0 in 1022 s (spec stage 633 s for
+67.9 CPU-minutes, faults 327 s).
 
 .. list-table::
    :header-rows: 1
@@ -792,3 +795,53 @@ on this design. The make target ends in error because the project's gain-peak ro
 The ``startup`` bench of that run took steps of at most 0.25 us, and at slow_cold it later stalled in
 the solver (failure note 'Solver stall in the slow start-up bench'), so it now steps by 0.1 us. The
 crossing with fast passives and slow HBTs is also run in CI, by ``pcomp_crossing`` (row H1).
+
+Review of the wiring plan
+-------------------------
+
+The extraction of the drawn core keeps capacitance only, so no bench saw the inductance of its
+wiring. Findings DR14 and DR15 are on the plan for it. Figures marked CI are from the ``signoff run``
+of commit 9514356 made by ``.ci/run`` on a clean clone (exit 0 in 1022 s on 8 cores), against that of
+commit 12f8e18 without the track. The core is simulated from its extracted layout and every other
+block from its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - DR14
+     - About 24 pH of track between the 16 common-base bases and R1 is in series with C1 and its
+       swept lead. It lowers the frequency where the bypassed base turns inductive, which raises the
+       bound on R1, and ``base_re_output`` did not see it.
+     - Degrades margin, can block ``base_re_output``
+     - ``layout/pa_core.py`` records every strip that carries RF current, and ``scripts/core_wiring.py``
+       gives the common-base track as the tracks of both rows tapped by their eight bases, in
+       parallel, plus the Metal4 route to R1, each over the Metal1 of the substrate ties as its return
+       (an assumption: that return is not drawn as a plane). It reads 48.2 pH, twice the plan's figure.
+       ``sparam`` adds it to the output stage's bypass lead, and the bypass window of
+       ``base_re_output`` adds it to the lead, since the pin's probe sits outside both. The power
+       sweeps and the model leave it out.
+     - CI: ``base_re_output`` at least 43.78 Ohm (45.43 without the track), K at least 2.20 (2.28),
+       S11 at most -8.02 dB (-8.11), gain 14.26 to 21.93 dB (14.14 to 21.64), the loop row at least
+       22.95 Ohm (23.00), all at fast_cold but the gain. With C1 at 1 pF (``core_bypass_1pf``) the
+       drawn route to R1 grows and the track reads 85.6 pH: K 1.236 and the loop -571.6 Ohm at
+       fast_cold, 0.2 nH, 100 pH, so ``rollett_k`` now catches that fault.
+   * - DR15
+     - The riser estimate left out the risers beside it: in-phase neighbours over a plane about 7 um
+       down add 0.04 to 0.11 pH/um each.
+     - Degrades margin
+     - Each strip is a loop over its return (Hammerstad's air microstrip) with the thin-wire mutual
+       term of each parallel strip of the same role in the same half over the length that they share
+       (``python/alpine_beacon/wiring.py``). TopMetal2 is taken 5.65 um over the Metal5 plane, from
+       the kit's interconnect stack. The emitters read 12.5 to 14.0 pH for the near row of bypass
+       capacitors, 32.3 to 33.4 pH for the middle and 47.9 to 50.2 pH for the far row, stub included.
+     - ``tests/test_inductance.py`` checks the formula on one microstrip and two strips, and
+       ``tests/test_wiring.py`` the mutual and tapped-track sums and the strips that the layout records.
+       The bench of the core with every estimated inductance, which would show what the unequal
+       emitters cost, is not built, and the core is not yet redrawn with equal wiring.
+

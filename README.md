@@ -18,9 +18,9 @@ cascode draws the current that the system's reference current sets (16.0 mA). Th
 
 ## Results
 
-The table is `build/signoff/alpine_beacon/spec/table.md` of the `signoff run` of commit 12f8e18 made
-by `.ci/run` on a clean clone on 8 cores, which ended with exit 0 in 1126 s, inside the 25 minutes
-aimed at, its spec stage of the models configuration taking 678 s and its faults stage 370 s. Every row is judged with the die's ground on the board through 10 pH
+The table is `build/signoff/alpine_beacon/spec/table.md` of the `signoff run` of commit 9514356 made
+by `.ci/run` on a clean clone on 8 cores, which ended with exit 0 in 1022 s, inside the 25 minutes
+aimed at, its spec stage of the models configuration taking 633 s and its faults stage 327 s. Every row is judged with the die's ground on the board through 10 pH
 (section Ground). The output core `pa_core` is simulated there from its drawn and extracted layout
 (capacitance only), and every other block from its schematic, which signoff's status column calls "on
 the schematic". The model rows come from the model bench, whose block runs use the same netlists.
@@ -28,17 +28,18 @@ Every binding row of the specification is met at every corner, with P1dB at leas
 least 9.23% (slow_hot), and 7.26 dBm and 9.57% at the crossing of slow HBTs with fast passives.
 `pa_core` ends in SIGNOFF PASS and `alpine_beacon` in SIGNOFF OPEN: the project's rows on the frequency
 and excess of the gain peak stand on the open list `signoff/pending`, with the
-stretch row on gain drift (2.05 dB of range against 2) and the planted fault `core_bypass_1pf`, whose
-K stays just above 1.5.
+stretch row on gain drift (2.05 dB of range against 2). Every planted fault is caught. The
+small-signal rows see the common-base track inside the drawn core (48.2 pH, estimated by `make
+layout` from the drawn strips, section Tools and running it) in series with the output stage's bypass lead.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Small-signal gain S21 at 24.125 GHz | at least 12 | 14.139 | dB | slow_hot lbond=0.5n lbyp=0 | 14.139 | 21.637 | met on the schematic |
-| Worst S11 over 24.0 to 24.25 GHz | at most -8 | -8.1107 | dB | fast_cold lbond=0.5n lbyp=100p | -23.245 | -8.1107 | met on the schematic |
-| Least Rollett K from 0.1 to 60 GHz | at least 1.5 | 2.2781 |  | fast_cold lbond=0.2n lbyp=100p | 2.2781 | 4.4867 | met on the schematic |
-| Greatest \|Delta\| from 0.1 to 60 GHz | at most 1 | 0.9215 |  | slow_hot lbond=0.5n lbyp=50p | 0.4305 | 0.9215 | met on the schematic |
+| Small-signal gain S21 at 24.125 GHz | at least 12 | 14.26 | dB | slow_hot lbond=0.5n lbyp=0 | 14.26 | 21.929 | met on the schematic |
+| Worst S11 over 24.0 to 24.25 GHz | at most -8 | -8.0202 | dB | fast_cold lbond=0.5n lbyp=100p | -23.826 | -8.0202 | met on the schematic |
+| Least Rollett K from 0.1 to 60 GHz | at least 1.5 | 2.2017 |  | fast_cold lbond=0.2n lbyp=100p | 2.2017 | 4.3749 | met on the schematic |
+| Greatest \|Delta\| from 0.1 to 60 GHz | at most 1 | 0.9214 |  | slow_hot lbond=0.5n lbyp=0 | 0.4313 | 0.9214 | met on the schematic |
 | Least real part of the impedance into the driver cascode base, through its R1, where its bypass is inductive, 0.1 to 60 GHz | at least 0 | 10.419 | Ohm | fast_cold lbond=0.35n lbyp=0 | 10.419 | 15.936 | met on the schematic |
-| Least real part of the impedance into the output cascode base, through R1, where its bypass is inductive, 0.1 to 60 GHz | at least 0 | 45.43 | Ohm | fast_cold lbond=0.2n lbyp=0 | 45.43 | 51.011 | met on the schematic |
+| Least real part of the impedance into the output cascode base, through R1, where its bypass is inductive, 0.1 to 60 GHz | at least 0 | 43.777 | Ohm | fast_cold lbond=0.5n lbyp=100p | 43.777 | 51.011 | met on the schematic |
 | Output 1 dB compression point into 50 Ohm | at least 6 | 7.1062 | dBm | slow_hot lbond=0.35n lbyp=50p | 7.1062 | 9.0354 | met on the schematic |
 | Highest peak collector-base voltage of any HBT at the P1dB drive | at most 4 | 1.7339 | V | fast_cold lbond=0.35n lbyp=50p | 1.2416 | 1.7339 | met on the schematic |
 | Power-added efficiency at P1dB, DC power from every 2.5 V and 1.2 V supply | at least 8 | 9.2341 | % | slow_hot lbond=0.35n lbyp=50p | 9.2341 | 13.907 | met on the schematic |
@@ -64,10 +65,10 @@ K stays just above 1.5.
 | Power-added efficiency at P1dB, every supply, slow HBTs and MOS with fast resistors and capacitors, 2.375 V, 105 C | at least 8 | 9.5746 | % | slow_hot lbond=0.35n lbyp=50p | 9.5746 | 9.5746 | met on the schematic |
 | Start-up of the reference and bias with supplies rising in 1 ms: end of the ramp to output-stage current within 5% of its settled value | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic |
 | Start-up of the reference and bias from an all-zero state with static supplies: t = 0 to output-stage current within 5% of its settled value | at most 2 | 0.169 | us | slow_cold | 0.1025 | 0.169 | met on the schematic |
-| Least loop resistance at a resonance of the output-stage base, output stage against the interstage match with the driver behind it, 0.1 to 60 GHz | at least 0 | 23.003 | Ohm | fast_cold lbond=0.5n lbyp=100p | 23.003 | 40.435 | met on the schematic |
-| Least real part of the impedance into the bias follower's base node, 0.1 to 60 GHz | at least 0 | 0.5068 | Ohm | slow_hot lbond=0.5n lbyp=100p | 0.5068 | 0.6732 | met on the schematic |
-| Frequency of the highest small-signal gain S21 from 0.1 to 60 GHz | at least 22, at most 26.5 | 17.881 | GHz | slow_cold lbond=0.5n lbyp=0 | 17.881 | 20.03 | missed on the schematic |
-| Highest small-signal gain S21 from 0.1 to 60 GHz less S21 at 24.125 GHz | at most 2 | 6.0384 | dB | slow_cold lbond=0.5n lbyp=100p | 0.9068 | 6.0384 | missed on the schematic |
+| Least loop resistance at a resonance of the output-stage base, output stage against the interstage match with the driver behind it, 0.1 to 60 GHz | at least 0 | 22.953 | Ohm | fast_cold lbond=0.5n lbyp=100p | 22.953 | 40.297 | met on the schematic |
+| Least real part of the impedance into the bias follower's base node, 0.1 to 60 GHz | at least 0 | 0.507 | Ohm | slow_hot lbond=0.5n lbyp=50p | 0.507 | 0.6771 | met on the schematic |
+| Frequency of the highest small-signal gain S21 from 0.1 to 60 GHz | at least 22, at most 26.5 | 17.924 | GHz | slow_cold lbond=0.5n lbyp=0 | 17.924 | 20.183 | missed on the schematic |
+| Highest small-signal gain S21 from 0.1 to 60 GHz less S21 at 24.125 GHz | at most 2 | 6.1505 | dB | slow_cold lbond=0.5n lbyp=100p | 0.7855 | 6.1505 | missed on the schematic |
 | Model output P1dB at -40 C at the corner's process and supply, with the trim code of a calibration at 27 C held | at least 6 | 8.5408 | dBm | slow_cold | 8.5408 | 9.2441 | met on the schematic |
 | Model PAE at P1dB at 105 C at the corner's process and supply, with the trim code of a calibration at 27 C held, DC power from both 2.5 V supplies | at least 8 | 8.7643 | % | slow_cold | 8.7643 | 10.915 | met on the schematic |
 | Rise of the output-stage quiescent current from -40 to 105 C at the corner's process and supply, with the trim code of a calibration at 27 C held | at least 7, at most 20 | 10.616 | % | slow_cold | 10.616 | 14.691 | met on the schematic |
@@ -113,8 +114,8 @@ replica and the output stage that it stands for.
 
 The part is stable on a real board ground. Every bench places the die's VSS on the board through one
 inductance `lgnd`, common to the RF returns, the supplies and the bypass leads, 10 pH by default, and
-every row is judged there. The gain is set by feedback in both stages (14.1 to 21.6 dB over the corners
-in the CI run of commit 12f8e18), so the loop that the ground closes around the path stays damped.
+every row is judged there. The gain is set by feedback in both stages (14.3 to 21.9 dB over the corners
+in the CI run of commit 9514356), so the loop that the ground closes around the path stays damped.
 `make ground-sweep` on commit c4150b5 records K at 0, 5, 10 and 15 pH at each corner's bond and lead
 of least K. At 15 pH the least K is 1.26 at fast_cold and the nodal loop at the output-stage base turns
 negative there, while at 10 pH K is at least 2.28, so the package must keep the common ground
@@ -163,7 +164,14 @@ alone: DRC, LVS, extraction and the replica-to-output ratio of its `core` bench 
 netlist. `signoff/alpine_beacon.toml` (kind models) holds every row of the whole circuit. In it
 `pa_core` is simulated from its extracted layout (capacitance only) and every other block from its
 schematic. The build draws the core with `layout/pa_core.py` (gdstk) into `build/gds/pa_core.gds`, and
-no GDS is committed. `make test` runs signoff with one job a core, and the model bench runs one deck
+no GDS is committed. The script also records every strip of the core that carries RF current (emitter
+stubs and risers, input and output buses, the common-base track and its route to R1) in
+`build/gds/pa_core_strips.json`, and `scripts/core_wiring.py` turns them into loop inductances over
+their return metal (`python/alpine_beacon/wiring.py` with `inductance.py`, closed form): emitters
+12.5 to 50.2 pH by bypass-capacitor row with their in-phase neighbours, output bus 23.2 pH, input bus
+14.1 pH, and the common-base track 48.2 pH, written to `build/gds/pa_core_wiring.inc` for `sparam`,
+which adds the track to the output stage's bypass lead. A bench of the core with all these inductances
+is not built yet. `make test` runs signoff with one job a core, and the model bench runs one deck
 at a time, so no more simulators run at once than there are cores. The `pcomp_crossing` bench runs
 `pcomp` from slow_hot's header with the resistor and capacitor libraries moved to their fast corner,
 for the project's rows `op1db_crossing` and `pae_crossing` at that crossing of the ranges. The
@@ -173,7 +181,8 @@ Newton start that fails on every operating point of these decks (failure note 'K
 point over temperature'). `sparam` solves one operating point for each sweep, with probe ports of
 1 GOhm in its `sp` runs, and reports its trimmed code from the first of them. `calib` solves at a
 relative tolerance of 1e-3, twice as fast as at the project's 1e-4 with the same figures (start-up
-within 0.9 ns); the RF benches keep 1e-4. CI's run of commit 12f8e18 took 1126 s, against 1319 and
+within 0.9 ns); the RF benches keep 1e-4. CI's runs of commits 12f8e18 and 9514356 took 1126 and
+1022 s, against 1319 and
 1529 s for the runs of commits 8f23556 and 19f6656 and 2397 s for d10a2d9.
 The `model` bench of the models configuration builds the Python model of the transmit path
 (`python/alpine_beacon/model.py`: stage two-ports through scikit-rf, Rapp compression fitted to each
@@ -186,7 +195,7 @@ come from the stage two-ports at those temperatures and the corner's own laws an
 `make held-check` sets them beside transistor sweeps at the held code. The gain drift is the range of
 the model gain from -40 to 105 C with the code held (`gain_drift_db`), and the largest change from
 the gain at 27 C is printed beside it (`gain_change_from_27c_db`): 2.05 and 1.08 dB at tt in the
-CI run of commit 12f8e18, so the stretch row on the range is missed. The bench runs its decks one at a
+CI run of commit 9514356, so the stretch row on the range is missed. The bench runs its decks one at a
 time, since they share the cores with the rest of the run, and `MODEL_JOBS` allows more at once.
 The build also takes the SAR controller through the stock OpenROAD flow (`make flow`, about a
 minute with two threads: 55 s in the clean-clone CI run of commit f025399) into `build/flow/`. The `flow` bench times the routed block one Liberty corner at a

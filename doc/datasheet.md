@@ -24,7 +24,7 @@ temperature at power-up.
 ```
 
 Unless a line says otherwise, every figure on this page comes from the `signoff run` of commit
-12f8e18 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
+9514356 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
 bypass lead. Its source is given with it: "extracted" means the whole path with the output core
 `pa_core` simulated from its drawn and extracted layout (capacitance only) and every other block from
 its schematic, and "model" means the Python model of the transmit path, whose parameters come from
@@ -44,9 +44,10 @@ reset, for example after a large change of temperature, since the code is held w
 
 The die has one ground, the exposed paddle. The RF source and load return on the board, so every RF
 return, the supply decoupling and the bypass leads share the paddle's downbonds. Every figure on this
-page is taken with 10 pH there. The feedback holds the path's gain at 14.1 to 21.6 dB over the corners (CI run of commit 12f8e18),
+page is taken with 10 pH there. The feedback holds the path's gain at 14.3 to 21.9 dB over the corners (CI run of commit 9514356),
 so the loop that this inductance closes around the path stays damped. At each corner's bond and lead
-of least K (0.2 nH, 100 pH), `make ground-sweep` on commit c4150b5 (extracted core) gives:
+of least K (0.2 nH, 100 pH), `make ground-sweep` on commit c4150b5 (extracted core, before the common-base
+track's inductance below was added to the two-port; not rerun since) gives:
 
 | Common ground inductance (pH) | 0 | 5 | 10 | 15 |
 |---|---|---|---|---|
@@ -100,15 +101,15 @@ and fast_cold (ff, 2.625 V, -40 C). Small-signal rows give the range over the ni
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Small-signal gain at 24.125 GHz (dB) | 17.8 to 18.7 | 16.7 to 17.5 | 14.1 to 15.0 | 20.4 to 21.6 | at least 12 | extracted |
-| Frequency of the highest gain (GHz) | 18.8 to 20.0 | 17.9 to 18.7 | 18.4 to 19.8 | 18.9 to 19.7 | 22 to 26.5 (missed) | extracted |
-| Highest gain less the gain at 24.125 GHz (dB) | 4.18 | 6.04 | 4.61 | 3.03 | at most 2 (missed) | extracted |
-| Worst S11, 24.0 to 24.25 GHz (dB) | -10.8 | -13.1 | -12.6 | -8.11 | at most -8 | extracted |
-| Least Rollett K, 0.1 to 60 GHz | 3.10 | 2.93 | 4.22 | 2.28 | above 1.5 | extracted |
-| Greatest \|Delta\| | 0.907 | 0.917 | 0.922 | 0.885 | below 1 | extracted |
-| Least loop resistance at the output-stage base (Ohm) | 29.1 | 28.5 | 38.5 | 23.0 | above 0 | extracted |
+| Small-signal gain at 24.125 GHz (dB) | 17.9 to 18.9 | 16.8 to 17.6 | 14.3 to 15.1 | 20.6 to 21.9 | at least 12 | extracted |
+| Frequency of the highest gain (GHz) | 18.8 to 20.2 | 17.9 to 18.8 | 18.4 to 19.8 | 19.0 to 20.2 | 22 to 26.5 (missed) | extracted |
+| Highest gain less the gain at 24.125 GHz (dB) | 4.23 | 6.15 | 4.70 | 3.00 | at most 2 (missed) | extracted |
+| Worst S11, 24.0 to 24.25 GHz (dB) | -10.8 | -13.0 | -12.6 | -8.02 | at most -8 | extracted |
+| Least Rollett K, 0.1 to 60 GHz | 2.99 | 2.82 | 4.09 | 2.20 | above 1.5 | extracted |
+| Greatest \|Delta\| | 0.906 | 0.917 | 0.921 | 0.884 | below 1 | extracted |
+| Least loop resistance at the output-stage base (Ohm) | 29.0 | 28.2 | 38.3 | 23.0 | above 0 | extracted |
 | Least real part into the bias follower's base (Ohm) | 0.54 | 0.53 | 0.51 | 0.57 | above 0 | extracted |
-| Output-stage input resistance at 24.125 GHz (Ohm) | 15.0 to 18.8 | 17.5 to 19.2 | 17.6 to 19.2 | 9.5 to 17.9 | | extracted |
+| Output-stage input resistance at 24.125 GHz (Ohm) | 14.9 to 18.7 | 17.3 to 19.0 | 17.3 to 19.0 | 9.4 to 17.9 | | extracted |
 | Output P1dB (dBm) | 8.88 | 8.74 | 7.11 | 9.04 | at least 6 | extracted |
 | Input P1dB (dBm) | -8.6 | -7.5 | -6.7 | -11.3 | | extracted |
 | PAE at P1dB (%) | 13.6 | 13.9 | 9.23 | 13.7 | at least 8 | extracted |
@@ -117,6 +118,13 @@ and fast_cold (ff, 2.625 V, -40 C). Small-signal rows give the range over the ni
 | Driver's own 1 dB point above the cascade's (dB) | 3.43 | 4.47 | 5.01 | 1.99 | | extracted |
 | Gain at -20 dBm in, after calibration (dB) | 18.4 | 17.2 | 14.7 | 21.2 | at least 12 | extracted |
 | Start-up, supply at 90% to bias within 5% (us) | 0.10 | 0.12 | 0.11 | 0.09 | at most 2 | extracted |
+
+The small-signal rows see the common-base track inside `pa_core`, from its 16 bases to R1, which the
+extraction (capacitance only) leaves out: `make layout` estimates it at 48.2 pH from the drawn strips
+over their return metal (`scripts/core_wiring.py`, closed form), and `sparam` adds it to the output
+stage's bypass lead. Against the run without it (CI run of commit 12f8e18) the least K fell from 2.28
+to 2.20 and the worst S11 rose from -8.11 to -8.02 dB, both at fast_cold. The power sweeps and the
+model do not add it yet.
 
 Saturated output power at tt is 12.05 dBm (stretch row, at least 10), and the supply power after
 calibration with no RF input is 54.3 mW at tt (at most 80). The frequency of the highest gain, its
@@ -305,6 +313,5 @@ open cases, each with its full reason in the open list `signoff/pending`, are th
 
 | Item | State |
 |---|---|
-| Frequency of the highest gain and its excess (rows of the project's own) | the flat response peaks at 17.9 to 20.0 GHz and up to 6.04 dB above the band (slow_cold, 0.5 nH) |
+| Frequency of the highest gain and its excess (rows of the project's own) | the flat response peaks at 17.9 to 20.2 GHz and up to 6.15 dB above the band (slow_cold, 0.5 nH) |
 | Gain drift as a range (stretch row) | 2.05 dB at tt against 2 dB, with the largest change from 27 C at 1.08 dB |
-| Planted fault `core_bypass_1pf` | a listed miss, since with a 1 pF bypass K stays at 1.514 over the 36 points. The same slip, aimed at the nodal loop at the output-stage base (`core_bypass_1pf_loop`), is caught |
