@@ -29,8 +29,8 @@ IB2 0 xdut.b2 dc 0 ac 0
 
 .control
 * The trim search leaves its code on the lines without parsing the deck again, and the band's sp
-* reports it from its own operating point, which keepopinfo keeps as a plot: two operating points
-* and a parse fewer than a report from an op of its own, with the same figures.
+* reports it from its own operating point, which keepopinfo keeps as a plot: an operating point and
+* a parse fewer than a report from an op of its own after a reset, with the same figures.
 set trim_in_next
 option keepopinfo
 .include benches/trim_search.inc

@@ -43,7 +43,8 @@ CBB_METAL = "m5"
 # Heights in um of each routing metal's bottom over the top of the metal that returns its RF current,
 # from the kit's typical interconnect stack (libs.tech/parasitics/itf/sg13g2_typ.itf): TopMetal2 over
 # the Metal5 plane (ox5 1.34 less Metal5's 0.49, and oxTopMetal1 4.8), and Metal4 and Metal5 over the
-# Metal1 of the substrate ties, which carry the common-base track's return (ox1 to ox4 less Metal1).
+# Metal1 of the substrate ties, taken as the common-base track's return, which is drawn as no plane
+# (ox1 to ox4 less Metal1).
 RETURN_HEIGHT = {"tm2": 5.65, "m5": 3.59, "m4": 2.56}
 
 
