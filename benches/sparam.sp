@@ -38,6 +38,13 @@ option keepopinfo
 * two-port in the band, and the trimmed operating point that it solved
 sp lin 11 24.0G 24.25G 0
 setplot previous
+* the plot read must be the band's operating point, with the calibration off, and not one of the
+* search's decisions, at which the enable line CALL sits at the logic high
+let cal_line = v(call)
+if cal_line > 0.6
+  echo "sparam: the operating point read after the band's sp has the calibration on, so it is not the band's"
+  quit 1
+end
 .include benches/trim_report.inc
 let driver_feed_v = v(xdut.xmir.vf)
 print driver_feed_v

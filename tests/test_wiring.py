@@ -42,6 +42,13 @@ def test_emitters_couple_only_within_their_half():
     assert found["output 1 upper"] > wiring.self_inductance(upper)
 
 
+def test_a_replica_riser_carries_no_rf_into_its_neighbours():
+    output = strip("emitter riser", "output 4 upper", (60, 10, 66, 50), "y", 6.0)
+    replica = strip("emitter riser", "replica 5 upper", (75, 10, 81, 50), "y", 6.0)
+    found = wiring.emitters([output, replica])
+    assert found["output 4 upper"] == pytest.approx(wiring.self_inductance(output))
+
+
 def test_one_tap_at_the_far_end_sees_the_whole_track():
     track = [strip("input bus", "output 1 upper", (0, 0, 100, 2), "x", 2.0)]
     assert wiring.tapped_track(track) == pytest.approx(wiring.self_inductance(track[0]))

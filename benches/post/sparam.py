@@ -61,7 +61,7 @@ found = re.findall(r"^output_lead_h\s*=\s*(\S+)\s*$", (folder / "output_lead.txt
 if len(found) != 1:
     raise SystemExit("sparam: output_lead.txt holds no single output_lead_h")
 output_lead = float(found[0])
-if not lbyp <= output_lead < lbyp + 1e-9:
+if not lbyp < output_lead < lbyp + 1e-9:
     raise SystemExit(f"sparam: the output lead of {output_lead:.4g} H is not the bypass lead of {lbyp:.4g} H and a track")
 print(f"output_track_ph = {1e12 * (output_lead - lbyp):.2f}")
 for port, lead in (("driver", lbyp), ("output", output_lead)):

@@ -71,12 +71,15 @@ def coupled_inductance(strip, others):
 
 
 def emitters(strips):
-    """{unit: H} of each unit's emitter stub and riser, with their in-phase neighbours."""
+    """{unit: H} of each unit's emitter stub and riser, with their in-phase neighbours. Only the
+    output units carry the RF current: the replica's base is fed from its own bias, not from the input,
+    so a replica's strips couple into no estimate."""
     found = {}
     for role in ("emitter stub", "emitter riser"):
         chosen = [strip for strip in strips if strip["role"] == role]
         for strip in chosen:
-            neighbours = [other for other in chosen if _half(other) == _half(strip)]
+            neighbours = [other for other in chosen if _half(other) == _half(strip)
+                          and (other is strip or other["unit"].startswith("output"))]
             found[strip["unit"]] = found.get(strip["unit"], 0.0) + coupled_inductance(strip, neighbours)
     if not found:
         raise ValueError("no emitter strips")
