@@ -641,7 +641,10 @@ below.
        relative tolerance of 1e-3 in place of the project's 1e-4, and the model's stage sweeps start
        with no dwell of hold, since each begins at its linear levels.
      - ``signoff sim`` of ``sparam`` at its 36 points on commit 12f8e18 against the deck before it: every
-       printed figure the same, 6.9 against 7.3 CPU-minutes. ``signoff sim`` of ``calib`` at reltol 1e-3
+       printed figure the same, 6.9 against 7.3 CPU-minutes. The deck stops if the operating point
+       that it reports has the calibration on, as one of the decisions has: a copy without
+       ``keepopinfo`` at fast_cold, which read the last decision's plot, stopped with exit 1 (commit
+       7615f59). ``signoff sim`` of ``calib`` at reltol 1e-3
        against 1e-4: at tt with 20 samples and at the other three corners every figure the same but
        ``startup_us`` (0.0996 against 0.0987 us at tt, at most 0.9 ns apart), 9.7 against 17.8
        CPU-minutes at tt. Tried and rejected at 1e-3: ``pcomp`` at slow_hot (PAE 9.330 against
@@ -838,10 +841,14 @@ block from its schematic.
      - Each strip is a loop over its return (Hammerstad's air microstrip) with the thin-wire mutual
        term of each parallel strip of the same role in the same half over the length that they share
        (``python/alpine_beacon/wiring.py``). TopMetal2 is taken 5.65 um over the Metal5 plane, from
-       the kit's interconnect stack. The emitters read 12.5 to 14.0 pH for the near row of bypass
-       capacitors, 32.3 to 33.4 pH for the middle and 47.9 to 50.2 pH for the far row, stub included.
+       the kit's interconnect stack. Only the output units' risers count as in-phase neighbours, since
+       the replica's base is not driven from the input. On commit 7615f59 the output units' emitters
+       read 12.5 to 13.6 pH for the near row of bypass capacitors, 31.9 to 32.3 pH for the middle and
+       47.3 to 48.8 pH for the far row, stub included (12.5 to 50.2 pH on commit 9514356, which counted
+       the replica's riser as a neighbour too).
      - ``tests/test_inductance.py`` checks the formula on one microstrip and two strips, and
-       ``tests/test_wiring.py`` the mutual and tapped-track sums and the strips that the layout records.
+       ``tests/test_wiring.py`` the mutual and tapped-track sums, that a replica riser adds nothing, and
+       the strips that the layout records.
        The bench of the core with every estimated inductance, which would show what the unequal
        emitters cost, is not built, and the core is not yet redrawn with equal wiring.
 

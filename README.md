@@ -29,8 +29,8 @@ least 9.23% (slow_hot), and 7.26 dBm and 9.57% at the crossing of slow HBTs with
 `pa_core` ends in SIGNOFF PASS and `alpine_beacon` in SIGNOFF OPEN: the project's rows on the frequency
 and excess of the gain peak stand on the open list `signoff/pending`, with the
 stretch row on gain drift (2.05 dB of range against 2). Every planted fault is caught. The
-small-signal rows see the common-base track inside the drawn core (48.2 pH, estimated by `make
-layout` from the drawn strips, section Tools and running it) in series with the output stage's bypass lead.
+small-signal rows see the common-base track inside the drawn core (48.2 pH on commit 9514356, estimated
+by `make layout` from the drawn strips, section Tools and running it) in series with the output stage's bypass lead.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -167,8 +167,9 @@ schematic. The build draws the core with `layout/pa_core.py` (gdstk) into `build
 no GDS is committed. The script also records every strip of the core that carries RF current (emitter
 stubs and risers, input and output buses, the common-base track and its route to R1) in
 `build/gds/pa_core_strips.json`, and `scripts/core_wiring.py` turns them into loop inductances over
-their return metal (`python/alpine_beacon/wiring.py` with `inductance.py`, closed form): emitters
-12.5 to 50.2 pH by bypass-capacitor row with their in-phase neighbours, output bus 23.2 pH, input bus
+their return metal (`python/alpine_beacon/wiring.py` with `inductance.py`, closed form). On commit
+7615f59 (`make layout`) the output units' emitters read 12.5 to 48.8 pH by bypass-capacitor row with
+the in-phase current of the output risers beside them, the output bus 23.2 pH, the input bus
 14.1 pH, and the common-base track 48.2 pH, written to `build/gds/pa_core_wiring.inc` for `sparam`,
 which adds the track to the output stage's bypass lead. A bench of the core with all these inductances
 is not built yet. `make test` runs signoff with one job a core, and the model bench runs one deck
@@ -181,7 +182,8 @@ Newton start that fails on every operating point of these decks (failure note 'K
 point over temperature'). `sparam` solves one operating point for each sweep, with probe ports of
 1 GOhm in its `sp` runs, and reports its trimmed code from the first of them. `calib` solves at a
 relative tolerance of 1e-3, twice as fast as at the project's 1e-4 with the same figures (start-up
-within 0.9 ns); the RF benches keep 1e-4. CI's runs of commits 12f8e18 and 9514356 took 1126 and
+within 0.9 ns; `signoff sim` of the calibration deck of commit 12f8e18 at both tolerances, at the four
+corners with 20 samples at tt); the RF benches keep 1e-4. CI's runs of commits 12f8e18 and 9514356 took 1126 and
 1022 s, against 1319 and
 1529 s for the runs of commits 8f23556 and 19f6656 and 2397 s for d10a2d9.
 The `model` bench of the models configuration builds the Python model of the transmit path

@@ -120,7 +120,7 @@ and fast_cold (ff, 2.625 V, -40 C). Small-signal rows give the range over the ni
 | Start-up, supply at 90% to bias within 5% (us) | 0.10 | 0.12 | 0.11 | 0.09 | at most 2 | extracted |
 
 The small-signal rows see the common-base track inside `pa_core`, from its 16 bases to R1, which the
-extraction (capacitance only) leaves out: `make layout` estimates it at 48.2 pH from the drawn strips
+extraction (capacitance only) leaves out: `make layout` on commit 9514356 estimates it at 48.2 pH from the drawn strips
 over their return metal (`scripts/core_wiring.py`, closed form), and `sparam` adds it to the output
 stage's bypass lead. Against the run without it (CI run of commit 12f8e18) the least K fell from 2.28
 to 2.20 and the worst S11 rose from -8.11 to -8.02 dB, both at fast_cold. The power sweeps and the
