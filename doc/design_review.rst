@@ -650,7 +650,12 @@ below.
        CPU-minutes at tt. Tried and rejected at 1e-3: ``pcomp`` at slow_hot (PAE 9.330 against
        9.234%, Psat 10.249 against 10.229 dBm, 5% faster) and ``whole`` at tt (gain 18.066 against
        18.383 dB); ``sparam`` and ``startup`` gave the same figures and no time gain that the runs
-       could show, and ``startup_zero`` moved its start-up by 0.5 ns for 0.1 CPU-minute.
+       could show, and ``startup_zero`` moved its start-up by 0.5 ns for 0.1 CPU-minute. Also
+       rejected: two more probe ports of 1 GOhm in ``sparam``, at the output-stage base and at the far
+       end of ``match_inter``'s L1, to take the base's two sides from the wide ``sp`` in place of the
+       ``ac`` run. The loop margin at slow_hot came out the same (39.386 Ohm), but each ``sp`` point
+       then cost 15 ms against 1.4 ms with five ports (0.5 ms with two), and the deck took 19.5 s
+       against 13.5 s.
        The model bench with no hold at the four corners: ``model_p1db`` and the held figures within
        0.002 of one dwell of hold, the sweep gains the same. Also tried for it: one driver and one
        output level fewer, which moved ``model_p1db`` by up to 0.09 dB and ``pae_hot_held`` by up to
