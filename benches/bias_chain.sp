@@ -31,9 +31,9 @@ vrep_en rep_en_src 0 {rep_en*vdd}
 rrep_en rep_en_src rep_en 1k
 
 * blocks
-xref blk 0 vbp ptat_ref
+xref blk 0 vbp idrv ptat_ref
 xdac blk 0 vbp b4 b3 b2 b1 b0 cal_en iin ihalf cal_dac
-xbias blk 0 iin rep_en bdrv bout brep bias_mirror
+xbias blk 0 iin idrv rep_en bdrv bout brep bias_mirror
 vihalf ihalf repc 0
 
 * output stage, 16 units with 200 Ohm ballast

@@ -95,8 +95,8 @@ def split_top_level(text):
         elif name == "XCORE" and tokens[1] == "B2":
             tokens[1] = "B2C"
             line, _ = " ".join(tokens), moved.add("core")
-        elif name == "XMIR" and len(tokens) > 6 and tokens[6] == "B2":
-            tokens[6] = "B2C"
+        elif name == "XMIR" and len(tokens) > 7 and tokens[7] == "B2":
+            tokens[7] = "B2C"
             line, _ = " ".join(tokens), moved.add("feed")
         elif name == "XFBO" and tokens[2] == "B2":
             tokens[2] = "B2C"

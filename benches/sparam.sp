@@ -46,7 +46,7 @@ if cal_line > 0.6
   quit 1
 end
 .include benches/trim_report.inc
-let driver_feed_v = v(xdut.xmir.vf)
+let driver_feed_v = v(xdut.xmir.vfd)
 print driver_feed_v
 setplot next
 wrdata sp_band.txt s_1_1 s_2_1 s_1_2 s_2_2

@@ -27,9 +27,9 @@ XMOUT C2 RFOUT VCCO VSS match_out
 XFBO C2 B2 VSS out_feedback
 
 * bias and trim
-XREF VCC VSS VBP ptat_ref
+XREF VCC VSS VBP IDRV ptat_ref
 XDAC VCC VSS VBP CODE4 CODE3 CODE2 CODE1 CODE0 CAL_EN IDAC REPC cal_dac
-XMIR VCC VSS IDAC CAL_EN B1 B2 BREP bias_mirror
+XMIR VCC VSS IDAC IDRV CAL_EN B1 B2 BREP bias_mirror
 XSNS VCC VSS REPC IREF sense_res
 XCMP VCC VSS IREF REPC STROBE CAL_EN CMP comparator
 

@@ -1,5 +1,5 @@
 * Base bias of the output, replica and driver stages
-.subckt bias_mirror VCC VSS IIN REP_EN BDRV BOUT BREP
+.subckt bias_mirror VCC VSS IIN IDRV REP_EN BDRV BOUT BREP
 
 * Reference device at 0.43 mA. Its 580 Ohm ballast is scaled up so that Vbe plus ballast drop equals an
 * output unit's at 1 mA with 200 mV. Both stages are fed through chokes, so no base current drops a
@@ -21,9 +21,21 @@ xcx IIN VSS cap_cmim w=20u l=20u
 * feed that it replaces, the current fell from 16.1 to 12.4 mA at the top of the sweep at slow_hot.
 xlout vf BOUT ind_q15 l=1n
 
-* Driver feed, a 2 nH choke into the driver's input, so its bases sit at the output stage's base
+* Driver reference at 40 uA from ptat_ref. Its ballast is scaled so that Vbe plus ballast drop equals
+* a driver unit's at 0.67 mA, so the driver's current follows the reference's slope.
+xqrd IDRV qbd erd VSS npn13G2
+xrrd erd VSS VSS rppd w=1u l=31.5u
+xrqbd vfd qbd VSS rppd w=1u l=1.2u
+
+* driver follower, about 100 uA
+xqfd VCC IDRV vfd VSS npn13G2
+xrfd vfd VSS VSS rppd w=1u l=36u
+xcfd vfd VSS cap_cmim w=30u l=30u
+xcxd IDRV VSS cap_cmim w=20u l=20u
+
+* Driver feed, a 2 nH choke into the driver's input, so its bases sit at the reference's base
 * voltage at every beta. A resistive feed here set the driver 20% low at slow_hot.
-xldrv vf BDRV ind_q15 l=2n
+xldrv vfd BDRV ind_q15 l=2n
 
 * replica feed from the same node, opened and held low by REP_EN
 xinvp rep_enb REP_EN VCC VCC sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -34,5 +46,7 @@ xhold BREP rep_enb VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u 
 * wire loads
 xwiin IIN VSS cparasitic c=10f
 xwvf vf VSS cparasitic c=10f
+xwidrv IDRV VSS cparasitic c=10f
+xwvfd vfd VSS cparasitic c=10f
 xwbout BOUT VSS cparasitic c=5f
 .ends bias_mirror

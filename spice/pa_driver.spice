@@ -49,7 +49,10 @@ XC1 MID BYP cap_cmim w=20u l=20u
 * resistor ratios and not on the HBTs' gm and fT. The 25 fF across it rolls the gain off above the
 * band. Without it K fell to 1 near 50 GHz with the bypass lead at 100 pH, and with 17 fF the nodal
 * loop at the output-stage base went negative near 26 GHz at fast_cold.
-XRFI OUT FBN VSS rppd w=1u l=0.661u
+* The feedback arm is rsil (+3100 ppm/K) against the rppd input arm (+170 ppm/K), so the ratio rises
+* with temperature and makes up the gm that both stages lose. With the 27 C code held at tt the
+* path's gain spans 0.19 dB from -40 to 105 C, against 1.94 dB with an rppd arm.
+XRFI OUT FBN VSS rsil w=0.5u l=15.9u
 XCPF OUT FBN cap_cmim w=4.08u l=4.08u
 * 0.2 pF a unit blocks the collector's DC from each base
 XCF1 FBN BI1 cap_cmim w=11.5u l=11.5u

@@ -1,5 +1,5 @@
 * Bias reference, delta-Vbe over R plus a Vbe over R share
-.subckt ptat_ref VCC VSS VBP
+.subckt ptat_ref VCC VSS VBP IDRV
 
 * Self-heating is off in every HBT here (selft=0). At 10 uA it is below 0.2 K, and with it on
 * the power-up transient from an all-zero state stops with "timestep too small" at hot and fast corners.
@@ -44,6 +44,12 @@ xmd5 VBP VBP VCC VCC sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 xmd6 VBP VBP VCC VCC sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 xmd7 VBP VBP VCC VCC sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 xmd8 VBP VBP VCC VCC sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+
+* Driver reference, 40 uA at 27 C: one copy of the PTAT core and three of the output diode
+xmdp1 IDRV vpt VCC VCC sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xmdf1 IDRV VBP VCC VCC sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xmdf2 IDRV VBP VCC VCC sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+xmdf3 IDRV VBP VCC VCC sg13_hv_pmos w=16u l=2u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 
 * Start-up. A copy of the mirror senses the core current into st1 against a weak pull-down. While
 * the core is off, st1 sits low and xmsu pulls the mirror gate down. Once running, the sense copy's

@@ -300,7 +300,7 @@ def test_split_moves_the_output_stage_and_its_feeds():
     whole, split = bench.split_top_level(top_level_text())
     assert "alpine_beacon_split" not in whole and ".subckt alpine_beacon_split" in split
     lines = {line.split()[0]: line.split() for line in split.splitlines() if line.strip()}
-    assert lines["XCORE"][1] == "B2C" and lines["XMIR"][6] == "B2C" and lines["XFBO"][2] == "B2C"
+    assert lines["XCORE"][1] == "B2C" and lines["XMIR"][7] == "B2C" and lines["XFBO"][2] == "B2C"
     assert lines["XMINT"][2] == "B2"
     assert "CMP_L B2 B2C" in split
 
@@ -309,7 +309,7 @@ def test_split_moves_the_output_stage_and_its_feeds():
     ("XFBO C2 B2 VSS out_feedback", "XFBO C2 B2 VSS out_feedback\nXCHOKE BF B2 ind_q15"),
     ("XFBO C2 B2 VSS out_feedback", "XFBO C2 B2 VSS out_feedback\nlchoke bf b2 1n"),
     ("XFBO C2 B2 VSS out_feedback", "XFBO C2 B2 VSS out_feedback\nXEXTRA C2\n+ B2 VSS out_feedback"),
-    ("XMIR VCC VSS IDAC CAL_EN B1 B2 BREP bias_mirror", "XMIR VCC VSS IDAC CAL_EN B1 BF BREP bias_mirror"),
+    ("XMIR VCC VSS IDAC IDRV CAL_EN B1 B2 BREP bias_mirror", "XMIR VCC VSS IDAC IDRV CAL_EN B1 BF BREP bias_mirror"),
     ("XFBO C2 B2 VSS out_feedback", ""),
     (".subckt alpine_beacon_analog", ".subckt alpine_beacon_top"),
 ])
