@@ -21,8 +21,10 @@ xcx IIN VSS cap_cmim w=20u l=20u
 * feed that it replaces, the current fell from 16.1 to 12.4 mA at the top of the sweep at slow_hot.
 xlout vf BOUT ind_q15 l=1n
 
-* Driver reference at 40 uA from ptat_ref. Its ballast is scaled so that Vbe plus ballast drop equals
-* a driver unit's at 0.67 mA, so the driver's current follows the reference's slope.
+* Driver reference at 40 uA from ptat_ref, a quarter PTAT and three quarters from the output diode,
+* so the driver's current rises with temperature and no calibration touches it. The ballast puts a
+* driver unit at 0.73 mA at 27 C (tt), 9% over the 0.67 mA that its own ballast was sized for: at
+* 0.67 mA the driver compressed by 0.50 dB at the cascade's P1dB at fast_cold.
 xqrd IDRV qbd erd VSS npn13G2
 xrrd erd VSS VSS rppd w=1u l=31.5u
 xrqbd vfd qbd VSS rppd w=1u l=1.2u

@@ -1,8 +1,8 @@
 * driver cascode: 6 + 6 units with ballast, shunt feedback and its own self-bias
 .subckt pa_driver IN OUT VCC VSS BYP
 
-* 0.67 mA a unit, 4 mA in all
-* ballast 316 Ohm puts the units at 0.67 mA from the output stage base voltage
+* 0.73 mA a unit, 4.4 mA in all at 27 C, set by the driver's own reference in bias_mirror
+* ballast 316 Ohm, about 230 mV at that current
 * base resistor 480 Ohm a unit (80 Ohm in all) is the input arm of the feedback below, and it keeps the
 * input at 70 to 110 Ohm whatever the units' own gain, so S11 holds over the bond range and the corners
 * bypass 1.35 pF a unit puts the ballast corner near 0.4 GHz
