@@ -54,10 +54,14 @@ signoff: build
 mismatch-core: build
 	signoff sim signoff/pa_core.toml core --corner tt --samples 20
 
-# the two-port against the common ground inductance, at each corner's bond and lead of least K
+# the two-port at every corner, bond and lead against the common ground inductance, with each
+# stability row's worst point at each inductance, into build/ground_sweep/ground_sweep.md
 GROUND_CORNERS ?= tt,slow_cold,slow_hot,fast_cold
+GROUND_LGND ?= 0,5p,10p,15p
+GROUND_JOBS ?= $(JOBS)
 ground-sweep: build
-	$(PYTHON) scripts/ground_sweep.py $(CONFIG) --corners $(GROUND_CORNERS) --lgnd 0,5p,15p --out build/ground_sweep
+	$(PYTHON) scripts/ground_sweep.py $(CONFIG) --corners $(GROUND_CORNERS) --lgnd $(GROUND_LGND) \
+	  --jobs $(GROUND_JOBS) --out build/ground_sweep
 
 # the calibration's 20 mismatch samples at the three extreme corners
 MISMATCH_JOBS ?= $(JOBS)
