@@ -49,7 +49,8 @@ ROFF OFFN 0 1k
 
 * bypass leads. lcbt is the common-base track inside pa_core, from its 16 bases to R1 and C1, which
 * the extraction (capacitance only) lacks: in series with C1 and the lead, so it is added to the lead.
-* sparam takes it from the layout's estimate (build/gds/pa_core_wiring.inc); the other benches leave it 0.
-.param lcbt=0
+* Every bench on this fixture takes it from the layout's estimate, written by make layout. There is no
+* default, so a run without the estimate stops instead of reading 0.
+.include build/gds/pa_core_wiring.inc
 LBD BYPD PADDLE {lbyp}
 LBO BYPO PADDLE {lbyp + lcbt}

@@ -1,7 +1,5 @@
 * sparam: two-port of the transmit path at the trimmed bias
 .include benches/rf_fixture.inc
-* the common-base track's inductance, estimated from the drawn core by make layout
-.include build/gds/pa_core_wiring.inc
 
 * Every operating point of this deck starts with gmin stepping: the plain Newton start fails on a NaN
 * from the HBTs' thermal limiting. noopiter skips that start. With Sparse and noopiter the deck ran

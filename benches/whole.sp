@@ -45,7 +45,9 @@ LB1 P1 RFIN 0.35n
 LB2 RFOUT P2 0.35n
 RP2 P2 0 50
 LBD BYPD PADDLE 50p
-LBO BYPO PADDLE 50p
+* the output lead carries the core's common-base track as in the RF fixture
+.include build/gds/pa_core_wiring.inc
+LBO BYPO PADDLE {50p + lcbt}
 
 * output loads of the test pins
 CDONE DONE 0 50f
