@@ -56,7 +56,7 @@ for part, values in (("re", z_core.real), ("im", z_core.imag)):
     print(f"core_input_{part}_ohm = {np.interp(np.log(24.125e9), np.log(freq), values):.4f}")
 
 # The output stage's bypass pin sees its lead in series with the common-base track inside the core,
-# which the deck adds to the lead (lcbt) and writes with it; the driver's pin sees its lead alone.
+# which the fixture adds to the lead (lcbt) and the deck writes with it; the driver's pin sees its lead alone.
 found = re.findall(r"^output_lead_h\s*=\s*(\S+)\s*$", (folder / "output_lead.txt").read_text(), re.M)
 if len(found) != 1:
     raise SystemExit("sparam: output_lead.txt holds no single output_lead_h")
