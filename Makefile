@@ -60,10 +60,14 @@ ground-sweep: build
 	$(PYTHON) scripts/ground_sweep.py $(CONFIG) --corners $(GROUND_CORNERS) --lgnd 0,5p,15p --out build/ground_sweep
 
 # the calibration's 20 mismatch samples at the three extreme corners
+# MISMATCH_SEED draws another fixed set of samples (signoff sim --seed), in a folder of its own.
 MISMATCH_JOBS ?= $(JOBS)
+MISMATCH_SEED ?=
+MISMATCH_RUNS := build/mismatch_corners$(if $(MISMATCH_SEED),_seed$(MISMATCH_SEED))
 mismatch-corners: build
-	-signoff sim $(CONFIG) calib --corner slow_cold,slow_hot,fast_cold --samples 20 -j $(MISMATCH_JOBS) --out build/mismatch_corners
-	$(PYTHON) scripts/mismatch_corners.py build/mismatch_corners
+	-signoff sim $(CONFIG) calib --corner slow_cold,slow_hot,fast_cold --samples 20 -j $(MISMATCH_JOBS) \
+	  $(if $(MISMATCH_SEED),--seed $(MISMATCH_SEED)) --out $(MISMATCH_RUNS)
+	$(PYTHON) scripts/mismatch_corners.py $(MISMATCH_RUNS)
 
 # design review DR3: comparator threshold through the real Rs and Rref, 10 and 20 MHz strobes
 comparator:
@@ -174,7 +178,7 @@ pcomp-dwell: build
 
 # every bench once at the crossings of the ranges that the corners leave out
 CROSSING_JOBS ?= $(JOBS)
-CROSSING_CORNERS ?= fast_hot_low,tt_passives_wcs,tt_passives_bcs,hot_low_hbt_slow,hot_low_hbt_fast
+CROSSING_CORNERS ?= fast_hot_low,tt_passives_wcs,tt_passives_bcs,hot_low_hbt_slow,hot_low_hbt_fast,cold_low_hbt_slow,cold_low_hbt_fast
 crossings: build
 	signoff sim benches/crossings.toml sparam pcomp calib whole startup --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(CROSSING_JOBS) --out build/crossings
