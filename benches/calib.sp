@@ -66,7 +66,10 @@ CC0 CODE0 0 50f
 
 .control
 * power-up and calibration, then 1 us with the code held
-tran 0.5n $&calib_stop 0 2n
+* No operating point is solved at the 1 mV start. At -40 C that state leaves the HBTs' junctions
+* with almost no conductance, and its solve failed on a NaN from the thermal limiting (failure note
+* 'Operating points at -40 C'). With uic every node and thermal node starts at zero instead.
+tran 0.5n $&calib_stop 0 2n uic
 wrdata calib_tran.txt v(vcc) v(clk) v(rst_n) v(done) v(code4) v(code3) v(code2) v(code1) v(code0) i(vvcc) i(vvcco) i(vvddd) v(release)
 .endc
 .end

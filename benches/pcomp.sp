@@ -14,10 +14,15 @@
 * fast_cold fails, after gmin and source stepping, on a NaN from the HBTs' thermal limiting.
 .options rshunt=1e12
 
-* trapezoidal integration, steps of at most 0.5 ps, and KLU as in sparam
+* trapezoidal integration and steps of at most 0.5 ps
 * Gear damps the 24 GHz tone unless its steps are far shorter, and trap with 2 ps steps shifts the matches'
 * resonances. This line follows signoff's own options in the run's deck, so it wins.
-.options method=trap klu
+.options method=trap
+
+* Sparse and noopiter, as in sparam. Every operating point here is solved from scratch and reaches
+* gmin stepping, which with KLU failed at -40 C at 4 of 16 trim codes of the crossing with slow HBTs
+* and fast passives, the report after the trim search among them. Sparse solved all 16.
+.options noopiter
 
 VSETTLE SETTLE 0 {hold*dwell*1e9}
 RSETTLE SETTLE 0 1k

@@ -63,7 +63,10 @@ CC0 CODE0 0 50f
 .options klu
 
 .control
-tran 0.5n 1.803u 0 2n
+* No operating point is solved at the 1 mV start. At -40 C that state leaves the HBTs' junctions
+* with almost no conductance, and its solve failed on a NaN from the thermal limiting (failure note
+* 'Operating points at -40 C'). With uic every node and thermal node starts at zero instead.
+tran 0.5n 1.803u 0 2n uic
 wrdata whole_tran.txt v(done) v(p2) v(src) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end
