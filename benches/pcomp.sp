@@ -20,8 +20,8 @@
 .options method=trap
 
 * Sparse and noopiter, as in sparam. Every operating point here is solved from scratch and reaches
-* gmin stepping, which with KLU failed at -40 C at 4 of 16 trim codes of the crossing with slow HBTs
-* and fast passives, the report after the trim search among them. Sparse solved all 16.
+* gmin stepping. With KLU that failed at 7 of the 16 codes from 8 to 23 at -40 C at the crossing of
+* slow HBTs with fast passives, the report after the trim search among them, and Sparse solved all 16.
 .options noopiter
 
 VSETTLE SETTLE 0 {hold*dwell*1e9}
