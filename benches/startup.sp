@@ -23,7 +23,9 @@ RP2 P2 0 50
 .options klu
 
 .control
-tran 1u 1.1m 0 0.1u
+* uic as in calib: the 1 mV start is not solved as an operating point, since at -40 C that solve
+* reaches gmin stepping on a NaN from the thermal limiting (failure note 'Operating points at -40 C').
+tran 1u 1.1m 0 0.1u uic
 wrdata startup_tran.txt i(vvcco) v(vcc)
 .endc
 .end
