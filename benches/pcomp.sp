@@ -14,15 +14,10 @@
 * fast_cold fails, after gmin and source stepping, on a NaN from the HBTs' thermal limiting.
 .options rshunt=1e12
 
-* trapezoidal integration and steps of at most 0.5 ps
+* trapezoidal integration, steps of at most 0.5 ps, and KLU as in sparam
 * Gear damps the 24 GHz tone unless its steps are far shorter, and trap with 2 ps steps shifts the matches'
 * resonances. This line follows signoff's own options in the run's deck, so it wins.
-.options method=trap
-
-* Sparse and noopiter, as in sparam. Every operating point here is solved from scratch and reaches
-* gmin stepping. With KLU that failed at 7 of the 16 codes from 8 to 23 at -40 C at the crossing of
-* slow HBTs with fast passives, the report after the trim search among them, and Sparse solved all 16.
-.options noopiter
+.options method=trap klu
 
 VSETTLE SETTLE 0 {hold*dwell*1e9}
 RSETTLE SETTLE 0 1k
