@@ -115,7 +115,10 @@ The corners' own runs give +1.00, +1.80 and -0.07%.
 The two cold crossings, ``signoff sim benches/crossings.toml pcomp calib whole startup --corner
 cold_low_hbt_slow,cold_low_hbt_fast --samples 0`` on commit 97598a4, completed all eight runs. In that
 commit ``pcomp`` still took Sparse with ``noopiter`` and ``startup`` did not yet start with ``uic``.
-``startup`` with ``uic`` (commit 2928652) gave the same currents.
+``startup`` with ``uic`` (commit 2928652) gave the same currents. ``pcomp`` with KLU again (commit
+9baf279) gave the same figures at ``cold_low_hbt_fast`` in 4 minutes against 6 with Sparse. Its deck is
+that of commit 4aa3310, so at ``cold_low_hbt_slow`` it loses its operating point as in that run, and
+the figures of that column stand only for the run with Sparse.
 
 .. list-table::
    :header-rows: 1
