@@ -2,9 +2,10 @@ PYTHON ?= python3
 TABLES := build/tables
 CONFIG := signoff/alpine_beacon.toml
 CONFIGS := signoff/pa_core.toml $(CONFIG)
-# one simulator a core: signoff's jobs, with the model bench running its own decks one at a time
+# one simulator a core: signoff's jobs, with the model bench running its own decks one at a time, and up to
+# three once signoff leaves cores idle (MODEL_JOBS=idle, see IdleCores in the bench)
 JOBS ?= $(shell nproc)
-export MODEL_JOBS ?= 1
+export MODEL_JOBS ?= idle
 
 .PHONY: setup rtl tables layout layout-plot flow build main test signoff ground-sweep mismatch-corners mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell model-drift held-check crossings driver-sweep touchstone clean
 

@@ -1,10 +1,12 @@
 """Model bench: the block runs that feed the behavioural model at one corner, and the transistors' own power sweep."""
+import fcntl
 import json
 import os
 import re
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -42,9 +44,14 @@ SHORTEST_DWELL = 2e-9
 # guards the first two steps.
 HOLD = 0
 
-# decks at once, one unless MODEL_JOBS says otherwise, since the bench's own decks share the cores
-# with the rest of the run
-DECKS = threading.BoundedSemaphore(1)
+# decks at once: MODEL_JOBS of them, or with MODEL_JOBS=idle one, and up to IDLE_DECKS while the signoff
+# run that started the bench leaves cores idle, since the bench's own decks share the cores with the rest
+# of the run (see IdleCores)
+IDLE_DECKS = 3
+# an idle core must be seen twice this many seconds apart, since signoff takes a moment to start its
+# next run when one ends, and is then looked for again this often
+IDLE_SETTLE_S = 5
+IDLE_POLL_S = 15
 
 # CPU seconds of every ngspice run, by run folder
 CPU_SECONDS = {}
@@ -150,9 +157,16 @@ def simulate(folder, template, fixture, extra="", trim=None, dwell=DWELL):
         (folder / name).write_text((folder.parent / name).read_text())
     write_deck(folder, template, fixture, extra, trim, dwell)
     # The solver's notes go to their own file, since on the shared log they split printed figures.
-    with DECKS, open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes)
-        _, status, usage = os.wait4(process.pid, 0)
+    lock = DECKS.take()
+    try:
+        with open(folder / "run.log", "w") as log, open(folder / "run.err", "w") as notes:
+            try:
+                process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes)
+            finally:
+                DECKS.started(lock)
+            _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        DECKS.done()
     process.returncode = os.waitstatus_to_exitcode(status)
     CPU_SECONDS[folder.name] = usage.ru_utime + usage.ru_stime
     text = (folder / "run.log").read_text(errors="replace")
@@ -385,13 +399,143 @@ def held_figures(folder, temperature, result, code_27, currents, vdd):
 
 
 def job_count(text):
+    """Decks at once, and whether more may run on idle cores."""
+    if text == "idle":
+        return 1, True
     try:
         count = int(text)
     except ValueError:
         count = 0
     if count < 1:
-        raise BenchError(f"MODEL_JOBS must be a whole number of at least 1, not '{text}'")
-    return count
+        raise BenchError(f"MODEL_JOBS must be 'idle' or a whole number of at least 1, not '{text}'")
+    return count, False
+
+
+def process_table():
+    """Children of every process, by parent id."""
+    table = {}
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            stat = (entry / "stat").read_text()
+        except OSError:
+            continue
+        parent = int(stat.rsplit(")", 1)[1].split()[1])
+        table.setdefault(parent, []).append(int(entry.name))
+    return table
+
+
+def descendants(table, pid):
+    found, todo = [], list(table.get(pid, []))
+    while todo:
+        child = todo.pop()
+        found.append(child)
+        todo.extend(table.get(child, []))
+    return found
+
+
+class IdleCores:
+    """Whether the signoff run that started this bench leaves a core idle.
+
+    signoff starts each run of a deck or a command as a child process of its own, and keeps as many
+    going as its -j allows while any is left to start, so a run with fewer children than cores has
+    nothing left to start. Each child counts as the processes under it (a command bench's decks), or
+    as one. A core is idle when both counts stay under -j for IDLE_SETTLE_S. A parent that is not a
+    signoff run with -j, such as a signoff run of a fault with -j 1 or a shell, gives no idle core.
+    The model benches of one run decide one at a time, under a lock on their common folder, and each
+    keeps the lock until its deck has started, so that the next one counts it.
+    """
+
+    def __init__(self, folder):
+        self.parent = os.getppid()
+        self.cores = self.signoff_cores(self.parent)
+        self.folder = folder
+
+    @staticmethod
+    def signoff_cores(pid):
+        try:
+            words = Path(f"/proc/{pid}/cmdline").read_bytes().decode(errors="replace").split("\0")
+        except OSError:
+            return 0
+        if not any("signoff" in word for word in words):
+            return 0
+        for index, word in enumerate(words[:-1]):
+            if word == "-j" and words[index + 1].isdigit():
+                return int(words[index + 1])
+        return 0
+
+    def counts(self):
+        table = process_table()
+        jobs = table.get(self.parent, [])
+        return len(jobs), sum(max(1, len(descendants(table, job))) for job in jobs)
+
+    def seen(self):
+        for attempt in range(2):
+            if attempt:
+                time.sleep(IDLE_SETTLE_S)
+            jobs, simulators = self.counts()
+            if jobs >= self.cores or simulators >= self.cores:
+                return False
+        return True
+
+    def take(self):
+        """The lock, held, if a core is idle, else None."""
+        if self.cores < 2:
+            return None
+        lock = os.open(self.folder, os.O_RDONLY)
+        try:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if self.seen():
+                return lock
+        except OSError:
+            pass
+        os.close(lock)
+        return None
+
+
+class Decks:
+    """Turns for the bench's decks: `jobs` at once, and with idle cores up to IDLE_DECKS."""
+
+    def __init__(self, jobs, idle=None):
+        self.jobs, self.idle = jobs, idle
+        self.running = 0
+        self.state = threading.Condition()
+        self.deciding = threading.Lock()
+
+    def take(self):
+        """Waits for a deck's turn, and returns the lock on idle cores that was taken for it, or None."""
+        while True:
+            with self.state:
+                if self.running < self.jobs:
+                    self.running += 1
+                    return None
+            if self.idle is not None and self.deciding.acquire(blocking=False):
+                with self.state:
+                    room = self.running < IDLE_DECKS
+                lock = self.idle.take() if room else None
+                if lock is not None:
+                    with self.state:
+                        self.running += 1
+                    return lock
+                self.deciding.release()
+            with self.state:
+                if self.running >= self.jobs:
+                    self.state.wait(timeout=IDLE_POLL_S)
+
+    def started(self, lock):
+        """Once the deck's process is there for the others to count."""
+        if lock is not None:
+            os.close(lock)
+            self.deciding.release()
+
+    def done(self):
+        with self.state:
+            self.running -= 1
+            self.state.notify_all()
+
+
+DECKS = Decks(1)
 
 
 def check_dwell(text):
@@ -406,12 +550,12 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     vdd = float(os.environ.get("SIGNOFF_VDD", "2.5"))
-    jobs = job_count(os.environ.get("MODEL_JOBS", "1"))
-    DECKS = threading.BoundedSemaphore(jobs)
+    jobs, idle = job_count(os.environ.get("MODEL_JOBS", "1"))
     check_dwell(DWELL)
     path_dwell = check_dwell(os.environ.get("MODEL_DWELL"))
     held_sweeps = os.environ.get("MODEL_HELD_SWEEPS", "0") == "1"
     folder.mkdir(parents=True, exist_ok=True)
+    DECKS = Decks(jobs, IdleCores(folder.resolve().parent) if idle else None)
     top_levels(folder)
 
     def transistors():
@@ -448,7 +592,8 @@ def main():
             raise BenchError(f"{name}: {error}") from error
 
     held = list(HELD) if held_sweeps else []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
+    # every job may wait for its decks at once: Decks sets how many run
+    with ThreadPoolExecutor(max_workers=4 + len(held)) as pool:
         jobs_by_name = {name: pool.submit(job) for name, job in (("temperature", over_temperature), ("stages", stages),
                                                                  ("transistors", transistors), ("noise", noise))}
         outcome("temperature", jobs_by_name["temperature"])

@@ -1,4 +1,8 @@
 import importlib.util
+import os
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -323,13 +327,65 @@ def test_split_refuses_a_top_level_it_does_not_know(old, new):
 
 def test_model_jobs_and_dwell_are_checked():
     bench = load_bench()
-    assert bench.job_count("1") == 1 and bench.job_count("3") == 3
-    for text in ("0", "-2", "two", "", "1.5"):
+    assert bench.job_count("1") == (1, False) and bench.job_count("3") == (3, False)
+    assert bench.job_count("idle") == (1, True)
+    for text in ("0", "-2", "two", "", "1.5", "Idle"):
         with pytest.raises(bench.BenchError):
             bench.job_count(text)
     assert bench.check_dwell("2n") == "2n" and bench.check_dwell(None) is None
     with pytest.raises(bench.BenchError):
         bench.check_dwell("1.5n")
+
+
+class FakeIdle:
+    """Gives an idle core, with its lock, while `free` says so."""
+
+    def __init__(self, folder, free):
+        self.folder, self.free, self.asked = folder, free, 0
+
+    def take(self):
+        self.asked += 1
+        return os.open(self.folder, os.O_RDONLY) if self.free else None
+
+
+def most_at_once(bench, decks, count):
+    """Starts `count` short decks from as many threads and returns the most that ran at once."""
+    guard, state = threading.Lock(), {"now": 0, "most": 0}
+
+    def one(_):
+        lock = decks.take()
+        process = subprocess.Popen(["sleep", "0.4"])
+        decks.started(lock)
+        with guard:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+        process.wait()
+        with guard:
+            state["now"] -= 1
+        decks.done()
+
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        list(pool.map(one, range(count)))
+    return state["most"]
+
+
+def test_decks_take_idle_cores_only_when_given(tmp_path, monkeypatch):
+    bench = load_bench()
+    monkeypatch.setattr(bench, "IDLE_POLL_S", 0.05)
+    assert most_at_once(bench, bench.Decks(1), 4) == 1
+    assert most_at_once(bench, bench.Decks(2), 4) == 2
+    busy = FakeIdle(tmp_path, free=False)
+    assert most_at_once(bench, bench.Decks(1, busy), 4) == 1 and busy.asked > 0
+    free = FakeIdle(tmp_path, free=True)
+    assert most_at_once(bench, bench.Decks(1, free), 5) == bench.IDLE_DECKS
+
+
+def test_idle_cores_need_a_signoff_parent_with_cores(tmp_path):
+    bench = load_bench()
+    # this test's own parent is no signoff run, so no core counts as idle
+    idle = bench.IdleCores(tmp_path)
+    assert idle.cores == 0 and idle.take() is None
+    assert bench.IdleCores.signoff_cores(os.getpid()) == 0
 
 
 @pytest.mark.parametrize("ratio", [0.8, 1.25])
