@@ -7,7 +7,7 @@ CONFIGS := signoff/pa_core.toml $(CONFIG)
 JOBS ?= $(shell nproc)
 export MODEL_JOBS ?= idle
 
-.PHONY: setup rtl tables layout layout-plot flow build main test signoff ground-sweep mismatch-corners mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell model-drift held-check crossings driver-sweep touchstone clean
+.PHONY: setup rtl tables layout layout-plot flow build main test signoff ground-sweep mismatch-corners mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell model-drift held-gain held-check crossings driver-sweep touchstone clean
 
 setup:
 	scripts/setup.sh
@@ -113,6 +113,11 @@ model-drift: build
 	    { echo "model-drift: no figures in $(DRIFT)/$$run.log"; exit 1; }; \
 	  echo "$$run: $${line#model_drift tt: }"; \
 	done
+
+# the path's gain on the transistors at -40, 27 and 105 C with the code of a 27 C trim held, each corner
+# beside the model's range (gain_drift_db), which reads the same two-ports through its stages
+held-gain: build
+	signoff sim benches/model_drift.toml held_gain --corner tt,slow_cold,slow_hot,fast_cold -j 4 --out build/held_gain
 
 # the held-code figures of the model's laws against transistor sweeps at the held code, both printed
 # signoff sim fails on a missed row, so the table checks for the figures instead.
