@@ -7,7 +7,7 @@ CONFIGS := signoff/pa_core.toml $(CONFIG)
 JOBS ?= $(shell nproc)
 export MODEL_JOBS ?= idle
 
-.PHONY: setup rtl tables layout layout-plot flow build main test signoff ground-sweep mismatch-corners mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell model-drift held-gain held-check crossings driver-sweep touchstone clean
+.PHONY: setup rtl tables layout layout-plot flow build main test signoff ground-sweep mismatch-corners mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell model-drift held-gain held-check crossings op-scan driver-sweep touchstone clean
 
 setup:
 	scripts/setup.sh
@@ -192,6 +192,13 @@ CROSSING_CORNERS ?= fast_hot_low,tt_passives_wcs,tt_passives_bcs,hot_low_hbt_slo
 crossings: build
 	signoff sim benches/crossings.toml sparam pcomp calib whole startup --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(CROSSING_JOBS) --out build/crossings
+
+# pcomp's operating point at every trim code from 8 to 23, at the corners and the crossings
+OP_SCAN_CORNERS ?= tt,slow_cold,slow_hot,fast_cold,$(CROSSING_CORNERS)
+op-scan: build
+	rm -rf build/op_scan
+	-signoff sim benches/crossings.toml op_scan --corner $(OP_SCAN_CORNERS) --samples 0 -j $(CROSSING_JOBS) --out build/op_scan > build/op_scan.log 2>&1
+	$(PYTHON) scripts/op_scan.py build/op_scan
 
 # two-port of the transmit path at every corner of the specification, as .s2p files for system simulation
 TOUCHSTONE := build/touchstone

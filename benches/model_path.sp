@@ -12,8 +12,9 @@
 * 1 TOhm from every node to ground, as in pcomp, for the trim search's operating point at fast_cold
 .options rshunt=1e12
 
-* trapezoidal integration, steps of at most 0.5 ps, and KLU, as in pcomp
-.options method=trap klu
+* trapezoidal integration with steps of at most 0.5 ps, and Sparse with noopiter, as in pcomp and for
+* the same reasons
+.options method=trap noopiter
 
 VSETTLE SETTLE 0 {hold*dwell*1e9}
 RSETTLE SETTLE 0 1k

@@ -8,8 +8,9 @@
 .param hold=1 dwell=2n
 .options rshunt=1e12
 
-* trapezoidal integration with steps of at most 0.5 ps, and KLU, as in pcomp and for the same reasons
-.options method=trap klu
+* trapezoidal integration with steps of at most 0.5 ps, and Sparse with noopiter, as in pcomp and for
+* the same reasons
+.options method=trap noopiter
 .include sweep.inc
 .csparam sweep_stop={(hold + levels)*dwell}
 

@@ -14,10 +14,14 @@
 * fast_cold fails, after gmin and source stepping, on a NaN from the HBTs' thermal limiting.
 .options rshunt=1e12
 
-* trapezoidal integration, steps of at most 0.5 ps, and KLU as in sparam
+* trapezoidal integration, steps of at most 0.5 ps, and Sparse with noopiter as in sparam
 * Gear damps the 24 GHz tone unless its steps are far shorter, and trap with 2 ps steps shifts the matches'
 * resonances. This line follows signoff's own options in the run's deck, so it wins.
-.options method=trap klu
+* KLU ran the sweep in about three quarters of the time, but lost the operating point at 8 of the 16
+* codes from 8 to 23 at the cold crossing of slow HBTs with fast passives, 3 at the other cold
+* crossing and one at slow_hot. Sparse with noopiter solved all 176 at the four corners and the seven
+* crossings (make op-scan, failure note 'Operating points at -40 C').
+.options method=trap noopiter
 
 VSETTLE SETTLE 0 {hold*dwell*1e9}
 RSETTLE SETTLE 0 1k
