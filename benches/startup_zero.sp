@@ -15,10 +15,9 @@ RP2 P2 0 50
 * No operating point is solved, since it would hand the reference its running state. With uic every
 * node, inductor current and thermal node starts at zero, and the die's rails charge through their
 * bond wires within 1 ns. The run lasts twice the row's 2 us, so a late start still fails.
-* KLU, as in calib, where it took a third less time than Sparse. It moved this bench's start-up time
-* by under 1 ns: at most 0.1690 us against 0.1696 us with Sparse (slow_cold), and at least 0.1025 us
-* against 0.1029 us
-.options klu
+* Sparse and not KLU: with KLU the run at slow_cold stopped at 1 ns, where the rails reach their
+* value, with 'timestep too small' in the driver's first HBT, on a cut of the driver's own reference
+* with a lower ballast. The same deck on Sparse ran through (failure note 'Operating points at -40 C').
 
 .control
 tran 1n 4u 0 2n uic
