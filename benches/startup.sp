@@ -18,9 +18,9 @@ RP2 P2 0 50
 * thermal node, and with 0.5 us it stalled at slow_cold at 0.61 ms in the mirror's follower once the
 * feedback networks were added. With the driver fed through its choke, 0.25 us stalled there again
 * in a driver HBT. Wherever both ran, the figures are the same.
-* KLU, as in calib, where it took a third less time than Sparse; at the four corners this bench gave
-* Sparse's figures
-.options klu
+* Sparse: with KLU the crossing of slow passives with fast HBTs stalled at 0.40 ms in the driver's
+* follower, and on Sparse it ran through there and at the four corners and three other crossings
+* with the currents of KLU, at about 55 s a run against 40 s.
 
 .control
 * uic as in calib: the 1 mV start is not solved as an operating point, since at -40 C that solve

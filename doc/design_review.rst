@@ -857,3 +857,117 @@ block from its schematic.
        The bench of the core with every estimated inductance, which would show what the unequal
        emitters cost, is not built, and the core is not yet redrawn with equal wiring.
 
+
+Review of the plan for input margin and drift
+---------------------------------------------
+
+Findings DR20 to DR24 are on the plan for input margin, drift, equal wiring and the drawn blocks,
+and the rows M1 to M4 were met while building it. The driver now takes its bias from a reference of
+its own, 40 uA at 27 C from ``ptat_ref`` (a quarter from the PTAT core, three quarters from its
+output diode), through its own follower into its 2 nH choke. Its feedback arm is rsil in place of rppd,
+and ``match_in`` has a 0.39 pF DC block and a 55 fF shunt. Figures marked CI are from the ``signoff
+run`` of commit CI_COMMIT made by ``.ci/run`` on a clean clone (CI_SUMMARY). The drawn core is
+simulated from its extracted layout (capacitance only) and every other block from its schematic in
+every run below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - DR20
+     - A driver bias proportional to T moves the path's gain by only 0.01 to 0.02 dB for each
+       percent of current, so it takes the drift with the 27 C code held from 2.08 to about 1.78 dB
+       at tt, and cannot buy the 15 pH ground margin.
+     - Blocks the 1.5 dB aim of the drift
+     - The second lever carries the drift: the driver's feedback arm is rsil (+3100 ppm/K) against
+       its rppd input arm (+170 ppm/K), so the driver's closed-loop gain rises with temperature and
+       makes up the gm that both stages lose. The bias slope is then sized for the driver's
+       compression and PAE, not for the drift. Four attempts, each the path's gain at tt on the
+       transistors with code 15 held (the ``held_gain`` deck of ``make held-gain``, before it was
+       committed for the first three):
+
+       1. A reference of two PTAT and two diode copies, rppd feedback arm: 19.49, 18.57 and 17.55 dB
+          at -40, 27 and 105 C, a range of 1.94 dB.
+       2. The same with the rsil arm: 18.25, 18.43 and 18.25 dB, 0.19 dB.
+       3. One PTAT and three diode copies (M1): 0.26 dB.
+       4. The reference's ballast 10% longer (M1): 18.49, 18.63 and 18.39 dB, 0.25 dB.
+
+       The ground stays rated at 10 pH (DR21).
+     - ``make held-gain`` on commit cae01fe: range 0.25 dB at tt, 0.86 dB at the slow corners and
+       0.78 dB at fast_cold. ``make held-check`` on the circuit of commit 1648665 (the model's sweep
+       decks moved to Sparse during the run, which does not touch the circuits): the laws against
+       transistor sweeps at the held code, P1dB -0.13 to +0.31 dB, PAE -0.37 to +0.96 points, DC power
+       within 0.3 mW, gain equal. CI: ``gain_drift`` CI_DRIFT dB at tt (model), the stretch row met.
+   * - DR21
+     - The stability rows were judged against the ground only at the point of least K.
+     - Degrades margin
+     - ``make ground-sweep`` runs ``sparam`` at every corner, bond and lead for each common ground
+       inductance, with the common-base track in, and prints each row's own worst point.
+     - ``make ground-sweep`` on commit ddbe26c (table in the datasheet, section Ground): every row
+       met at 0, 5 and 10 pH. At 15 pH K is 1.75 but the loop at the output-stage base reads
+       -199.8 Ohm (fast_cold, 0.2 nH, 100 pH), so the rated ground stays 10 pH.
+   * - DR22
+     - The two bypass faults reran 36 ``sparam`` points each on one core, and the model bench was a
+       serial tail of the spec stage.
+     - Degrades the CI time aim
+     - Both faults aim at rows of one bond and lead a corner, ``rollett_k_short_bond_long_lead`` and
+       ``nyquist_short_bond_long_lead`` (0.2 nH, 100 pH), four ``sparam`` runs a fault. signoff shares
+       the run at that point with the 36-point rows, so the spec stage runs no extra point. The model
+       bench takes up to three decks at once while the signoff run that started it leaves cores
+       idle (``MODEL_JOBS=idle``), and one otherwise. signoff starts benches in the order of their
+       first rows, and the locked rows come first, so the model bench cannot be started first from
+       the project's files.
+     - Each bypass fault took 1.04 minutes with its layout build in a ``signoff run --only faults``
+       at three jobs on commit 7328773, against about 6. CI: CI_TIME, CPU-minutes in the table below.
+   * - DR23
+     - The 6 dB driver backoff of the old budget is missed, and buying it with current costs PAE.
+     - Blocks ``pae_crossing`` if the old gate is kept
+     - The gate is the driver's own gain change at the cascade's P1dB, the project's rows
+       ``driver_compression`` (every corner) and ``driver_compression_crossing`` (slow HBTs with
+       fast passives at 2.375 V and 105 C), at least -0.5 dB.
+     - CI: CI_DRVCOMP. ``make crossings`` on commit 2092e0d: CROSS_DRVCOMP.
+   * - DR24
+     - The follower's base node carries 0.6 pF, so its real part cannot exceed about 2.4 Ohm at 60 GHz.
+     - The first target could be neither met nor seen
+     - The row ``base_re_follower`` stays at a floor of zero.
+     - CI: CI_FOLLOWER.
+   * - M1
+     - With the reference of attempt 1 the driver's gain fell by 0.513 dB at the cascade's P1dB at
+       fast_cold (``pcomp``), against the -0.5 dB floor. One PTAT and three diode copies raised the
+       driver's current at -40 C by about 4% and gave -0.500 dB.
+     - Blocks ``driver_compression``
+     - The reference's ballast is 10% longer, 0.73 mA a unit at 27 C (tt) in place of 0.67 mA. The
+       driver's compression moves only 0.003 dB for each percent of current there, so the rest of the
+       way would cost PAE at slow_hot. An rppd feedback arm compressed more (-0.527 dB).
+     - ``signoff sim`` of ``pcomp`` at fast_cold: -0.500 dB with the shorter ballast, -0.476 dB with
+       the longer one (the circuit of commit 98bff9e), and -0.527 dB with the shorter ballast and an
+       rppd arm. CI: CI_FASTCOLD_DRV.
+   * - M2
+     - ``pcomp``'s trim search lost operating points with KLU: at slow_hot on the new driver bias, and
+       at 8 of the 16 codes at the cold crossing of slow HBTs with fast passives. The calibration and
+       start-up transients lost their start at -40 C.
+     - Blocks ``pcomp`` and ``calib`` rows where it strikes
+     - Failure note 'Operating points at -40 C': the power-up transients start with ``uic``, and the
+       power sweeps (``pcomp`` and the model's sweeps) solve on Sparse with ``noopiter``, which
+       ``make op-scan`` checks at every trim code, corner and crossing.
+     - ``make op-scan`` on commit 54dbd8c: 176 of 176 operating points solved. ``make
+       mismatch-corners`` with two seeds and ``make crossings`` on commit 2092e0d, below.
+   * - M3
+     - With C1 at 1 pF the stiffer path keeps K at 1.90 (fast_cold, 0.2 nH, 100 pH), so the K row no
+       longer catches that slip.
+     - A planted case becomes a listed miss
+     - The design is not weakened for it. ``core_bypass_1pf`` stays in as a listed miss on the open
+       list, and ``core_bypass_1pf_loop`` catches the same patch (-135.5 Ohm there).
+     - ``signoff sim`` of ``sparam`` on a patched copy of commit 1648665 at fast_cold, slow_cold and
+       tt. CI: CI_FAULTS.
+   * - M4
+     - ``startup_zero`` at slow_cold stopped at 1 ns with KLU on a cut of the driver's reference with
+       the shorter ballast, and ran through on Sparse.
+     - Blocks ``bias_startup_zero`` where it strikes
+     - ``startup_zero`` solves on Sparse, about 20 s a corner.
+     - ``signoff sim`` of ``startup_zero`` at the four corners on commit 2092e0d: 0.111 to 0.184 us.

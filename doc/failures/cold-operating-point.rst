@@ -79,20 +79,61 @@ commit 4aa3310 the 19 samples at slow_cold that completed in both give the same 
 largest step. The corner's own run gives 0.1157 and 0.1159 us. ``startup`` at the cold crossings gives
 the same currents with and without ``uic``.
 
-``pcomp`` is not mended. It keeps KLU, and at ``cold_low_hbt_slow`` it still loses its operating point.
-The transient operating point is the candidate, once the trim search's decisions and the sweep's
-figures have been compared with the DC solutions at every corner, and its cost (about a minute more
-for each ``pcomp`` run) has been accepted. Other ways tried at code 15 of ``cold_low_hbt_slow``:
+``pcomp`` was not mended on that circuit: with KLU it lost the operating point at
+``cold_low_hbt_slow``, and with Sparse and ``noopiter`` at slow_cold. The driver's own reference and
+its rsil feedback arm then changed the circuit that the solver sees, and the same scan on that circuit
+(``make op-scan``, which runs the scan above at every corner and crossing) gave:
 
-- ``.nodeset`` of every HBT's thermal node to zero (65 nodes) did not help.
-- ``rshunt`` of 1e9 or 1e10 Ohm solved it, but only after gmin stepping and the NaN, like Sparse.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes lost with KLU
+     - Codes lost with Sparse
+     - Codes lost with Sparse and ``noopiter``
+   * - ``cold_low_hbt_slow``
+     - 9, 10, 12, 15, 18, 19, 21, 23
+     - 8 to 11, 16 to 19, 21, 22
+     - none
+   * - ``cold_low_hbt_fast``
+     - 10, 19, 21
+     - none
+     - none
+   * - slow_hot
+     - 22
+     - none
+     - none
+   * - fast_cold
+     - none
+     - 9, 11, 12, 13, 19
+     - none
+   * - slow_cold, ``hot_low_hbt_slow``
+     - none
+     - none
+     - none
+
+Those runs are of the deck behind ``make op-scan`` with its solver line changed, on commit 1648665.
+So ``pcomp`` and the model's power sweeps (``model_path`` and ``model_sweeps``) now solve on Sparse
+with ``noopiter``, and ``make op-scan`` on commit 54dbd8c solved all 176 operating points, 16 codes at
+the four corners and the seven crossings. A sweep takes about a third longer than on KLU (310 against
+240 s at slow_hot, same figures). Which solver loses which code has moved with the circuit before, so
+the scan is rerun after a change of the bias or the path, and a lost operating point is a failed run
+of the bench, never a pass.
+
+KLU also stopped ``startup_zero`` at slow_cold at 1 ns, where the rails reach their value, on a cut of
+the driver's reference with a shorter ballast, in the driver's first HBT and in a second run with
+smaller steps in the driver's follower. The same deck ran through on Sparse, so that bench solves on
+Sparse too (about 20 s a corner). ``make crossings`` on commit 2092e0d then stopped the slow-ramp
+``startup`` at ``tt_passives_wcs`` at 0.40 ms in the driver's follower, on KLU. On Sparse that run and
+those at the four corners and at ``tt_passives_bcs``, ``cold_low_hbt_fast`` and ``fast_hot_low`` went
+through with the same currents, so ``startup`` solves on Sparse as well.
 
 Runs
 ----
 
-``make mismatch-corners`` with the ``calib`` deck of commit 97598a4, 20 samples a corner, with the
-default seeds (samples 1 to 20) and with ``MISMATCH_SEED=2`` (signoff's seeds 20001 to 20020). Every
-sample completed and calibrated in 7 cycles:
+On the circuit of the fix, ``make mismatch-corners`` with the default seeds (samples 1 to 20) and with
+``MISMATCH_SEED=2`` (signoff's seeds 20001 to 20020) on commit 2092e0d completed every one of the 120
+samples, each calibrated in 7 cycles:
 
 .. list-table::
    :header-rows: 1
@@ -101,57 +142,17 @@ sample completed and calibrated in 7 cycles:
      - Current error, default seeds (%)
      - Current error, seed 2 (%)
    * - slow_cold
-     - -2.97 to +3.92
-     - -1.52 to +4.08
+     - -1.52 to +3.67
+     - -1.93 to +4.39
    * - slow_hot
-     - -2.69 to +4.22
-     - -1.37 to +4.40
+     - -2.72 to +3.99
+     - -1.78 to +4.51
    * - fast_cold
-     - -2.14 to +2.60
-     - -1.93 to +4.00
+     - -2.96 to +3.47
+     - -1.62 to +3.39
 
-The corners' own runs give +1.00, +1.80 and -0.07%.
-
-The two cold crossings, ``signoff sim benches/crossings.toml pcomp calib whole startup --corner
-cold_low_hbt_slow,cold_low_hbt_fast --samples 0`` on commit 97598a4, completed all eight runs. In that
-commit ``pcomp`` still took Sparse with ``noopiter`` and ``startup`` did not yet start with ``uic``.
-``startup`` with ``uic`` (commit 2928652) gave the same currents. ``pcomp`` with KLU again (commit
-9baf279) gave the same figures at ``cold_low_hbt_fast`` in 4 minutes against 6 with Sparse. Its deck is
-that of commit 4aa3310, so at ``cold_low_hbt_slow`` it loses its operating point as in that run, and
-the figures of that column stand only for the run with Sparse.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - ``cold_low_hbt_slow``
-     - ``cold_low_hbt_fast``
-   * - Trim code (``pcomp``, ``calib``, ``whole``)
-     - 15
-     - 20
-   * - Calibrated current error (%)
-     - +1.71
-     - +0.57
-   * - Calibration cycles
-     - 7
-     - 7
-   * - Output P1dB (dBm)
-     - 8.64
-     - 9.18
-   * - PAE at P1dB (%)
-     - 13.42
-     - 15.69
-   * - Psat (dBm)
-     - 10.82
-     - 12.34
-   * - Driver compression at P1dB (dB)
-     - -0.43
-     - -0.32
-   * - Gain of ``whole`` (dB)
-     - 17.63
-     - 20.77
-   * - Settled current of ``startup`` (mA)
-     - 16.696
-     - 14.599
-
-All figures are from schematic simulations.
+``make crossings`` on the same commit ran ``sparam``, ``pcomp``, ``calib``, ``whole`` and ``startup``
+at the seven crossings, the two cold ones among them. Its figures are in the design review, section
+'Crossings on the driver's own bias'. On commit 4aa3310, before the fix, the calibration lost sample
+14 at slow_cold, and ``pcomp`` its operating point at ``cold_low_hbt_slow``. All figures are from schematic simulations
+with the drawn core extracted.

@@ -100,26 +100,33 @@ takes the logic's signals at 1.2 V and is what the RF benches drive with a fixed
 
 ## Bias
 
-Both stages take their base bias from one emitter follower in `bias_mirror`, whose reference device
-carries the DAC's current. The output stage's 16 bases are fed through a 1 nH choke and the driver's
-input through a 2 nH choke, both of the Q 15 inductor model `ind_q15` and outside the drawn core.
-A choke is stiff below the band and 150 Ohm or more at 24 GHz, so the base holds its voltage under
-drive without costing gain. With the 1 kOhm feed that it replaces, the output-stage current fell from
-16.1 to 12.4 mA at the top of the power sweep at slow_hot. Now it rises from 16.3 mA in the linear
-steps to 18.2 mA there, as in class AB (`pcomp`, commit ae39787, extracted core). The replica takes the
-same follower's voltage through its enable switch, so no resistor drop or second Vbe lies between the
+The output stage takes its base bias from an emitter follower in `bias_mirror`, whose reference
+device carries the DAC's current. Its 16 bases are fed through a 1 nH choke of the Q 15 inductor
+model `ind_q15`, outside the drawn core. A choke is stiff below the band and 150 Ohm or more at
+24 GHz, so the base holds its voltage under drive without costing gain. The replica takes the same
+follower's voltage through its enable switch, so no resistor drop or second Vbe lies between the
 replica and the output stage that it stands for.
+
+The driver has a reference of its own, 40 uA at 27 C from `ptat_ref` (one copy of the PTAT core and
+three of its output diode), through its own follower and a 2 nH choke into its input. No calibration
+touches it, and its current rises with temperature, about 0.92 and 1.10 times its 27 C value at -40
+and 105 C (tt). The driver's feedback arm is rsil, whose resistance rises by about 0.3% a kelvin
+against 0.02% for the rppd input arm, so the driver's gain rises with temperature and makes up the
+gm that both stages lose. With the code of a 27 C trim held, the path's gain on the transistors spans
+0.25 dB from -40 to 105 C at tt, against 2.08 dB with an rppd arm and the shared follower (`make
+held-gain`, commit cae01fe, table in the design review, row DR20).
 
 ## Ground
 
 The part is stable on a real board ground. Every bench places the die's VSS on the board through one
 inductance `lgnd`, common to the RF returns, the supplies and the bypass leads, 10 pH by default, and
-every row is judged there. The gain is set by feedback in both stages (14.3 to 21.9 dB over the corners
-in the CI run of commit 9514356), so the loop that the ground closes around the path stays damped.
-`make ground-sweep` on commit c4150b5 records K at 0, 5, 10 and 15 pH at each corner's bond and lead
-of least K. At 15 pH the least K is 1.26 at fast_cold and the nodal loop at the output-stage base turns
-negative there, while at 10 pH K is at least 2.28, so the package must keep the common ground
-inductance at or under 10 pH.
+every row is judged there. The gain is set by feedback in both stages (CI_GAIN_RANGE dB over the corners
+in the CI run of commit CI_COMMIT), so the loop that the ground closes around the path stays damped.
+`make ground-sweep` runs the two-port at 0, 5, 10 and 15 pH at every corner, bond and lead, and prints
+each stability row's own worst point (commit ddbe26c, table in the datasheet). At 15 pH K is still
+1.75, but the nodal loop at the output-stage base turns negative (-199.8 Ohm at fast_cold with 0.2 nH
+and 100 pH), while at 10 pH every row holds, so the package must keep the common ground inductance
+at or under 10 pH.
 
 ## Calibration
 
@@ -170,22 +177,27 @@ stubs and risers, input and output buses, the common-base track and its route to
 their return metal (`python/alpine_beacon/wiring.py` with `inductance.py`, closed form). On commit
 7615f59 (`make layout`) the output units' emitters read 12.5 to 48.8 pH by bypass-capacitor row with
 the in-phase current of the output risers beside them, the output bus 23.2 pH, the input bus
-14.1 pH, and the common-base track 48.2 pH, written to `build/gds/pa_core_wiring.inc` for `sparam`,
-which adds the track to the output stage's bypass lead. A bench of the core with all these inductances
-is not built yet. `make test` runs signoff with one job a core, and the model bench runs one deck
-at a time, so no more simulators run at once than there are cores. The `pcomp_crossing` bench runs
-`pcomp` from slow_hot's header with the resistor and capacitor libraries moved to their fast corner,
-for the project's rows `op1db_crossing` and `pae_crossing` at that crossing of the ranges. The
-transients (`pcomp`, `calib`, `whole`, the start-up benches and the model's sweeps) solve with KLU,
-and the decks of operating points alone with Sparse, `sparam` with `noopiter`, which skips the plain
-Newton start that fails on every operating point of these decks (failure note 'KLU and the operating
-point over temperature'). `sparam` solves one operating point for each sweep, with probe ports of
-1 GOhm in its `sp` runs, and reports its trimmed code from the first of them. `calib` solves at a
-relative tolerance of 1e-3, twice as fast as at the project's 1e-4 with the same figures (start-up
-within 0.9 ns; `signoff sim` of the calibration deck of commit 12f8e18 at both tolerances, at the four
-corners with 20 samples at tt); the RF benches keep 1e-4. CI's runs of commits 12f8e18 and 9514356 took 1126 and
-1022 s, against 1319 and
-1529 s for the runs of commits 8f23556 and 19f6656 and 2397 s for d10a2d9.
+14.1 pH, and the common-base track 48.2 pH, written to `build/gds/pa_core_wiring.inc`. The RF fixture includes that file, so every RF bench
+(`sparam`, `pcomp`, `pcomp_crossing`, `whole`, `calib` and the model's decks) adds the track to the
+output stage's bypass lead, and a run without the file stops. A bench of the core with all these
+inductances is not built yet. `make test` runs signoff with one job a core. The model bench runs one
+deck at a time, and up to three while the signoff run that started it leaves cores idle
+(`MODEL_JOBS=idle`), so no more simulators run at once than there are cores. The two faults on the
+output-stage bypass aim at rows of one bond and lead (0.2 nH, 100 pH), four `sparam` runs each. The
+`pcomp_crossing` bench runs `pcomp` from slow_hot's header with the resistor and capacitor libraries
+moved to their fast corner, for the project's rows `op1db_crossing`, `pae_crossing` and
+`driver_compression_crossing` at that crossing of the ranges. The power-up transients (`calib`,
+`whole`, `startup`) start with `uic` and solve with KLU, and the power sweeps (`pcomp` and the model's
+sweeps), `startup_zero` and the decks of operating points alone with Sparse, with `noopiter` where
+they solve operating points, which skips the plain Newton start that fails on every operating point
+of these decks. KLU lost operating points at some trim codes and corners (failure notes 'KLU and the
+operating point over temperature' and 'Operating points at -40 C'), and `make op-scan` solves
+`pcomp`'s operating point at every trim code from 8 to 23 at the four corners and seven crossings.
+`sparam` solves one operating point for each sweep, with probe ports of 1 GOhm in its `sp` runs, and
+reports its trimmed code from the first of them. `calib` solves at a relative tolerance of 1e-3, twice
+as fast as at the project's 1e-4 with the same figures (start-up within 0.9 ns; `signoff sim` of the
+calibration deck of commit 12f8e18 at both tolerances, at the four corners with 20 samples at tt); the
+RF benches keep 1e-4. CI's run of commit CI_COMMIT took CI_SECONDS s on 8 cores.
 The `model` bench of the models configuration builds the Python model of the transmit path
 (`python/alpine_beacon/model.py`: stage two-ports through scikit-rf, Rapp compression fitted to each
 stage's own drive sweep, in which the other stage is biased but not driven, gain against temperature, the trim residual) from block runs at each corner,

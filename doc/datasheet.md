@@ -3,11 +3,14 @@
 alpine-beacon is a 24.125 GHz transmit power amplifier for an automotive FMCW radar on IHP SG13G2. At tt it
 has about 18 dB of small-signal gain and reaches its output 1 dB compression point of 8.9 dBm into 50 Ohm,
 from a 2.5 V supply, and it works over -40 to 105 C on a board whose common ground inductance is up to
-10 pH. Two npn13G2 cascodes sit between lumped L-C matches: a driver of 6 + 6 units at 4 mA and an
+10 pH. Two npn13G2 cascodes sit between lumped L-C matches: a driver of 6 + 6 units at 4.4 mA and an
 output stage of 16 + 16 units at 16 mA. Both stages carry shunt feedback, so the gain rests on
 resistor ratios rather than on the HBTs' gm and fT, and the output pad is terminated below the band.
-Both stages take their base bias through chokes from one emitter follower, so the output stage's
-current holds under drive and rises towards saturation as in class AB.
+The driver's feedback arm is an rsil resistor, whose value rises with temperature, so the driver's
+gain rises to make up the gm that both stages lose when the die warms, and the gain holds within
+about 0.25 dB from -40 to 105 C after one calibration at 27 C (tt). Each stage takes its base bias
+through a choke from an emitter follower of its own, so the output stage's current holds under
+drive and rises towards saturation as in class AB.
 The output stage sets its own quiescent current at power-up. A 5-bit SAR loop trims a current DAC
 until a 1:8 replica of the output cascode draws the current that the system's 100 uA reference sets
 through a pair of matched resistors, so the output stage runs at 16.0 mA whatever the process and
