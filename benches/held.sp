@@ -3,6 +3,9 @@
 * 1 TOhm from every node to ground, as in the model's temperature runs, for the operating points
 * away from the trim temperature
 .options rshunt=1e12
+* noopiter as in sparam and pcomp: with the plain Newton start the operating point at -40 C after the
+* 27 C trim failed at fast_cold on the copy with the planted PTAT fault, after gmin and source stepping
+.options noopiter
 
 * RF ports terminated through their bond wires
 LB1 RFIN P1 {lbond}

@@ -3,6 +3,8 @@
 
 * reset code with the replica and comparator off, supplies static
 .param cal=0 start=1
+* the supplies' ramp ends after the run, so their sources put no breakpoint into it
+.param ramp=10u
 
 * RF ports terminated through their bond wires
 LB1 RFIN P1 {lbond}
@@ -20,7 +22,11 @@ RP2 P2 0 50
 * with a lower ballast. The same deck on Sparse ran through (failure note 'Operating points at -40 C').
 
 .control
-tran 1n 4u 0 2n uic
+* Output step 0.5 ns. With 1 ns the copy without the start-up device stopped at fast_cold at 1 ns with
+* 'timestep too small' in the DAC's reference device, on Sparse and on KLU, with or without the
+* supplies' breakpoint there, and with 2, 0.5 or 0.2 ns it ran through. Where the steps fall decides
+* it (failure note 'Operating points at -40 C'), so a stall is a failed run, never a pass.
+tran 0.5n 4u 0 2n uic
 wrdata startup_zero_tran.txt i(vvcco) v(vcc)
 .endc
 .end

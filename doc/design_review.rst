@@ -971,3 +971,71 @@ every run below.
      - Blocks ``bias_startup_zero`` where it strikes
      - ``startup_zero`` solves on Sparse, about 20 s a corner.
      - ``signoff sim`` of ``startup_zero`` at the four corners on commit 2092e0d: 0.111 to 0.184 us.
+   * - M5
+     - In the first CI run of this design (commit 60b6c5a) ``ptat_share_long`` and ``ptat_no_startup``
+       were not caught: each was seen at three corners, but a run of the patched copy at fast_cold
+       stopped (``held``'s operating point at -40 C, ``startup_zero`` at 1 ns), and a fault with a
+       failed run counts as missed.
+     - Blocks two planted faults
+     - ``held`` solves with ``noopiter``, and ``startup_zero`` takes output steps of 0.5 ns in place of
+       1 ns (failure note 'Operating points at -40 C').
+     - ``signoff sim`` of both benches at the four corners on the intact circuit and on both patched
+       copies of commit 60b6c5a with the change: every run completed, rises 2.66 to 6.49% and start-up
+       4 us on the copies. CI: CI_FAULTS2.
+
+Crossings on the driver's own bias
+----------------------------------
+
+``make crossings`` on commit 2092e0d ran ``sparam`` at the nine bond and lead points, ``pcomp``,
+``calib``, ``whole`` and ``startup`` at the seven crossings of ``benches/crossings.toml``, no sample,
+with 10 pH of common ground. The cold pair is new: ``cold_low_hbt_slow`` (ss, hbt wcs, res and cap
+bcs) and ``cold_low_hbt_fast`` (ff, hbt bcs, res and cap wcs), both at 2.375 V and -40 C, beside the
+hot pair of the same form at 105 C. Every run completed but ``startup`` at ``tt_passives_wcs``, which
+stalled on KLU and went through on Sparse (15.527 mA, row M4 and failure note 'Operating points at -40
+C'). The make target ends in error since the project's gain-peak rows miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Row
+     - hot, hbt slow
+     - hot, hbt fast
+     - cold, hbt slow
+     - cold, hbt fast
+     - fast_hot_low
+     - tt, passives wcs / bcs
+   * - op1db (dBm), pae (%)
+     - 7.38, 9.47
+     - 8.43, 12.7
+     - 8.50, 12.7
+     - 9.06, 15.3
+     - 8.06, 11.2
+     - 8.93, 13.8 / 8.36, 11.5
+   * - driver_compression (dB)
+     - -0.33
+     - -0.27
+     - -0.42
+     - -0.34
+     - -0.45
+     - -0.31 / -0.40
+   * - iq_calibrated (%), cycles
+     - +0.70, 7
+     - -0.30, 7
+     - +1.72, 7
+     - +0.57, 7
+     - +0.39, 7
+     - -0.44, 7 / -0.22, 7
+   * - transmit (dB)
+     - 16.1
+     - 19.5
+     - 16.0
+     - 20.2
+     - 20.1
+     - 20.1 / 16.5
+
+Over the 63 ``sparam`` points of the seven crossings the gain runs from 15.07 to 20.58 dB, the worst
+S11 is -10.32 dB, K at least 1.99 (``hot_low_hbt_fast``, 0.2 nH, 100 pH), abs(Delta) at most 0.912,
+the driver and output bases at least 10.4 and 43.4 Ohm, the loop at the output-stage base at least
+20.5 Ohm and the follower's base at least 0.47 Ohm. K is lowest at the crossing of fast HBTs with slow
+passives at 105 C, where the rsil arm is longest and the driver's gain highest.

@@ -128,6 +128,17 @@ Sparse too (about 20 s a corner). ``make crossings`` on commit 2092e0d then stop
 those at the four corners and at ``tt_passives_bcs``, ``cold_low_hbt_fast`` and ``fast_hot_low`` went
 through with the same currents, so ``startup`` solves on Sparse as well.
 
+The first clean-clone CI run of these benches (commit 60b6c5a) then lost two planted faults, because
+a run of the patched copy at fast_cold stopped, and signoff takes a fault with a failed run as not
+caught. On the copy with ``ptat_share_long`` the ``held`` bench lost its operating point at -40 C after
+the 27 C trim, after gmin and source stepping; with ``noopiter``, as in ``sparam`` and ``pcomp``, all four
+corners ran (rise 2.66 to 6.49%, caught at every corner), and the intact circuit gave the same rises
+as before (10.6 to 14.7%). On the copy with ``ptat_no_startup`` ``startup_zero`` stopped at fast_cold at
+1 ns in the DAC's reference device, on Sparse and on KLU alike, and also with the supplies' breakpoint
+moved out of the run. With output steps of 2, 0.5 or 0.2 ns in place of 1 ns it ran through, so the
+bench now steps by 0.5 ns, and the intact circuit and the copy ran at all four corners (0.110 to
+0.185 us intact, 4 us, the end of the run, on the copy).
+
 Runs
 ----
 

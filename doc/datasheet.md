@@ -47,23 +47,25 @@ reset, for example after a large change of temperature, since the code is held w
 
 The die has one ground, the exposed paddle. The RF source and load return on the board, so every RF
 return, the supply decoupling and the bypass leads share the paddle's downbonds. Every figure on this
-page is taken with 10 pH there. The feedback holds the path's gain at 14.3 to 21.9 dB over the corners (CI run of commit 9514356),
-so the loop that this inductance closes around the path stays damped. At each corner's bond and lead
-of least K (0.2 nH, 100 pH), `make ground-sweep` on commit c4150b5 (extracted core, before the common-base
-track's inductance below was added to the two-port; not rerun since) gives:
+page is taken with 10 pH there. The feedback holds the path's gain within a few dB over the corners,
+so the loop that this inductance closes around the path stays damped. `make ground-sweep` on commit
+ddbe26c (extracted, with the common-base track) runs the two-port at every corner, bond and lead for
+each common ground inductance and gives each stability row's own worst point:
 
-| Common ground inductance (pH) | 0 | 5 | 10 | 15 |
-|---|---|---|---|---|
-| Least K, tt | 11.9 | 6.23 | 3.10 | 1.87 |
-| Least K, slow_cold | 11.4 | 5.49 | 2.93 | 1.82 |
-| Least K, slow_hot | 16.8 | 7.82 | 4.22 | 2.77 |
-| Least K, fast_cold | 9.56 | 5.61 | 2.28 | 1.26 |
+| Row | 0 pH | 5 pH | 10 pH | 15 pH | Limit |
+|---|---|---|---|---|---|
+| Least Rollett K | 8.95 (fast_cold, 0.2 nH, 100 pH) | 6.08 (slow_cold, 0.2 nH, 100 pH) | 3.02 (fast_cold, 0.2 nH, 100 pH) | 1.75 (fast_cold, 0.2 nH, 100 pH) | at least 1.5 |
+| Greatest abs(Delta) | 0.916 (slow_hot, 0.5 nH, 0 pH) | 0.917 (slow_hot, 0.5 nH, 0 pH) | 0.918 (slow_hot, 0.5 nH, 0 pH) | 0.918 (slow_hot, 0.5 nH, 0 pH) | at most 1 |
+| Least real part into the driver base (Ohm) | 9.08 (fast_cold, 0.2 nH, 0 pH) | 8.95 (fast_cold, 0.2 nH, 0 pH) | 8.9 (fast_cold, 0.35 nH, 0 pH) | 8.79 (fast_cold, 0.35 nH, 0 pH) | at least 0 Ohm |
+| Least real part into the output base (Ohm) | 44.8 (fast_cold, 0.2 nH, 100 pH) | 44.5 (fast_cold, 0.35 nH, 100 pH) | 43.8 (fast_cold, 0.5 nH, 100 pH) | 44 (fast_cold, 0.5 nH, 100 pH) | at least 0 Ohm |
+| Least loop resistance at the output-stage base (Ohm) | 25.3 (fast_cold, 0.5 nH, 0 pH) | 23.5 (fast_cold, 0.5 nH, 0 pH) | 21.5 (fast_cold, 0.5 nH, 100 pH) | -200 (fast_cold, 0.2 nH, 100 pH) | at least 0 Ohm |
+| Least real part into the follower's base (Ohm) | 0.38 (slow_hot, 0.2 nH, 0 pH) | 0.416 (slow_hot, 0.5 nH, 50 pH) | 0.509 (slow_hot, 0.5 nH, 50 pH) | 0.556 (fast_cold, 0.5 nH, 100 pH) | at least 0 Ohm |
+| Least gain at 24.125 GHz (dB) | 15.4 (slow_hot, 0.2 nH, 0 pH) | 15.3 (slow_hot, 0.2 nH, 0 pH) | 15 (slow_hot, 0.5 nH, 0 pH) | 14.7 (slow_hot, 0.5 nH, 0 pH) | at least 12 dB |
+| Worst S11 (dB) | -9.09 (slow_hot, 0.2 nH, 0 pH) | -10.1 (slow_hot, 0.2 nH, 0 pH) | -9.9 (fast_cold, 0.5 nH, 100 pH) | -8.4 (fast_cold, 0.5 nH, 100 pH) | at most -8 dB |
 
-At fast_cold with 15 pH the nodal loop at the output-stage base also turns negative (-938 Ohm), where
-it is 25.1 Ohm with 10 pH, so the package must keep the common ground inductance at or under 10 pH.
-The rework of the bias feed and the output match took part of the margin that the path had at 15 pH
-(K 1.77 at fast_cold on commit a544279). The same runs put abs(Delta) at most 0.48 and the output stage's input
-resistance at 24.125 GHz at 9.4 to 20.1 Ohm, so that stage is not regenerative.
+Every row holds up to 10 pH. At 15 pH K is still 1.75, but the nodal loop at the output-stage base
+turns negative at fast_cold with a 0.2 nH bond and a 100 pH lead, so the package must keep the common
+ground inductance at or under 10 pH.
 
 ## Operating conditions
 
@@ -223,22 +225,23 @@ the compression softens at the hot end while the held current rises. The held ch
 
 | Corner | Temperature (C) | P1dB, law (dBm) | P1dB, sweep (dBm) | PAE, law (%) | PAE, sweep (%) |
 |---|---|---|---|---|---|
-| tt | -40 | 9.24 | 8.69 | 15.68 | 13.81 |
-| tt | 105 | 8.15 | 8.53 | 10.74 | 11.74 |
-| slow_cold | -40 | 8.54 | 8.26 | 13.92 | 13.03 |
-| slow_cold | 105 | 7.06 | 7.16 | 8.76 | 9.02 |
-| slow_hot | -40 | 8.55 | 8.26 | 13.95 | 13.03 |
-| slow_hot | 105 | 7.06 | 7.16 | 8.77 | 9.02 |
-| fast_cold | -40 | 9.17 | 8.85 | 14.86 | 13.75 |
-| fast_cold | 105 | 8.45 | 8.75 | 10.91 | 11.70 |
+| tt | -40 | 8.92 | 8.61 | 14.20 | 13.24 |
+| tt | 105 | 8.45 | 8.58 | 11.25 | 11.62 |
+| slow_cold | -40 | 8.31 | 8.10 | 13.22 | 12.55 |
+| slow_cold | 105 | 7.34 | 7.12 | 9.41 | 8.99 |
+| slow_hot | -40 | 8.06 | 8.10 | 12.48 | 12.55 |
+| slow_hot | 105 | 7.08 | 7.12 | 8.88 | 8.99 |
+| fast_cold | -40 | 9.08 | 8.85 | 13.78 | 13.02 |
+| fast_cold | 105 | 9.02 | 8.91 | 11.79 | 11.51 |
 
-These come from `make held-check` on commit 2e64be6 (drawn core extracted, other blocks from their
-schematics), where every corner trims at 27 C. At 105 C, where the PAE row bites, the law reads the
-P1dB 0.10 to 0.38 dB and the PAE 0.25 to 1.00 point under the sweeps, so it errs to the safe side. At
--40 C it reads the P1dB 0.28 to 0.55 dB and the PAE 0.9 to 1.9 points over them, where the sweeps
-still give at least 8.26 dBm against the row's 6 dBm. The held check on the resistive feed had read
-within 0.26 dB, so the chokes made the stage's compression over temperature follow its gain less
-closely.
+These come from `make held-check` on the circuits of commit 1648665 (drawn core extracted, other blocks
+from their schematics; the model's sweep decks moved from KLU to Sparse during the run, which leaves
+the circuits alone), where every corner trims at 27 C. The law reads the P1dB -0.13 to +0.31 dB and
+the PAE -0.37 to +0.96 point from the sweeps. At slow_cold and slow_hot, which hold the same code,
+the two model runs differ by up to 0.3 dB and 0.5 point, since each fits its own laws. At 105 C,
+where the PAE row bites, the sweeps give at least 8.99%, and at -40 C at least 8.10 dBm against the
+row's 6 dBm. The driver's own reference moves the driver's current with temperature, which the law
+does not follow, so it reads a little high at -40 C.
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|
