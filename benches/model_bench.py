@@ -50,8 +50,8 @@ HOLD = 0
 IDLE_DECKS = 3
 # an idle core must be seen twice this many seconds apart, since signoff takes a moment to start its
 # next run when one ends, and is then looked for again this often
-IDLE_SETTLE_S = 5
-IDLE_POLL_S = 15
+IDLE_SETTLE_S = 3
+IDLE_POLL_S = 5
 
 # CPU seconds of every ngspice run, by run folder
 CPU_SECONDS = {}
@@ -558,7 +558,12 @@ def main():
     DECKS = Decks(jobs, IdleCores(folder.resolve().parent) if idle else None)
     top_levels(folder)
 
+    # The stage runs come first, so that the two stage sweeps, the path's sweep and the noise run, which
+    # need nothing from each other, are all ready when cores fall idle at the end of the run.
+    staged = threading.Event()
+
     def transistors():
+        staged.wait()
         run = folder / "transistors"
         simulate(run, "benches/model_path.sp", "fixture_whole.inc", dwell=path_dwell)
         environment = dict(os.environ, SIGNOFF_DIR=str(run))
@@ -570,12 +575,16 @@ def main():
         return tuple(printed(post.stdout, name, "model_path") for name in ("op1db_dbm", "ip1db_dbm", "pae_pct"))
 
     def noise():
+        staged.wait()
         text = simulate(folder / "noise", "benches/model_noise.sp", "fixture_whole.inc")
         return printed(text, "noise_out", "model_noise"), printed(text, "noise_in", "model_noise")
 
     def stages():
         run = folder / "stages"
-        text = simulate(run, "benches/model_stages.sp", "fixture_split.inc")
+        try:
+            text = simulate(run, "benches/model_stages.sp", "fixture_split.inc")
+        finally:
+            staged.set()
         driver, output = networks(run / "stages.txt")
         link = model.interface(driver, output)
         pref = 8 - model.small_signal_gain_db(driver, output)
