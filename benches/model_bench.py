@@ -150,7 +150,7 @@ def write_deck(folder, template, fixture, extra="", trim=None, dwell=DWELL):
     (folder / "run.sp").write_text(text)
 
 
-def simulate(folder, template, fixture, extra="", trim=None, dwell=DWELL):
+def simulate(folder, template, fixture, extra="", trim=None, dwell=DWELL, started=None):
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     for name in ("top.spice", "fixture_whole.inc", "fixture_split.inc"):
@@ -164,6 +164,8 @@ def simulate(folder, template, fixture, extra="", trim=None, dwell=DWELL):
                 process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=notes)
             finally:
                 DECKS.started(lock)
+                if started is not None:
+                    started.set()
             _, status, usage = os.wait4(process.pid, 0)
     finally:
         DECKS.done()
@@ -245,7 +247,7 @@ def sweep_include(folder, link, driver_levels, output_levels, stage):
 
 
 def stage_sweeps(folder, name, link, pref_dbm, offsets=(DRIVER_OFFSETS_DB, OUTPUT_OFFSETS_DB), hold=HOLD, extra="",
-                 trim=None):
+                 trim=None, started=None):
     """Each stage's drive sweep in a transient of its own, with the other stage biased and its generator at 0 V.
 
     Swept at once, the output stage's drive reached the driver's output, most likely through the common
@@ -256,11 +258,24 @@ def stage_sweeps(folder, name, link, pref_dbm, offsets=(DRIVER_OFFSETS_DB, OUTPU
     driver_levels, output_levels = stage_levels(link, pref_dbm, *offsets)
     runs = {stage: folder / f"{name}_{stage}" for stage in STAGES}
 
+    # The output stage's sweep, the longest deck of the bench, takes the first turn, and `started`
+    # tells the caller once it has.
+    output_started = threading.Event()
+
     def run(stage):
-        runs[stage].mkdir(parents=True, exist_ok=True)
-        sweep_include(runs[stage], link, driver_levels, output_levels, stage)
-        return simulate(runs[stage], "benches/model_sweeps.sp", "fixture_split.inc", extra=f".param hold={hold}\n{extra}",
-                        trim=trim)
+        if stage != "output":
+            output_started.wait()
+        try:
+            runs[stage].mkdir(parents=True, exist_ok=True)
+            sweep_include(runs[stage], link, driver_levels, output_levels, stage)
+            return simulate(runs[stage], "benches/model_sweeps.sp", "fixture_split.inc",
+                            extra=f".param hold={hold}\n{extra}", trim=trim,
+                            started=output_started if stage == "output" else None)
+        finally:
+            if stage == "output":
+                output_started.set()
+                if started is not None:
+                    started.set()
 
     with ThreadPoolExecutor(max_workers=len(STAGES)) as pool:
         texts = dict(zip(STAGES, pool.map(run, STAGES)))
@@ -558,8 +573,9 @@ def main():
     DECKS = Decks(jobs, IdleCores(folder.resolve().parent) if idle else None)
     top_levels(folder)
 
-    # The stage runs come first, so that the two stage sweeps, the path's sweep and the noise run, which
-    # need nothing from each other, are all ready when cores fall idle at the end of the run.
+    # The stage runs and then the output stage's sweep come first, so that the longest deck is under way
+    # and the driver's sweep, the path's sweep and the noise run, which need nothing from each other, are
+    # all ready when cores fall idle at the end of the run.
     staged = threading.Event()
 
     def transistors():
@@ -583,12 +599,13 @@ def main():
         run = folder / "stages"
         try:
             text = simulate(run, "benches/model_stages.sp", "fixture_split.inc")
+            driver, output = networks(run / "stages.txt")
+            link = model.interface(driver, output)
+            pref = 8 - model.small_signal_gain_db(driver, output)
+            (driver_levels, output_levels), (driver_out, output_out, supply), _ = stage_sweeps(
+                folder, "sweeps", link, pref, started=staged)
         finally:
             staged.set()
-        driver, output = networks(run / "stages.txt")
-        link = model.interface(driver, output)
-        pref = 8 - model.small_signal_gain_db(driver, output)
-        (driver_levels, output_levels), (driver_out, output_out, supply), _ = stage_sweeps(folder, "sweeps", link, pref)
         return driver, output, link, (driver_levels, driver_out), (output_levels, output_out), supply, text
 
     def over_temperature():
