@@ -862,11 +862,12 @@ Review of the plan for input margin and drift
 ---------------------------------------------
 
 Findings DR20 to DR24 are on the plan for input margin, drift, equal wiring and the drawn blocks,
-and the rows M1 to M4 were met while building it. The driver now takes its bias from a reference of
+and the rows M1 to M5 were met while building it. The driver now takes its bias from a reference of
 its own, 40 uA at 27 C from ``ptat_ref`` (a quarter from the PTAT core, three quarters from its
 output diode), through its own follower into its 2 nH choke. Its feedback arm is rsil in place of rppd,
 and ``match_in`` has a 0.39 pF DC block and a 55 fF shunt. Figures marked CI are from the ``signoff
-run`` of commit CI_COMMIT made by ``.ci/run`` on a clean clone (CI_SUMMARY). The drawn core is
+run`` of commit 9287c90 made by ``.ci/run`` on a clean clone (exit 0 in 1089 s on 8 cores, spec
+stage 904 s, faults 86 s). The drawn core is
 simulated from its extracted layout (capacitance only) and every other block from its schematic in
 every run below.
 
@@ -902,7 +903,8 @@ every run below.
        0.78 dB at fast_cold. ``make held-check`` on the circuit of commit 1648665 (the model's sweep
        decks moved to Sparse during the run, which does not touch the circuits): the laws against
        transistor sweeps at the held code, P1dB -0.13 to +0.31 dB, PAE -0.37 to +0.96 points, DC power
-       within 0.3 mW, gain equal. CI: ``gain_drift`` CI_DRIFT dB at tt (model), the stretch row met.
+       within 0.3 mW, gain equal. CI: ``gain_drift`` 0.31 dB at tt (model), the stretch row met, and 0.75 and 1.05 dB at the slow
+       corners and fast_cold.
    * - DR21
      - The stability rows were judged against the ground only at the point of least K.
      - Degrades margin
@@ -923,19 +925,28 @@ every run below.
        first rows, and the locked rows come first, so the model bench cannot be started first from
        the project's files.
      - Each bypass fault took 1.04 minutes with its layout build in a ``signoff run --only faults``
-       at three jobs on commit 7328773, against about 6. CI: CI_TIME, CPU-minutes in the table below.
+       at three jobs on commit 7328773, against about 6. CI: exit 0 in 1089 s, spec stage 904 s, faults 86 s, over the 17 minutes aimed at and on the
+       open list. The runs of commits b2d7fc9, 80f3833 and 1460420 took 1044, 1056 and 1119 s, their
+       spec stages 825, 825 and 881 s and the same benches 88 to 98 CPU-minutes as the machine's
+       speed moved. Later levers, each in one of those runs: the model bench's stage runs first
+       (80f3833), then its output sweep, its longest deck, first (1460420), and ``sense_rs_wide`` aimed at
+       the project's row ``iq_calibrated_typical`` (tt alone, 9287c90), which took the faults stage from
+       146 to 86 s. The power sweeps on Sparse (M2) added about 8 CPU-minutes, and the model benches
+       start at about 6 minutes, after ``sparam``, ``pcomp``, ``calib`` and ``whole``, which sets the tail.
+       CPU-minutes in the table below.
    * - DR23
      - The 6 dB driver backoff of the old budget is missed, and buying it with current costs PAE.
      - Blocks ``pae_crossing`` if the old gate is kept
      - The gate is the driver's own gain change at the cascade's P1dB, the project's rows
        ``driver_compression`` (every corner) and ``driver_compression_crossing`` (slow HBTs with
        fast passives at 2.375 V and 105 C), at least -0.5 dB.
-     - CI: CI_DRVCOMP. ``make crossings`` on commit 2092e0d: CROSS_DRVCOMP.
+     - CI: -0.21 to -0.48 dB over the corners (least at fast_cold), -0.33 dB at the crossing. ``make
+       crossings`` on commit 2092e0d: -0.27 to -0.45 dB over the seven crossings.
    * - DR24
      - The follower's base node carries 0.6 pF, so its real part cannot exceed about 2.4 Ohm at 60 GHz.
      - The first target could be neither met nor seen
      - The row ``base_re_follower`` stays at a floor of zero.
-     - CI: CI_FOLLOWER.
+     - CI: at least 0.51 Ohm (slow_hot, 0.5 nH, 50 pH).
    * - M1
      - With the reference of attempt 1 the driver's gain fell by 0.513 dB at the cascade's P1dB at
        fast_cold (``pcomp``), against the -0.5 dB floor. One PTAT and three diode copies raised the
@@ -946,7 +957,7 @@ every run below.
        way would cost PAE at slow_hot. An rppd feedback arm compressed more (-0.527 dB).
      - ``signoff sim`` of ``pcomp`` at fast_cold: -0.500 dB with the shorter ballast, -0.476 dB with
        the longer one (the circuit of commit 98bff9e), and -0.527 dB with the shorter ballast and an
-       rppd arm. CI: CI_FASTCOLD_DRV.
+       rppd arm. CI: -0.479 dB.
    * - M2
      - ``pcomp``'s trim search lost operating points with KLU: at slow_hot on the new driver bias, and
        at 8 of the 16 codes at the cold crossing of slow HBTs with fast passives. The calibration and
@@ -964,7 +975,7 @@ every run below.
      - The design is not weakened for it. ``core_bypass_1pf`` stays in as a listed miss on the open
        list, and ``core_bypass_1pf_loop`` catches the same patch (-135.5 Ohm there).
      - ``signoff sim`` of ``sparam`` on a patched copy of commit 1648665 at fast_cold, slow_cold and
-       tt. CI: CI_FAULTS.
+       tt. CI: ``core_bypass_1pf`` not caught and listed, ``core_bypass_1pf_loop`` caught.
    * - M4
      - ``startup_zero`` at slow_cold stopped at 1 ns with KLU on a cut of the driver's reference with
        the shorter ballast, and ran through on Sparse.
@@ -981,7 +992,87 @@ every run below.
        1 ns (failure note 'Operating points at -40 C').
      - ``signoff sim`` of both benches at the four corners on the intact circuit and on both patched
        copies of commit 60b6c5a with the change: every run completed, rises 2.66 to 6.49% and start-up
-       4 us on the copies. CI: CI_FAULTS2.
+       4 us on the copies. CI: both caught (commits b2d7fc9 to 9287c90).
+
+CPU-minutes of each bench of the models configuration in the CI run of commit 9287c90, by corner
+(``scripts/bench_minutes.py`` on the run's folder). The tt column of ``calib`` holds its 20 mismatch
+samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - All
+   * - calib (tt with 20 samples)
+     - 13.0
+     - 0.6
+     - 0.7
+     - 0.6
+     - 14.9
+   * - model
+     - 6.4
+     - 6.4
+     - 8.2
+     - 6.0
+     - 27.0
+   * - pcomp
+     - 6.2
+     - 6.6
+     - 6.8
+     - 6.4
+     - 26.0
+   * - pcomp_crossing
+     -
+     -
+     - 6.7
+     -
+     - 6.7
+   * - sparam (nine bond and lead points a corner)
+     - 2.0
+     - 2.0
+     - 3.0
+     - 2.2
+     - 9.3
+   * - whole
+     - 2.0
+     - 1.9
+     - 1.9
+     - 2.1
+     - 8.0
+   * - startup
+     - 1.2
+     - 1.0
+     - 1.2
+     - 1.0
+     - 4.4
+   * - startup_zero
+     - 0.4
+     - 0.4
+     - 0.3
+     - 0.4
+     - 1.5
+   * - held
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.1
+     - 0.5
+   * - logic, flow
+     - under 0.1
+     -
+     -
+     -
+     - under 0.1
+   * - All
+     -
+     -
+     -
+     -
+     - 98.3
 
 Crossings on the driver's own bias
 ----------------------------------

@@ -1,7 +1,7 @@
 # alpine-beacon datasheet
 
 alpine-beacon is a 24.125 GHz transmit power amplifier for an automotive FMCW radar on IHP SG13G2. At tt it
-has about 18 dB of small-signal gain and reaches its output 1 dB compression point of 8.9 dBm into 50 Ohm,
+has about 18 dB of small-signal gain and reaches its output 1 dB compression point of 8.8 dBm into 50 Ohm,
 from a 2.5 V supply, and it works over -40 to 105 C on a board whose common ground inductance is up to
 10 pH. Two npn13G2 cascodes sit between lumped L-C matches: a driver of 6 + 6 units at 4.4 mA and an
 output stage of 16 + 16 units at 16 mA. Both stages carry shunt feedback, so the gain rests on
@@ -27,7 +27,7 @@ temperature at power-up.
 ```
 
 Unless a line says otherwise, every figure on this page comes from the `signoff run` of commit
-9514356 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
+9287c90 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
 bypass lead. Its source is given with it: "extracted" means the whole path with the output core
 `pa_core` simulated from its drawn and extracted layout (capacitance only) and every other block from
 its schematic, and "model" means the Python model of the transmit path, whose parameters come from
@@ -106,45 +106,42 @@ and fast_cold (ff, 2.625 V, -40 C). Small-signal rows give the range over the ni
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Small-signal gain at 24.125 GHz (dB) | 17.9 to 18.9 | 16.8 to 17.6 | 14.3 to 15.1 | 20.6 to 21.9 | at least 12 | extracted |
-| Frequency of the highest gain (GHz) | 18.8 to 20.2 | 17.9 to 18.8 | 18.4 to 19.8 | 19.0 to 20.2 | 22 to 26.5 (missed) | extracted |
-| Highest gain less the gain at 24.125 GHz (dB) | 4.23 | 6.15 | 4.70 | 3.00 | at most 2 (missed) | extracted |
-| Worst S11, 24.0 to 24.25 GHz (dB) | -10.8 | -13.0 | -12.6 | -8.02 | at most -8 | extracted |
-| Least Rollett K, 0.1 to 60 GHz | 2.99 | 2.82 | 4.09 | 2.20 | above 1.5 | extracted |
-| Greatest \|Delta\| | 0.906 | 0.917 | 0.921 | 0.884 | below 1 | extracted |
-| Least loop resistance at the output-stage base (Ohm) | 29.0 | 28.2 | 38.3 | 23.0 | above 0 | extracted |
-| Least real part into the bias follower's base (Ohm) | 0.54 | 0.53 | 0.51 | 0.57 | above 0 | extracted |
-| Output-stage input resistance at 24.125 GHz (Ohm) | 14.9 to 18.7 | 17.3 to 19.0 | 17.3 to 19.0 | 9.4 to 17.9 | | extracted |
-| Output P1dB (dBm) | 8.88 | 8.74 | 7.11 | 9.04 | at least 6 | extracted |
-| Input P1dB (dBm) | -8.6 | -7.5 | -6.7 | -11.3 | | extracted |
-| PAE at P1dB (%) | 13.6 | 13.9 | 9.23 | 13.7 | at least 8 | extracted |
-| DC power at P1dB (mW) | 56.0 | 52.5 | 53.3 | 58.0 | | extracted |
-| Peak Vcb of any HBT at P1dB (V) | 1.41 | 1.24 | 1.25 | 1.73 | at most 4 | extracted |
-| Driver's own 1 dB point above the cascade's (dB) | 3.43 | 4.47 | 5.01 | 1.99 | | extracted |
-| Gain at -20 dBm in, after calibration (dB) | 18.4 | 17.2 | 14.7 | 21.2 | at least 12 | extracted |
-| Start-up, supply at 90% to bias within 5% (us) | 0.10 | 0.12 | 0.11 | 0.09 | at most 2 | extracted |
+| Small-signal gain at 24.125 GHz (dB) | 18.0 to 18.9 | 15.9 to 16.6 | 15.0 to 15.8 | 18.5 to 20.1 | at least 12 | extracted |
+| Frequency of the highest gain (GHz) | 19.0 to 20.3 | 18.0 to 18.9 | 18.5 to 19.9 | 17.5 to 19.1 | 22 to 26.5 (missed) | extracted |
+| Highest gain less the gain at 24.125 GHz (dB) | 4.07 | 5.44 | 4.86 | 2.21 | at most 2 (missed) | extracted |
+| Worst S11, 24.0 to 24.25 GHz (dB) | -12.18 | -11.90 | -10.92 | -9.90 | at most -8 (-9 own) | extracted |
+| Least Rollett K, 0.1 to 60 GHz | 3.15 | 3.56 | 3.58 | 3.02 | above 1.5 | extracted |
+| Greatest \|Delta\| | 0.902 | 0.914 | 0.918 | 0.878 | below 1 | extracted |
+| Least loop resistance at the output-stage base (Ohm) | 28.5 | 28.2 | 33.2 | 21.5 | above 0 | extracted |
+| Least real part into the bias follower's base (Ohm) | 0.54 | 0.53 | 0.51 | 0.58 | above 0 | extracted |
+| Output P1dB (dBm) | 8.82 | 8.54 | 7.15 | 8.99 | at least 6 | extracted |
+| Input P1dB (dBm) | -8.8 | -6.9 | -7.4 | -9.8 |  | extracted |
+| PAE at P1dB (%) | 13.08 | 13.39 | 9.30 | 12.99 | at least 8 | extracted |
+| DC power at P1dB (mW) | 57.2 | 51.8 | 53.8 | 60.2 |  | extracted |
+| Peak Vcb of any HBT at P1dB (V) | 1.42 | 1.24 | 1.26 | 1.75 | at most 4 | extracted |
+| Driver's own gain change at the cascade's P1dB (dB) | -0.36 | -0.32 | -0.21 | -0.48 | at least -0.5 (own) | extracted |
+| Gain at -20 dBm in, after calibration (dB) | 18.5 | 16.4 | 15.5 | 19.7 | at least 12 | extracted |
+| Start-up, supply at 90% to bias within 5% (us) | 0.108 | 0.129 | 0.128 | 0.094 | at most 2 | extracted |
 
-The small-signal rows see the common-base track inside `pa_core`, from its 16 bases to R1, which the
-extraction (capacitance only) leaves out: `make layout` on commit 9514356 estimates it at 48.2 pH from the drawn strips
-over their return metal (`scripts/core_wiring.py`, closed form), and `sparam` adds it to the output
-stage's bypass lead. Against the run without it (CI run of commit 12f8e18) the least K fell from 2.28
-to 2.20 and the worst S11 rose from -8.11 to -8.02 dB, both at fast_cold. The power sweeps and the
-model do not add it yet.
+Every RF bench sees the common-base track inside `pa_core`, from its 16 bases to R1, which the
+extraction (capacitance only) leaves out: `make layout` estimates it at 48.2 pH from the drawn strips
+over their return metal (`scripts/core_wiring.py`, closed form), and the fixture adds it to the output
+stage's bypass lead. The worst S11 has 0.9 dB of margin on its row, which the project holds at -9 dB
+for the drawn driver to come.
 
-Saturated output power at tt is 12.05 dBm (stretch row, at least 10), and the supply power after
-calibration with no RF input is 54.3 mW at tt (at most 80). The frequency of the highest gain, its
-excess, the loop resistance at the output-stage base and the real part into the follower's base are
-rows of the project's own. With slow HBTs and MOS and fast resistors and capacitors at 2.375 V and
-105 C, a crossing of the ranges that CI runs as the bench `pcomp_crossing`, the output P1dB is 7.26
-dBm and PAE at P1dB 9.57% (project's rows, at least 6 dBm and 8%). With fast HBTs and MOS and slow
-passives at the same supply and temperature they are 8.42 dBm and 13.0% (`make crossings` on commit
-2503679, extracted). Under drive the output-stage current rises from 16.3 mA in the linear steps to
-16.8 mA near P1dB and 18.2 mA at the top of the sweep at slow_hot. The power sweeps integrate with
+Saturated output power at tt is 11.97 dBm (stretch row, at least 10), and the supply power after
+calibration with no RF input is 55.6 mW at tt (at most 80). The frequency of the highest gain, its
+excess, the loop resistance at the output-stage base, the real part into the follower's base, the
+driver's gain change and S11 at -9 dB are rows of the project's own. With slow HBTs and MOS and fast
+resistors and capacitors at 2.375 V and 105 C, a crossing of the ranges that CI runs as the bench
+`pcomp_crossing`, the output P1dB is 7.38 dBm, PAE at P1dB 9.47% and the driver's gain change -0.33 dB
+(project's rows, at least 6 dBm, 8% and -0.5 dB). The other crossings, the cold ones among them, are
+in the design review (`make crossings` on commit 2092e0d, extracted). The power sweeps integrate with
 trapezoidal steps of at most 0.5 ps and dwell 2 ns a level, and their lowest step agrees with the
 small-signal gain within 0.02 dB at every corner (failure note "Gain lost to the transient's step
-size"). At slow_hot five times the dwell moves the output P1dB by 0.04 dB and the PAE by 0.09 point
-(`make pcomp-dwell` on commit 2503679, extracted). The model's figures by corner are in the next
-sections.
+size"). At slow_hot five times the dwell moved the output P1dB by 0.04 dB and the PAE by 0.09 point
+on an earlier circuit (`make pcomp-dwell` on commit 2503679, extracted, not rerun). The model's figures
+by corner are in the next sections.
 
 ## Calibration
 
@@ -183,12 +180,12 @@ run makes these block runs at each corner, and also a short power sweep of the w
 transistors, five 1 dB steps about its 1 dB point read against the small-signal gain, against which
 the model's output P1dB is judged.
 
-| Corner | Transistors' output P1dB (dBm) | Model output P1dB (dBm) | Difference (dB) | Output stage Psat, p | Driver stage Psat, p |
-|---|---|---|---|---|---|
-| tt | 8.85 | 8.73 | -0.12 | 11.41 dBm, 1.88 | 3.17 dBm, 1.07 |
-| slow_cold | 8.70 | 8.54 | -0.16 | 10.59 dBm, 2.12 | 0.40 dBm, 1.52 |
-| slow_hot | 7.05 | 7.09 | +0.04 | 10.48 dBm, 1.60 | 0.18 dBm, 1.55 |
-| fast_cold | 9.02 | 9.15 | +0.14 | 11.20 dBm, 2.17 | 2.38 dBm, 1.08 |
+| Corner | Transistors' output P1dB (dBm) | Model output P1dB (dBm) | Difference (dB) |
+|---|---|---|---|
+| tt | 8.78 | 8.74 | -0.05 |
+| slow_cold | 8.50 | 8.34 | -0.16 |
+| slow_hot | 7.09 | 7.08 | -0.00 |
+| fast_cold | 8.97 | 9.12 | +0.15 |
 
 The transistors' P1dB here is that of the model bench's short sweep about the 1 dB point, read against
 the small-signal gain, and lies within 0.06 dB of the full `pcomp` sweep at every corner. The Rapp laws
@@ -245,21 +242,21 @@ does not follow, so it reads a little high at -40 C.
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|
-| Output P1dB at -40 C, code held (dBm) | 9.24 | 8.54 | 8.55 | 9.17 | at least 6 |
-| Output P1dB at 105 C, code held (dBm) | 8.15 | 7.06 | 7.06 | 8.45 | |
-| PAE at P1dB at -40 C, code held (%) | 15.68 | 13.93 | 13.95 | 14.86 | |
-| PAE at P1dB at 105 C, code held (%) | 10.74 | 8.76 | 8.77 | 10.92 | at least 8 |
-| Gain range from -40 to 105 C, code held (dB) | 2.05 | 2.44 | 2.44 | 1.76 | at most 2 (stretch, tt) |
-| Largest gain change from 27 C, code held (dB) | 1.08 | 1.34 | 1.34 | 0.90 | |
-| Model output P1dB less the transistors' (dB) | -0.12 | -0.16 | +0.04 | +0.14 | within ±1 |
-| Model PAE at the corner (%) | 13.12 | 13.33 | 9.24 | 14.03 | |
-| Transistors' PAE at the corner (%) | 13.46 | 13.79 | 9.12 | 13.64 | |
+| Output P1dB at -40 C, code held (dBm) | 8.92 | 8.31 | 8.06 | 9.08 | at least 6 |
+| Output P1dB at 105 C, code held (dBm) | 8.45 | 7.34 | 7.08 | 9.02 | |
+| PAE at P1dB at -40 C, code held (%) | 14.20 | 13.22 | 12.48 | 13.78 | |
+| PAE at P1dB at 105 C, code held (%) | 11.25 | 9.41 | 8.88 | 11.79 | at least 8 |
+| Gain range from -40 to 105 C, code held (dB) | 0.31 | 0.75 | 0.75 | 1.05 | at most 2 (stretch, tt) |
+| Largest gain change from 27 C, code held (dB) | 0.30 | 0.63 | 0.63 | 0.69 | |
+| Model output P1dB less the transistors' (dB) | -0.05 | -0.16 | -0.00 | +0.15 | within ±1 |
+| Model PAE at the corner (%) | 12.86 | 12.84 | 9.21 | 13.33 | |
+| Transistors' PAE at the corner (%) | 12.97 | 13.29 | 9.18 | 12.92 | |
 
 Every corner comes from the model bench of the CI run named at the top. Each trims at 27 C at the
 corner's process and supply before the code is held, so slow_cold and slow_hot hold the same code
 and differ only through their own laws. All come from stage runs with the drawn core extracted and the other blocks from their
 schematics, except the transistors' PAE, which is the short power sweep of the whole path
-(extracted). With the code held the model's gain at tt spans CI_DRIFT dB from -40 to 105 C, against
+(extracted). With the code held the model's gain at tt spans 0.31 dB from -40 to 105 C, against
 2.05 dB before the driver's feedback arm moved to rsil and the driver got its own reference (design
 review, row DR20), so the stretch row on the range is met.
 
@@ -287,11 +284,12 @@ folded by the large-signal swing.
 
 ![Gain, output P1dB and PAE against temperature with the code of a 27 C calibration held, at the four corners (model)](datasheet_held.png)
 
-The small-signal gain is flat-topped: at 0.35 nH and 50 pH its highest point lies at 18.3 to 19.4
-GHz, 1.7 to 4.6 dB above the gain at 24.125 GHz (the project's rows on the peak, open list). The bump
+The small-signal gain is flat-topped: its highest point lies at 17.5 to 20.3 GHz over the corners and
+the nine bond and lead points, up to 5.44 dB above the gain at 24.125 GHz (the project's rows on the
+peak, open list). The bump
 near 2 GHz is the ballast bypass corner. The model's Pout curves at tt take -40, 27 and 105 C with the
 code of the 27 C calibration, each at the calibrated current error of the mismatch samples' extremes
-(-3.3 and +3.3%) and at none. With the code held, the gain stays within CI_DRIFT_RANGE dB from -40 to
+(-3.3 and +3.3%) and at none. With the code held, the gain stays within 1.05 dB from -40 to
 105 C over the corners. The held-code plot has the 27 C point at tt only, and slow_cold lies under
 slow_hot there, since both trim at 27 C at the same process and supply. Every plot is written by
 `scripts/datasheet_plots.py` from the folder of the run named above (`scripts/datasheet_plots.py RUN
