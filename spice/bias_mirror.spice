@@ -33,6 +33,7 @@ xrqbd vfd qbd VSS rppd w=1u l=1.2u
 xqfd VCC IDRV vfd VSS npn13G2
 xrfd vfd VSS VSS rppd w=1u l=36u
 xcfd vfd VSS cap_cmim w=30u l=30u
+* loop compensation, dominant pole at the driver reference's collector
 xcxd IDRV VSS cap_cmim w=20u l=20u
 
 * Driver feed, a 2 nH choke into the driver's input, so its bases sit at the reference's base

@@ -51,7 +51,7 @@ XC1 MID BYP cap_cmim w=20u l=20u
 * loop at the output-stage base went negative near 26 GHz at fast_cold.
 * The feedback arm is rsil (+3100 ppm/K) against the rppd input arm (+170 ppm/K), so the ratio rises
 * with temperature and makes up the gm that both stages lose. With the 27 C code held at tt the
-* path's gain spans 0.19 dB from -40 to 105 C, against 1.94 dB with an rppd arm.
+* path's gain spans 0.25 dB from -40 to 105 C (make held-gain), against 1.94 dB with an rppd arm.
 XRFI OUT FBN VSS rsil w=0.5u l=15.9u
 XCPF OUT FBN cap_cmim w=4.08u l=4.08u
 * 0.2 pF a unit blocks the collector's DC from each base
