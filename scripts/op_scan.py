@@ -13,6 +13,9 @@ def lost_codes(text):
     sections = {int(parts[index]): parts[index + 1] for index in range(1, len(parts), 2)}
     if sorted(sections) != list(CODES):
         raise ValueError(f"the log holds codes {sorted(sections)}, not 8 to 23")
+    unfinished = [code for code, body in sections.items() if f"op_scan: code {code} done" not in body]
+    if unfinished:
+        raise ValueError(f"the log stops inside the operating point of codes {unfinished}")
     return [code for code, body in sections.items() if any(words in body for words in FAILED)]
 
 

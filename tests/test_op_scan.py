@@ -38,6 +38,12 @@ def test_missing_code_or_garbled_log_is_refused():
         op_scan.lost_codes("ngspice stopped\n")
 
 
+def test_log_that_stops_inside_an_operating_point_is_refused():
+    text = log().replace("op_scan: code 23 done\n", "")
+    with pytest.raises(ValueError):
+        op_scan.lost_codes(text)
+
+
 def test_folder_without_runs_fails(tmp_path):
     with pytest.raises(SystemExit):
         op_scan.main(tmp_path)
