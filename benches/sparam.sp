@@ -13,16 +13,20 @@ LB1 P1 RFIN {lbond}
 VP2 P2 0 dc 0 ac 0 portnum 2 z0 50
 LB2 RFOUT P2 {lbond}
 
-* probe ports of 1 GOhm at the bias follower's base and behind each bypass pin. sp solves every port
-* about one operating point, so the probes cost no operating point of their own, and 1 GOhm loads
-* none of these nodes (it moved the output stage's current by 5 ppm). Each probe's impedance is
-* taken from its reflection, z0*(1 + S)/(1 - S), in double precision before it is written.
+* probe port of 1 GOhm at the bias follower's base. sp solves every port about one operating point,
+* so the probe costs no operating point of its own, and 1 GOhm loads none of the node (it moved the
+* output stage's current by 5 ppm). Its impedance is taken from its reflection, z0*(1 + S)/(1 - S), in
+* double precision before it is written.
 VP3 xdut.idac 0 dc 0 ac 0 portnum 3 z0 1e9
-VP4 BYPD 0 dc 0 ac 0 portnum 4 z0 1e9
-VP5 BYPO 0 dc 0 ac 0 portnum 5 z0 1e9
 
 * probe at the output-stage base, for the impedances on both sides of it
 IB2 0 xdut.b2 dc 0 ac 0
+
+* probes at both ends of each cascode's R1
+IMD 0 xdut.xdrv.mid dc 0 ac 0
+ICD 0 xdut.xdrv.cbb dc 0 ac 0
+IMO 0 xdut.xcore.mid dc 0 ac 0
+ICO 0 xdut.xcore.cbb dc 0 ac 0
 
 
 .control
@@ -88,16 +92,25 @@ ac dec 160 0.1G 60G
 wrdata z_b2.txt v(xdut.b2) l.xdut.xmint.xl1.l1#branch
 alter @ib2[acmag] = 0
 
-* impedance into each bypass pin, its lead opened by a 1 H value; the output stage's window adds the
-* common-base track to the lead, since the pin's probe sits outside both
+* R1 and the base behind it, with the leads in place: 1 A of AC into each end of R1 in turn gives the
+* impedance matrix of its two nodes, and the runs into MID give the bypass itself, C1 and its lead,
+* from the current in the lead. The output stage's lead carries the common-base track as well.
 let output_lead_h = @lbo[inductance]
 print output_lead_h > output_lead.txt
-alter lbd = 1
-alter lbo = 1
-sp dec 40 $start40 60.1G 0
-let z_byp_driver = 1e9*(1 + s_4_4)/(1 - s_4_4)
-let z_byp_output = 1e9*(1 + s_5_5)/(1 - s_5_5)
-wrdata z_byp_driver.txt z_byp_driver
-wrdata z_byp_output.txt z_byp_output
+alter @imd[acmag] = 1
+ac dec 40 $start40 60.1G
+wrdata r1_driver_mid.txt v(xdut.xdrv.mid) v(xdut.xdrv.cbb) v(paddle) lbd#branch
+alter @imd[acmag] = 0
+alter @icd[acmag] = 1
+ac dec 40 $start40 60.1G
+wrdata r1_driver_cbb.txt v(xdut.xdrv.mid) v(xdut.xdrv.cbb)
+alter @icd[acmag] = 0
+alter @imo[acmag] = 1
+ac dec 40 $start40 60.1G
+wrdata r1_output_mid.txt v(xdut.xcore.mid) v(xdut.xcore.cbb) v(paddle) lbo#branch
+alter @imo[acmag] = 0
+alter @ico[acmag] = 1
+ac dec 40 $start40 60.1G
+wrdata r1_output_cbb.txt v(xdut.xcore.mid) v(xdut.xcore.cbb)
 .endc
 .end

@@ -264,61 +264,124 @@ def test_worst_stability_rejects_empty_band():
         measure.worst_stability(freq[:1], *matched_attenuator(np.array([0.5, 0.5])))
 
 
-# bypass branch
+# cascode base and its bypass
 
-C_BYPASS = 1e-12
-L_BYPASS = 50e-12
+C_BYPASS = 0.6e-12
+L_BYPASS = 100e-12
 F_TURN = 1 / (2 * np.pi * np.sqrt(L_BYPASS * C_BYPASS))
-FREQ = np.arange(10, 6001) * 1e7
+BASE_FREQ = np.arange(10, 6001) * 1e7
+BASE_OMEGA = 2 * np.pi * BASE_FREQ
 
 
-def series_branch(resistance):
-    return resistance + 1 / (2j * np.pi * FREQ * C_BYPASS)
+def bypass(l_bypass=L_BYPASS):
+    return 0.4 + 1 / (1j * BASE_OMEGA * C_BYPASS) + 1j * BASE_OMEGA * l_bypass
 
 
-def test_bypass_window_minimum_at_turn():
-    resistance = 20 + 2e-9 * FREQ
-    result = measure.bypass_resistance_window(FREQ, series_branch(resistance), L_BYPASS)
-    assert result == pytest.approx(20 + 2e-9 * F_TURN, abs=0.05)
+def base_branch(resistance, inductance=20e-12, capacitance=40e-15):
+    """A series R-L-C, capacitive up to 60 GHz with these values."""
+    return resistance + 1j * BASE_OMEGA * inductance + 1 / (1j * BASE_OMEGA * capacitance)
 
 
-def test_bypass_window_minimum_at_high_end():
-    resistance = 150 - 2e-9 * FREQ
-    assert measure.bypass_resistance_window(FREQ, series_branch(resistance), L_BYPASS) == pytest.approx(30.0)
-    assert measure.bypass_resistance_window(
-        FREQ, series_branch(resistance), L_BYPASS, f_high=30e9
-    ) == pytest.approx(90.0)
+def node_matrix(r1, z_rest_first, z_behind, z_ground):
+    """Impedance matrix of the two nodes of r1, for r1 between them, z_rest_first from the first node
+    and z_behind from the second to a shared ground node, and z_ground from that node to reference."""
+    y = np.zeros((BASE_FREQ.size, 3, 3), dtype=complex)
+    for a, b, z in ((0, 1, r1 + 0 * BASE_OMEGA), (0, 2, z_rest_first), (1, 2, z_behind)):
+        y[:, a, a] += 1 / z
+        y[:, b, b] += 1 / z
+        y[:, a, b] -= 1 / z
+        y[:, b, a] -= 1 / z
+    y[:, 2, 2] += 1 / z_ground
+    z = np.linalg.inv(y)
+    return z[:, 0, 0], z[:, 0, 1], z[:, 1, 0], z[:, 1, 1]
 
 
-def test_bypass_window_capacitive_everywhere():
-    resistance = 20 + 2e-9 * FREQ
-    assert measure.bypass_resistance_window(FREQ, series_branch(resistance), 0.0) == pytest.approx(140.0)
-    assert measure.bypass_resistance_window(FREQ, series_branch(resistance), 0.0, f_high=40.005e9) == pytest.approx(100.01)
+def test_lifted_branch_is_the_resistor_and_all_behind_it():
+    # a base branch of negative resistance behind R1, the bypass on R1's other node and a common
+    # ground inductance that couples both: lifted, R1 sees the base and the ground alone
+    negative = np.maximum(-50 * (20e9 / BASE_FREQ) ** 2, -500)
+    behind = base_branch(negative)
+    ground = 1j * BASE_OMEGA * 10e-12
+    lifted, resistance = measure.lifted_branch(BASE_FREQ, *node_matrix(24.0, bypass(), behind, ground))
+    assert resistance == pytest.approx(24.0, rel=1e-6)
+    assert np.allclose(lifted, 24.0 + behind + ground, rtol=1e-5)
+
+    # from the other node, R1 sees the bypass instead
+    z11, z12, z21, z22 = node_matrix(24.0, bypass(), behind, ground)
+    lifted, resistance = measure.lifted_branch(BASE_FREQ, z22, z21, z12, z11)
+    assert resistance == pytest.approx(24.0, rel=1e-6)
+    assert np.allclose(lifted, 24.0 + bypass() + ground, rtol=1e-5)
 
 
-def test_bypass_window_ignores_dip_below_turn():
+def test_lifted_branch_rejects_bad_input():
+    z = node_matrix(24.0, bypass(), base_branch(10.0), 1j * BASE_OMEGA * 10e-12)
+    with pytest.raises(ValueError):
+        measure.lifted_branch([], [], [], [], [])
+    with pytest.raises(ValueError):
+        measure.lifted_branch(BASE_FREQ, z[0], z[1], z[2], z[3][:-1])
+    with pytest.raises(ValueError):
+        measure.lifted_branch(BASE_FREQ, z[0], np.where(BASE_FREQ > 3e10, np.nan, z[1]), z[2], z[3])
+    with pytest.raises(ValueError):
+        measure.lifted_branch(BASE_FREQ[::-1], *z)
+    # nodes that only a capacitor couples hold no resistor
+    coupled = node_matrix(1 / (1j * BASE_OMEGA * 1e-12), bypass(), base_branch(10.0), 1j * BASE_OMEGA * 10e-12)
+    with pytest.raises(ValueError):
+        measure.lifted_branch(BASE_FREQ, *coupled)
+
+
+def test_base_window_opens_where_the_bypass_turns_inductive():
+    resistance = 20 + 2e-9 * BASE_FREQ
+    value, where = measure.base_resistance_window(BASE_FREQ, base_branch(resistance), bypass())
+    assert where == pytest.approx(F_TURN, rel=1e-4)
+    assert value == pytest.approx(20 + 2e-9 * F_TURN, abs=0.01)
+
+
+def test_base_window_is_set_by_the_bypass_and_not_by_the_base():
+    # the base stays capacitive with the lead added, so a window on its own reactance would stay
+    # closed; the bypass, C1 and its lead, turns inductive at 1/sqrt(Lbyp C1)
+    resistance = 30 - 50 * (20e9 / BASE_FREQ) ** 2
+    branch = base_branch(resistance)
+    assert np.all(branch.imag + BASE_OMEGA * L_BYPASS < 0)
+    value, where = measure.base_resistance_window(BASE_FREQ, branch, bypass())
+    assert where == pytest.approx(F_TURN, rel=1e-4)
+    assert value == pytest.approx(30 - 50 * (20e9 / F_TURN) ** 2, abs=0.01)
+    assert value < 0
+
+
+def test_base_window_picks_the_deeper_dip_in_either_order():
     def dip(center, width):
-        return np.exp(-(((FREQ - center) / width) ** 2))
+        return np.exp(-(((BASE_FREQ - center) / width) ** 2))
 
-    resistance = 50 - 80 * dip(10e9, 2e9) - 40 * dip(40e9, 3e9)
-    assert measure.bypass_resistance_window(FREQ, series_branch(resistance), L_BYPASS) == pytest.approx(10.0)
-    assert measure.bypass_resistance_window(FREQ, series_branch(resistance), 0.0) == pytest.approx(50.0)
+    # a dip below the window's edge does not count
+    for first, second in ((30, 20), (20, 30)):
+        resistance = 50 - 80 * dip(10e9, 2e9) - first * dip(30e9, 2e9) - second * dip(45e9, 2e9)
+        value, where = measure.base_resistance_window(BASE_FREQ, base_branch(resistance), bypass())
+        assert value == pytest.approx(50 - max(first, second), abs=0.01)
+        assert where == pytest.approx(30e9 if first > second else 45e9, rel=1e-3)
 
 
-def test_bypass_window_rejects_bad_input():
-    branch = series_branch(50.0 + 0 * FREQ)
+def test_base_window_capacitive_bypass_reads_the_top():
+    resistance = 20 + 2e-9 * BASE_FREQ
+    value, where = measure.base_resistance_window(BASE_FREQ, base_branch(resistance), bypass(0.0))
+    assert (value, where) == (pytest.approx(140.0), 60e9)
+    value, where = measure.base_resistance_window(BASE_FREQ, base_branch(resistance), bypass(0.0), f_high=40.005e9)
+    assert (value, where) == (pytest.approx(100.01), 40.005e9)
+
+
+def test_base_window_rejects_bad_input():
+    branch = base_branch(50.0 + 0 * BASE_FREQ)
     with pytest.raises(ValueError):
-        measure.bypass_resistance_window([], [], L_BYPASS)
+        measure.base_resistance_window([], [], [])
     with pytest.raises(ValueError):
-        measure.bypass_resistance_window(FREQ, np.where(FREQ > 3e10, np.nan, branch), L_BYPASS)
+        measure.base_resistance_window(BASE_FREQ, np.where(BASE_FREQ > 3e10, np.nan, branch), bypass())
     with pytest.raises(ValueError):
-        measure.bypass_resistance_window(FREQ[FREQ < 50e9], branch[FREQ < 50e9], L_BYPASS)
+        measure.base_resistance_window(BASE_FREQ[BASE_FREQ < 50e9], branch[BASE_FREQ < 50e9], bypass()[BASE_FREQ < 50e9])
     with pytest.raises(ValueError):
-        measure.bypass_resistance_window(FREQ[::-1], branch, L_BYPASS)
+        measure.base_resistance_window(BASE_FREQ[BASE_FREQ > 1e9], branch[BASE_FREQ > 1e9], bypass()[BASE_FREQ > 1e9])
     with pytest.raises(ValueError):
-        measure.bypass_resistance_window(FREQ, branch[:-1], L_BYPASS)
+        measure.base_resistance_window(BASE_FREQ[::-1], branch, bypass())
     with pytest.raises(ValueError):
-        measure.bypass_resistance_window(FREQ, branch, -1e-12)
+        measure.base_resistance_window(BASE_FREQ, branch[:-1], bypass())
 
 
 # least resistance of a node
@@ -682,10 +745,10 @@ def test_sweep_must_reach_its_top_and_a_point_just_above_counts():
             value, where = measure.least_resistance(freq, z)
             assert where == last
             assert value == pytest.approx(4.4, abs=1e-3)
-            # capacitive up to 60 GHz, so the real part there
-            assert measure.bypass_resistance_window(freq, z, 0.0) == pytest.approx(4.4, rel=1e-4)
+            # a bypass capacitive up to 60 GHz, so the real part there
+            assert measure.base_resistance_window(freq, z, z)[0] == pytest.approx(4.4, rel=1e-4)
         else:
             with pytest.raises(ValueError):
                 measure.least_resistance(freq, z)
             with pytest.raises(ValueError):
-                measure.bypass_resistance_window(freq, z, 0.0)
+                measure.base_resistance_window(freq, z, z)

@@ -55,8 +55,8 @@ print(f"nyquist_margin_ghz = {margin_hz / 1e9:.4f}")
 for part, values in (("re", z_core.real), ("im", z_core.imag)):
     print(f"core_input_{part}_ohm = {np.interp(np.log(24.125e9), np.log(freq), values):.4f}")
 
-# The output stage's bypass pin sees its lead in series with the common-base track inside the core,
-# which the fixture adds to the lead (lcbt) and the deck writes with it; the driver's pin sees its lead alone.
+# The output stage's lead is the bypass lead in series with the common-base track inside the core,
+# which the fixture adds to the lead (lcbt) and the deck writes with it.
 found = re.findall(r"^output_lead_h\s*=\s*(\S+)\s*$", (folder / "output_lead.txt").read_text(), re.M)
 if len(found) != 1:
     raise SystemExit("sparam: output_lead.txt holds no single output_lead_h")
@@ -64,9 +64,20 @@ output_lead = float(found[0])
 if not lbyp < output_lead < lbyp + 1e-9:
     raise SystemExit(f"sparam: the output lead of {output_lead:.4g} H is not the bypass lead of {lbyp:.4g} H and a track")
 print(f"output_track_ph = {1e12 * (output_lead - lbyp):.2f}")
-for port, lead in (("driver", lbyp), ("output", output_lead)):
-    freq, z = measure.parse_wrdata(folder / f"z_byp_{port}.txt", ["z"], complex_values=True)
-    print(f"rez_{port}_ohm = {measure.bypass_resistance_window(freq, z['z'], lead):.4f}")
+
+# R1 lifted off MID with the base behind it, read where C1 and its lead are inductive
+for stage in ("driver", "output"):
+    freq, into_mid = measure.parse_wrdata(folder / f"r1_{stage}_mid.txt", ["mid", "cbb", "paddle", "lead"],
+                                          complex_values=True)
+    freq_cbb, into_cbb = measure.parse_wrdata(folder / f"r1_{stage}_cbb.txt", ["mid", "cbb"], complex_values=True)
+    if not np.array_equal(freq, freq_cbb):
+        raise SystemExit(f"sparam: the two R1 sweeps of the {stage} differ in frequency")
+    z_base, r1 = measure.lifted_branch(freq, into_mid["mid"], into_cbb["mid"], into_mid["cbb"], into_cbb["cbb"])
+    z_bypass = (into_mid["mid"] - into_mid["paddle"]) / into_mid["lead"]
+    least, where = measure.base_resistance_window(freq, z_base, z_bypass)
+    print(f"r1_{stage}_ohm = {r1:.3f}")
+    print(f"rez_{stage}_ohm = {least:.4f}")
+    print(f"rez_{stage}_ghz = {where / 1e9:.4f}")
 
 freq, z = measure.parse_wrdata(folder / "z_follower.txt", ["z"], complex_values=True)
 follower_re, follower_hz = measure.least_resistance(freq, z["z"])

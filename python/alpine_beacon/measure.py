@@ -227,30 +227,66 @@ def gain_peak(freq, s21, f_low=0.1e9, f_high=60e9):
     return float(10**vertex), float(np.polyval((a, b, c), vertex))
 
 
-# base bypass branch
+# cascode base and its bypass
 
-def bypass_resistance_window(freq, z_branch, l_bypass, f_high=60e9):
-    """Least real part of the bypass branch where it turns inductive with l_bypass added.
+def lifted_branch(freq, z11, z12, z21, z22):
+    """Impedance into a series resistor and all behind its second node, with the resistor lifted off
+    its first node: (impedance, resistance).
 
-    Where the branch stays capacitive up to f_high, the real part at f_high is returned.
+    zij is the voltage at node i for 1 A of AC into node j, so the four form the impedance matrix of the
+    resistor's two nodes in the running circuit. The resistor is taken as a pure series element, whose
+    value is read from the transfer admittance at the lowest frequency, where nothing else couples the
+    two nodes. The rest of the circuit keeps both nodes, the first one with the resistor taken off it.
     """
     freq = _vector("freq", freq)
-    z_branch = _vector("z_branch", z_branch, complex_values=True)
-    _same_length(freq=freq, z_branch=z_branch)
+    z = np.array([_vector(name, value, complex_values=True)
+                  for name, value in (("z11", z11), ("z12", z12), ("z21", z21), ("z22", z22))])
+    _same_length(freq=freq, z11=z[0], z12=z[1], z21=z[2], z22=z[3])
     _strictly_increasing("freq", freq)
-    if not (np.isfinite(l_bypass) and l_bypass >= 0):
-        raise ValueError("l_bypass must be zero or positive")
     if freq[0] <= 0:
         raise ValueError("freq must be positive")
-    if freq[-1] < f_high * (1 - 1e-9):
-        raise ValueError(f"sweep ends at {freq[-1]:.4g} Hz, below {f_high:.4g} Hz")
 
-    band = freq <= f_high * (1 + GRID)
-    reactance = z_branch.imag + 2 * np.pi * freq * l_bypass
-    inductive = band & (reactance > 0)
-    if np.any(inductive):
-        return float(np.min(z_branch.real[inductive]))
-    return float(np.interp(f_high, freq, z_branch.real))
+    matrix = np.moveaxis(z.reshape(2, 2, -1), -1, 0)
+    if np.any(np.abs(np.linalg.det(matrix)) == 0):
+        raise ValueError("the impedance matrix is singular")
+    admittance = np.linalg.inv(matrix)
+
+    # A resistor couples its nodes by -1/R; a reading far from real means something else couples them.
+    coupling = -1 / admittance[0, 0, 1]
+    if not (coupling.real > 0 and abs(coupling.imag) < 0.01 * coupling.real):
+        raise ValueError(f"the transfer impedance at the lowest frequency, {coupling:.4g} Ohm, is no resistor")
+    resistance = float(coupling.real)
+
+    rest = admittance - np.array([[1, -1], [-1, 1]]) / resistance
+    if np.any(np.abs(np.linalg.det(rest)) == 0):
+        raise ValueError("the circuit without the resistor leaves its second node floating")
+    return resistance + np.linalg.inv(rest)[:, 1, 1], resistance
+
+
+def base_resistance_window(freq, z_base, z_bypass, f_low=0.1e9, f_high=60e9):
+    """Least real part of z_base where the bypass z_bypass is inductive, f_low to f_high: (Ohm, Hz).
+
+    Each edge of the window, where the bypass reactance passes zero, is read by linear interpolation.
+    Where the bypass stays capacitive up to f_high, the real part at f_high stands in.
+    """
+    freq = _vector("freq", freq)
+    z_base = _vector("z_base", z_base, complex_values=True)
+    z_bypass = _vector("z_bypass", z_bypass, complex_values=True)
+    _same_length(freq=freq, z_base=z_base, z_bypass=z_bypass)
+    _strictly_increasing("freq", freq)
+    if freq[0] > f_low * (1 + 1e-9) or freq[-1] < f_high * (1 - 1e-9):
+        raise ValueError(f"sweep covers {freq[0]:.4g} to {freq[-1]:.4g} Hz, not {f_low:.4g} to {f_high:.4g} Hz")
+
+    band = (freq >= f_low * (1 - GRID)) & (freq <= f_high * (1 + GRID))
+    inside, resistance, reactance = freq[band], z_base.real[band], z_bypass.imag[band]
+    inductive = reactance > 0
+    candidates = [(float(r), float(f)) for r, f in zip(resistance[inductive], inside[inductive])]
+    for i in np.flatnonzero(inductive[:-1] != inductive[1:]):
+        share = reactance[i] / (reactance[i] - reactance[i + 1])
+        candidates.append((float(_at(resistance, share, i)), float(_at(inside, share, i))))
+    if candidates:
+        return min(candidates)
+    return float(np.interp(f_high, freq, z_base.real)), float(f_high)
 
 
 def least_resistance(freq, z, f_low=0.1e9, f_high=60e9):
