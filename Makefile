@@ -7,7 +7,7 @@ CONFIGS := signoff/pa_core.toml $(CONFIG)
 JOBS ?= $(shell nproc)
 export MODEL_JOBS ?= idle
 
-.PHONY: setup rtl tables layout layout-plot flow build main test signoff ground-sweep mismatch-corners mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell model-drift held-gain held-check crossings op-scan driver-sweep touchstone clean
+.PHONY: setup rtl tables layout layout-plot flow build main test signoff ground-sweep mismatch-corners mismatch-core comparator bias-chain logic-tb calib-20mhz pae-code-high pcomp-dwell model-dwell model-drift held-gain held-check crossings sparam-crossings op-scan driver-sweep touchstone clean
 
 setup:
 	scripts/setup.sh
@@ -192,6 +192,12 @@ CROSSING_CORNERS ?= fast_hot_low,tt_passives_wcs,tt_passives_bcs,hot_low_hbt_slo
 crossings: build
 	signoff sim benches/crossings.toml sparam pcomp calib whole startup --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(CROSSING_JOBS) --out build/crossings
+
+# the two-port at every bond and lead at the crossings above and at each crossing of supply and
+# temperature that the corners leave out, for the stability and base rows there
+SPARAM_CROSSINGS ?= $(CROSSING_CORNERS),tt_cold_low,tt_cold_high,tt_hot_low,tt_hot_high,slow_cold_high,slow_hot_high,fast_cold_low,fast_hot_high
+sparam-crossings: build
+	signoff sim benches/crossings.toml sparam --corner $(SPARAM_CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/sparam_crossings
 
 # pcomp's operating point at every trim code from 8 to 23, at the corners and the crossings
 OP_SCAN_CORNERS ?= tt,slow_cold,slow_hot,fast_cold,$(CROSSING_CORNERS)

@@ -106,7 +106,7 @@ XQCR2 REPC CBB XR2 VSS npn13G2
 * 0.88 the trim search's operating point failed at slow_cold, so it sits at 0.86.
 XRT VCC MID VSS rppd w=1u l=8.79u
 XRB MID VSS VSS rppd w=1u l=55.28u
-* R1 60 Ohm keeps the real part into the bypass port above 45 Ohm over the corners and the lead sweep
+* R1 60 Ohm keeps the real part into R1 and the base above 45 Ohm where C1 and its lead are inductive
 XR1 MID CBB VSS rppd w=3.35u l=0.5u
 * C1 0.15 pF, its foot is the bypass port
 * With 1 pF the base circuit resonated near 17 GHz with the lead and the collector went negative near 55 GHz

@@ -40,9 +40,11 @@ XQC6 OUT CBB X6 VSS npn13G2
 * common-base bias near 1.8 V, 0.1 mA divider
 XRT VCC MID VSS rppd w=1u l=22.9u
 XRB MID VSS VSS rppd w=1u l=67.5u
-* R1 24 Ohm and C1 0.6 pF keep the real part into the bypass port above 20 Ohm over the lead sweep
-XR1 MID CBB VSS rppd w=8.27u l=0.5u
-XC1 MID BYP cap_cmim w=20u l=20u
+* R1 60 Ohm and C1 0.2 pF. With a 100 pH lead C1 turns inductive near 36 GHz, where the six bases
+* show at most -34 Ohm, against about -67 Ohm near 21 GHz with 0.6 pF. At 24 GHz the base sees about
+* 63 Ohm, as the output stage's does with 16 units.
+XR1 MID CBB VSS rppd w=3.35u l=0.5u
+XC1 MID BYP cap_cmim w=11.5u l=11.5u
 
 * shunt feedback from the collector to every inner base
 * 240 Ohm against the 80 Ohm input arm sets the driver's gain near 3, so the path's gain rests on
