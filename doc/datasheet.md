@@ -261,16 +261,15 @@ schematics, except the transistors' PAE, which is the short power sweep of the w
 review, row DR20), so the stretch row on the range is met.
 
 The output noise at 24.125 GHz comes from `.noise` of the whole path about its trimmed operating point
-with 50 Ohm at both ports, and the noise figure takes the source resistor at the corner's
-temperature. ngspice has no periodic noise analysis, so these are estimates that leave out noise
-folded by the large-signal swing.
+with 50 Ohm at both ports. ngspice has no periodic noise analysis, so these are estimates that leave
+out noise folded by the large-signal swing.
 
-| Corner | Output noise (dBm/Hz) | Noise figure (dB) |
-|---|---|---|
-| tt | -147.5 | 7.8 |
-| slow_cold | -149.4 | 8.2 |
-| slow_hot | -149.4 | 8.7 |
-| fast_cold | -146.4 | 7.2 |
+| Corner | Output noise (dBm/Hz) |
+|---|---|
+| tt | -147.5 |
+| slow_cold | -149.4 |
+| slow_hot | -149.4 |
+| fast_cold | -146.4 |
 
 ## Curves
 
