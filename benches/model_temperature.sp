@@ -2,9 +2,11 @@
 * The model bench runs it with the split fixture, in which XDUT brings out B2 (match_inter's side) and
 * B2C (the output stage's base and its bias feed).
 .include benches/rf_fixture.inc
-* 1 TOhm from every node to ground, as in the sweeps. Without it the operating point at -40 C after
-* the 27 C trim fails at slow_hot, after gmin and source stepping, in a driver HBT.
-.options rshunt=1e12
+* The plain Newton start fails on every operating point of this deck, and the stepping that follows
+* lost operating points at some corners and temperatures, 1 TOhm from every node to ground or not
+* (failure note 'Operating points at -40 C'). noopiter goes to gmin stepping at once, which solved all
+* seven temperatures at the four corners.
+.options noopiter
 
 * driver stage from RFIN to B2, output stage from B2C to RFOUT
 * The ports between the stages sit on the die, so they return to its ground PADDLE.
@@ -27,8 +29,6 @@ LB2 RFOUT P4 {lbond}
 .include benches/trim_search.inc
 let code_27 = trim_code
 print code_27
-* -25 C and not -20 C: with the 27 C code held at fast_cold the operating point at -20 C failed after
-* gmin, source and transient stepping, while -25 C converged at every corner.
 foreach temperature -40 -25 0 27 50 75 105
   option temp=$temperature
   sp lin 5 24.0G 24.25G 0

@@ -139,6 +139,37 @@ moved out of the run. With output steps of 2, 0.5 or 0.2 ns in place of 1 ns it 
 bench now steps by 0.5 ns, and the intact circuit and the copy ran at all four corners (0.110 to
 0.185 us intact, 4 us, the end of the run, on the copy).
 
+With the driver's R1 at 60 Ohm and C1 at 0.2 pF (commit c7d1ace), the model's temperature deck
+(``benches/model_temperature.sp``), then on KLU with 1 TOhm from every node to ground, lost its
+operating point at -25 C at tt and at 0 C at fast_cold in the clean-clone CI run of commit 8cb3de7,
+after gmin, source and transient stepping. The bench failed at those corners, and with it every model
+row there. The same decks from that run, changed only in their options, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Temperatures solved of 7 (tt, slow_cold, slow_hot, fast_cold)
+   * - KLU, 1 TOhm shunts (the bench as it was)
+     - 6, 7, 7, 6
+   * - KLU, ``noopiter``, no shunts
+     - 7, 7, 7, 7
+   * - KLU, ``noopiter``, 1 TOhm shunts
+     - 7, 6, 6, 7
+   * - KLU alone
+     - 7, 6, 6, 7
+   * - Sparse, ``noopiter``, no shunts
+     - 7, 6, 6, 7
+   * - Sparse, ``noopiter``, 1 TOhm shunts
+     - 7, 6, 6, 7
+   * - Sparse, 1 TOhm shunts
+     - 6, 7, 7, 6
+
+The deck now solves with ``noopiter`` on KLU and without the shunts, about 20 s a corner. Where both
+solved, the currents agree within 0.1 uA, except at 75 C, where the bench as it was read the VCC
+current 1.3% high at tt (6.461 against 6.379 mA) and 0.9% low at the slow corners, off the trend of
+the temperatures beside it. The deck with ``noopiter`` reads a smooth trend there.
+
 Runs
 ----
 
