@@ -60,8 +60,8 @@ First review
      - No midpoint or base-emitter capacitance is added. R1 and C1 were set from the simulated
        impedance at the bypass port over the lead sweep. With the plan's 0.5 to 1 pF, the base
        circuit resonated with the lead near 17 GHz and the output went negative near 55 GHz (K down
-       to -8 at tt). C1 is 0.15 pF and R1 is 60 Ohm in the output stage, and 0.6 pF with 30 Ohm in
-       the driver, with a damping resistor across the interstage feed (100 Ohm then, 260 Ohm in the refitted match). With the refitted
+       to -8 at tt). C1 is 0.15 pF in the output stage and 0.2 pF in the driver, each with R1
+       of 60 Ohm (M6), and a damping resistor across the interstage feed (100 Ohm then, 260 Ohm in the refitted match). With the refitted
        matches and the extracted core, a 1 pF C1 left K at 1.514, so the planted fault
        ``core_bypass_1pf`` was a listed miss, until the common-base track's inductance entered
        ``sparam`` (DR14 in the review of the wiring plan): K 1.236 with it, caught.
@@ -866,8 +866,8 @@ and the rows M1 to M5 were met while building it. The driver now takes its bias 
 its own, 40 uA at 27 C from ``ptat_ref`` (a quarter from the PTAT core, three quarters from its
 output diode), through its own follower into its 2 nH choke. Its feedback arm is rsil in place of rppd,
 and ``match_in`` has a 0.39 pF DC block and a 55 fF shunt. Figures marked CI are from the ``signoff
-run`` of commit 9287c90 made by ``.ci/run`` on a clean clone (exit 0 in 1089 s on 8 cores, spec
-stage 904 s, faults 86 s). The drawn core is
+run`` of commit 05fe6f6 made by ``.ci/run`` on a clean clone (exit 0 in 1031 s on 8 cores, spec
+stage 845 s, faults 86 s). The drawn core is
 simulated from its extracted layout (capacitance only) and every other block from its schematic in
 every run below.
 
@@ -903,16 +903,16 @@ every run below.
        0.78 dB at fast_cold. ``make held-check`` on the circuit of commit 1648665 (the model's sweep
        decks moved to Sparse during the run, which does not touch the circuits): the laws against
        transistor sweeps at the held code, P1dB -0.13 to +0.31 dB, PAE -0.37 to +0.96 points, DC power
-       within 0.3 mW, gain equal. CI: ``gain_drift`` 0.31 dB at tt (model), the stretch row met, and 0.75 and 1.05 dB at the slow
+       within 0.3 mW, gain equal. CI: ``gain_drift`` 0.28 dB at tt (model), the stretch row met, and 0.81 and 1.02 dB at the slow
        corners and fast_cold.
    * - DR21
      - The stability rows were judged against the ground only at the point of least K.
      - Degrades margin
      - ``make ground-sweep`` runs ``sparam`` at every corner, bond and lead for each common ground
        inductance, with the common-base track in, and prints each row's own worst point.
-     - ``make ground-sweep`` on commit ddbe26c (table in the datasheet, section Ground): every row
+     - ``make ground-sweep`` on commit 8cb3de7 (table in the datasheet, section Ground): every row
        met at 0, 5 and 10 pH. At 15 pH K is 1.75 but the loop at the output-stage base reads
-       -199.8 Ohm (fast_cold, 0.2 nH, 100 pH), so the rated ground stays 10 pH.
+       -209.6 Ohm (fast_cold, 0.2 nH, 100 pH), so the rated ground stays 10 pH.
    * - DR22
      - The two bypass faults reran 36 ``sparam`` points each on one core, and the model bench was a
        serial tail of the spec stage.
@@ -925,9 +925,9 @@ every run below.
        first rows, and the locked rows come first, so the model bench cannot be started first from
        the project's files.
      - Each bypass fault took 1.04 minutes with its layout build in a ``signoff run --only faults``
-       at three jobs on commit 7328773, against about 6. CI: exit 0 in 1089 s, spec stage 904 s, faults 86 s, over the 17 minutes aimed at and on the
-       open list. The runs of commits b2d7fc9, 80f3833 and 1460420 took 1044, 1056 and 1119 s, their
-       spec stages 825, 825 and 881 s and the same benches 88 to 98 CPU-minutes as the machine's
+       at three jobs on commit 7328773, against about 6. CI: exit 0 in 1031 s, spec stage 845 s, faults 86 s, over the 17 minutes aimed at and on the
+       open list. The runs of commits b2d7fc9, 80f3833, 1460420 and 9287c90 took 1044, 1056, 1119 and
+       1089 s, their spec stages 825, 825, 881 and 904 s and the same benches 88 to 98 CPU-minutes as the machine's
        speed moved. Later levers, each in one of those runs: the model bench's stage runs first
        (80f3833), then its output sweep, its longest deck, first (1460420), and ``sense_rs_wide`` aimed at
        the project's row ``iq_calibrated_typical`` (tt alone, 9287c90), which took the faults stage from
@@ -946,7 +946,7 @@ every run below.
      - The follower's base node carries 0.6 pF, so its real part cannot exceed about 2.4 Ohm at 60 GHz.
      - The first target could be neither met nor seen
      - The row ``base_re_follower`` stays at a floor of zero.
-     - CI: at least 0.51 Ohm (slow_hot, 0.5 nH, 50 pH).
+     - CI: at least 0.51 Ohm (slow_hot, 0.5 nH, 0 pH).
    * - M1
      - With the reference of attempt 1 the driver's gain fell by 0.513 dB at the cascade's P1dB at
        fast_cold (``pcomp``), against the -0.5 dB floor. One PTAT and three diode copies raised the
@@ -957,7 +957,7 @@ every run below.
        way would cost PAE at slow_hot. An rppd feedback arm compressed more (-0.527 dB).
      - ``signoff sim`` of ``pcomp`` at fast_cold: -0.500 dB with the shorter ballast, -0.476 dB with
        the longer one (the circuit of commit 98bff9e), and -0.527 dB with the shorter ballast and an
-       rppd arm. CI: -0.479 dB.
+       rppd arm. CI: -0.478 dB.
    * - M2
      - ``pcomp``'s trim search lost operating points with KLU: at slow_hot on the new driver bias, and
        at 8 of the 16 codes at the cold crossing of slow HBTs with fast passives. The calibration and
@@ -975,7 +975,8 @@ every run below.
      - The design is not weakened for it. ``core_bypass_1pf`` stays in as a listed miss on the open
        list, and ``core_bypass_1pf_loop`` catches the same patch (-135.5 Ohm there).
      - ``signoff sim`` of ``sparam`` on a patched copy of commit 1648665 at fast_cold, slow_cold and
-       tt. CI: ``core_bypass_1pf`` not caught and listed, ``core_bypass_1pf_loop`` caught.
+       tt. CI: with the patch K 1.73 (tt), ``core_bypass_1pf`` not caught and listed, and
+       ``core_bypass_1pf_loop`` caught (-141.5 Ohm at fast_cold).
    * - M4
      - ``startup_zero`` at slow_cold stopped at 1 ns with KLU on a cut of the driver's reference with
        the shorter ballast, and ran through on Sparse.
@@ -992,9 +993,14 @@ every run below.
        1 ns (failure note 'Operating points at -40 C').
      - ``signoff sim`` of both benches at the four corners on the intact circuit and on both patched
        copies of commit 60b6c5a with the change: every run completed, rises 2.66 to 6.49% and start-up
-       4 us on the copies. CI: both caught (commits b2d7fc9 to 9287c90).
+       4 us on the copies. CI: both caught (commits b2d7fc9 to 05fe6f6).
+   * - M6
+     - R1 24 Ohm against C1 0.6 pF: the driver's base read -36.97 Ohm (tt, 0.2 nH, 100 pH).
+     - Blocks ``base_re_driver``
+     - R1 60 Ohm, C1 0.2 pF. ``sparam`` lifts R1 off MID.
+     - CI: at least 23.1 Ohm. ``make sparam-crossings``: at least 22.6 Ohm.
 
-CPU-minutes of each bench of the models configuration in the CI run of commit 9287c90, by corner
+CPU-minutes of each bench of the models configuration in the CI run of commit 05fe6f6, by corner
 (``scripts/bench_minutes.py`` on the run's folder). The tt column of ``calib`` holds its 20 mismatch
 samples.
 
@@ -1008,53 +1014,53 @@ samples.
      - fast_cold
      - All
    * - calib (tt with 20 samples)
-     - 13.0
+     - 11.3
+     - 0.5
+     - 0.5
      - 0.6
-     - 0.7
-     - 0.6
-     - 14.9
+     - 12.9
    * - model
-     - 6.4
-     - 6.4
-     - 8.2
+     - 6.3
+     - 7.8
+     - 6.3
      - 6.0
-     - 27.0
+     - 26.4
    * - pcomp
-     - 6.2
-     - 6.6
-     - 6.8
-     - 6.4
-     - 26.0
+     - 5.3
+     - 5.6
+     - 5.6
+     - 5.7
+     - 22.2
    * - pcomp_crossing
      -
      -
-     - 6.7
+     - 6.5
      -
-     - 6.7
+     - 6.5
    * - sparam (nine bond and lead points a corner)
-     - 2.0
-     - 2.0
-     - 3.0
-     - 2.2
-     - 9.3
+     - 2.6
+     - 2.5
+     - 3.2
+     - 2.3
+     - 10.6
    * - whole
-     - 2.0
+     - 1.5
+     - 1.7
      - 1.9
      - 1.9
-     - 2.1
-     - 8.0
+     - 7.0
    * - startup
-     - 1.2
      - 1.0
-     - 1.2
+     - 0.9
+     - 1.1
      - 1.0
-     - 4.4
+     - 4.0
    * - startup_zero
      - 0.4
      - 0.4
      - 0.3
      - 0.4
-     - 1.5
+     - 1.4
    * - held
      - 0.1
      - 0.1
@@ -1072,7 +1078,7 @@ samples.
      -
      -
      -
-     - 98.3
+     - 91.5
 
 Crossings on the driver's own bias
 ----------------------------------
@@ -1127,6 +1133,5 @@ C'). The make target ends in error since the project's gain-peak rows miss.
 
 Over the 63 ``sparam`` points of the seven crossings the gain runs from 15.07 to 20.58 dB, the worst
 S11 is -10.32 dB, K at least 1.99 (``hot_low_hbt_fast``, 0.2 nH, 100 pH), abs(Delta) at most 0.912,
-the driver and output bases at least 10.4 and 43.4 Ohm, the loop at the output-stage base at least
-20.5 Ohm and the follower's base at least 0.47 Ohm. K is lowest at the crossing of fast HBTs with slow
+the loop at the output-stage base at least 20.5 Ohm and the follower's base at least 0.47 Ohm. K is lowest at the crossing of fast HBTs with slow
 passives at 105 C, where the rsil arm is longest and the driver's gain highest.

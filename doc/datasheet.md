@@ -27,7 +27,7 @@ temperature at power-up.
 ```
 
 Unless a line says otherwise, every figure on this page comes from the `signoff run` of commit
-9287c90 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
+05fe6f6 made by `.ci/run` on a clean clone, with 10 pH of common ground inductance, at the kit's corners with 0.35 nH bond wires and a 50 pH
 bypass lead. Its source is given with it: "extracted" means the whole path with the output core
 `pa_core` simulated from its drawn and extracted layout (capacitance only) and every other block from
 its schematic, and "model" means the Python model of the transmit path, whose parameters come from
@@ -49,19 +49,19 @@ The die has one ground, the exposed paddle. The RF source and load return on the
 return, the supply decoupling and the bypass leads share the paddle's downbonds. Every figure on this
 page is taken with 10 pH there. The feedback holds the path's gain within a few dB over the corners,
 so the loop that this inductance closes around the path stays damped. `make ground-sweep` on commit
-ddbe26c (extracted, with the common-base track) runs the two-port at every corner, bond and lead for
+8cb3de7 (extracted, with the common-base track) runs the two-port at every corner, bond and lead for
 each common ground inductance and gives each stability row's own worst point:
 
 | Row | 0 pH | 5 pH | 10 pH | 15 pH | Limit |
 |---|---|---|---|---|---|
-| Least Rollett K | 8.95 (fast_cold, 0.2 nH, 100 pH) | 6.08 (slow_cold, 0.2 nH, 100 pH) | 3.02 (fast_cold, 0.2 nH, 100 pH) | 1.75 (fast_cold, 0.2 nH, 100 pH) | at least 1.5 |
-| Greatest abs(Delta) | 0.916 (slow_hot, 0.5 nH, 0 pH) | 0.917 (slow_hot, 0.5 nH, 0 pH) | 0.918 (slow_hot, 0.5 nH, 0 pH) | 0.918 (slow_hot, 0.5 nH, 0 pH) | at most 1 |
-| Least real part into the driver base (Ohm) | 9.08 (fast_cold, 0.2 nH, 0 pH) | 8.95 (fast_cold, 0.2 nH, 0 pH) | 8.9 (fast_cold, 0.35 nH, 0 pH) | 8.79 (fast_cold, 0.35 nH, 0 pH) | at least 0 Ohm |
-| Least real part into the output base (Ohm) | 44.8 (fast_cold, 0.2 nH, 100 pH) | 44.5 (fast_cold, 0.35 nH, 100 pH) | 43.8 (fast_cold, 0.5 nH, 100 pH) | 44 (fast_cold, 0.5 nH, 100 pH) | at least 0 Ohm |
-| Least loop resistance at the output-stage base (Ohm) | 25.3 (fast_cold, 0.5 nH, 0 pH) | 23.5 (fast_cold, 0.5 nH, 0 pH) | 21.5 (fast_cold, 0.5 nH, 100 pH) | -200 (fast_cold, 0.2 nH, 100 pH) | at least 0 Ohm |
-| Least real part into the follower's base (Ohm) | 0.38 (slow_hot, 0.2 nH, 0 pH) | 0.416 (slow_hot, 0.5 nH, 50 pH) | 0.509 (slow_hot, 0.5 nH, 50 pH) | 0.556 (fast_cold, 0.5 nH, 100 pH) | at least 0 Ohm |
-| Least gain at 24.125 GHz (dB) | 15.4 (slow_hot, 0.2 nH, 0 pH) | 15.3 (slow_hot, 0.2 nH, 0 pH) | 15 (slow_hot, 0.5 nH, 0 pH) | 14.7 (slow_hot, 0.5 nH, 0 pH) | at least 12 dB |
-| Worst S11 (dB) | -9.09 (slow_hot, 0.2 nH, 0 pH) | -10.1 (slow_hot, 0.2 nH, 0 pH) | -9.9 (fast_cold, 0.5 nH, 100 pH) | -8.4 (fast_cold, 0.5 nH, 100 pH) | at most -8 dB |
+| Least Rollett K | 8.94 (fast_cold, 0.2 nH, 100 pH) | 6.07 (slow_cold, 0.2 nH, 100 pH) | 3.02 (fast_cold, 0.2 nH, 100 pH) | 1.75 (fast_cold, 0.2 nH, 100 pH) | at least 1.5 |
+| Greatest abs(Delta) | 0.915 (slow_hot, 0.5 nH, 0 pH) | 0.916 (slow_hot, 0.5 nH, 0 pH) | 0.917 (slow_hot, 0.5 nH, 0 pH) | 0.918 (slow_hot, 0.5 nH, 0 pH) | at most 1 |
+| Least real part into the driver base (Ohm) | 20.4 (fast_cold, 0.35 nH, 100 pH) | 22.0 (fast_cold, 0.5 nH, 100 pH) | 23.1 (fast_cold, 0.5 nH, 100 pH) | 24.2 (fast_cold, 0.5 nH, 100 pH) | at least 0 Ohm |
+| Least real part into the output base (Ohm) | 44.5 (fast_cold, 0.5 nH, 100 pH) | 45.5 (fast_cold, 0.5 nH, 100 pH) | 46.4 (fast_cold, 0.5 nH, 100 pH) | 47.0 (fast_cold, 0.5 nH, 100 pH) | at least 0 Ohm |
+| Least loop resistance at the output-stage base (Ohm) | 25.3 (fast_cold, 0.5 nH, 0 pH) | 23.5 (fast_cold, 0.5 nH, 0 pH) | 21.5 (fast_cold, 0.5 nH, 100 pH) | -210 (fast_cold, 0.2 nH, 100 pH) | at least 0 Ohm |
+| Least real part into the follower's base (Ohm) | 0.38 (slow_hot, 0.2 nH, 0 pH) | 0.416 (slow_hot, 0.5 nH, 50 pH) | 0.509 (slow_hot, 0.5 nH, 0 pH) | 0.554 (fast_cold, 0.5 nH, 100 pH) | at least 0 Ohm |
+| Least gain at 24.125 GHz (dB) | 15.3 (slow_hot, 0.2 nH, 0 pH) | 15.2 (slow_hot, 0.2 nH, 0 pH) | 15.0 (slow_hot, 0.5 nH, 0 pH) | 14.7 (slow_hot, 0.5 nH, 0 pH) | at least 12 dB |
+| Worst S11 (dB) | -9.11 (slow_hot, 0.2 nH, 0 pH) | -10.1 (slow_hot, 0.2 nH, 0 pH) | -9.88 (fast_cold, 0.5 nH, 100 pH) | -8.39 (fast_cold, 0.5 nH, 100 pH) | at most -8 dB |
 
 Every row holds up to 10 pH. At 15 pH K is still 1.75, but the nodal loop at the output-stage base
 turns negative at fast_cold with a 0.2 nH bond and a 100 pH lead, so the package must keep the common
@@ -106,37 +106,45 @@ and fast_cold (ff, 2.625 V, -40 C). Small-signal rows give the range over the ni
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| Small-signal gain at 24.125 GHz (dB) | 18.0 to 18.9 | 15.9 to 16.6 | 15.0 to 15.8 | 18.5 to 20.1 | at least 12 | extracted |
-| Frequency of the highest gain (GHz) | 19.0 to 20.3 | 18.0 to 18.9 | 18.5 to 19.9 | 17.5 to 19.1 | 22 to 26.5 (missed) | extracted |
-| Highest gain less the gain at 24.125 GHz (dB) | 4.07 | 5.44 | 4.86 | 2.21 | at most 2 (missed) | extracted |
-| Worst S11, 24.0 to 24.25 GHz (dB) | -12.18 | -11.90 | -10.92 | -9.90 | at most -8 (-9 own) | extracted |
-| Least Rollett K, 0.1 to 60 GHz | 3.15 | 3.56 | 3.58 | 3.02 | above 1.5 | extracted |
-| Greatest \|Delta\| | 0.902 | 0.914 | 0.918 | 0.878 | below 1 | extracted |
+| Small-signal gain at 24.125 GHz (dB) | 18.0 to 18.9 | 15.9 to 16.6 | 15.0 to 15.7 | 18.6 to 20.2 | at least 12 | extracted |
+| Frequency of the highest gain (GHz) | 18.9 to 20.3 | 18.0 to 18.9 | 18.5 to 19.9 | 17.5 to 19.1 | 22 to 26.5 (missed) | extracted |
+| Highest gain less the gain at 24.125 GHz (dB) | 4.09 | 5.46 | 4.87 | 2.23 | at most 2 (missed) | extracted |
+| Worst S11, 24.0 to 24.25 GHz (dB) | -12.18 | -11.88 | -10.88 | -9.88 | at most -8 (-9 own) | extracted |
+| Least Rollett K, 0.1 to 60 GHz | 3.15 | 3.55 | 3.60 | 3.02 | above 1.5 | extracted |
+| Greatest \|Delta\| | 0.901 | 0.914 | 0.917 | 0.878 | below 1 | extracted |
+| Least real part into the driver's R1 and base where its bypass is inductive (Ohm) | 34.0 | 41.3 | 45.6 | 23.1 | above 0 | extracted |
+| Least real part into the output stage's R1 and base where its bypass is inductive (Ohm) | 50.3 | 55.5 | 54.7 | 46.4 | above 0 | extracted |
 | Least loop resistance at the output-stage base (Ohm) | 28.5 | 28.2 | 33.2 | 21.5 | above 0 | extracted |
 | Least real part into the bias follower's base (Ohm) | 0.54 | 0.53 | 0.51 | 0.58 | above 0 | extracted |
-| Output P1dB (dBm) | 8.82 | 8.54 | 7.15 | 8.99 | at least 6 | extracted |
+| Output P1dB (dBm) | 8.82 | 8.54 | 7.14 | 8.99 | at least 6 | extracted |
 | Input P1dB (dBm) | -8.8 | -6.9 | -7.4 | -9.8 |  | extracted |
-| PAE at P1dB (%) | 13.08 | 13.39 | 9.30 | 12.99 | at least 8 | extracted |
+| PAE at P1dB (%) | 13.09 | 13.40 | 9.28 | 13.00 | at least 8 | extracted |
 | DC power at P1dB (mW) | 57.2 | 51.8 | 53.8 | 60.2 |  | extracted |
 | Peak Vcb of any HBT at P1dB (V) | 1.42 | 1.24 | 1.26 | 1.75 | at most 4 | extracted |
 | Driver's own gain change at the cascade's P1dB (dB) | -0.36 | -0.32 | -0.21 | -0.48 | at least -0.5 (own) | extracted |
-| Gain at -20 dBm in, after calibration (dB) | 18.5 | 16.4 | 15.5 | 19.7 | at least 12 | extracted |
-| Start-up, supply at 90% to bias within 5% (us) | 0.108 | 0.129 | 0.128 | 0.094 | at most 2 | extracted |
+| Gain at -20 dBm in, after calibration (dB) | 18.5 | 16.4 | 15.4 | 19.7 | at least 12 | extracted |
+| Start-up, supply at 90% to bias within 5% (us) | 0.108 | 0.128 | 0.128 | 0.094 | at most 2 | extracted |
 
 Every RF bench sees the common-base track inside `pa_core`, from its 16 bases to R1, which the
 extraction (capacitance only) leaves out: `make layout` estimates it at 48.2 pH from the drawn strips
 over their return metal (`scripts/core_wiring.py`, closed form), and the fixture adds it to the output
 stage's bypass lead. The worst S11 has 0.9 dB of margin on its row, which the project holds at -9 dB
-for the drawn driver to come.
+for the drawn driver to come. The base rows read the impedance into R1 and the common-base bases
+with R1 lifted off its divider node, from where C1 and its lead turn inductive up to 60 GHz (with no
+lead the driver's C1 stays capacitive, and the figure is read at 60 GHz). `make sparam-crossings` on
+commit c7d1ace gives at least 22.6 Ohm into the driver's base and 45.1 Ohm into the output stage's over
+every crossing of supply and temperature at each process and the seven crossings of the design
+review (extracted).
 
-Saturated output power at tt is 11.97 dBm (stretch row, at least 10), and the supply power after
+Saturated output power at tt is 11.94 dBm (stretch row, at least 10), and the supply power after
 calibration with no RF input is 55.6 mW at tt (at most 80). The frequency of the highest gain, its
 excess, the loop resistance at the output-stage base, the real part into the follower's base, the
 driver's gain change and S11 at -9 dB are rows of the project's own. With slow HBTs and MOS and fast
 resistors and capacitors at 2.375 V and 105 C, a crossing of the ranges that CI runs as the bench
-`pcomp_crossing`, the output P1dB is 7.38 dBm, PAE at P1dB 9.47% and the driver's gain change -0.33 dB
+`pcomp_crossing`, the output P1dB is 7.37 dBm, PAE at P1dB 9.45% and the driver's gain change -0.33 dB
 (project's rows, at least 6 dBm, 8% and -0.5 dB). The other crossings, the cold ones among them, are
-in the design review (`make crossings` on commit 2092e0d, extracted). The power sweeps integrate with
+in the design review (`make crossings` on commit 2092e0d, extracted, and the power sweeps again on the
+circuit of commit c7d1ace). The power sweeps integrate with
 trapezoidal steps of at most 0.5 ps and dwell 2 ns a level, and their lowest step agrees with the
 small-signal gain within 0.02 dB at every corner (failure note "Gain lost to the transient's step
 size"). At slow_hot five times the dwell moved the output P1dB by 0.04 dB and the PAE by 0.09 point
@@ -154,11 +162,11 @@ leaves with the half-step offset (model bench, extracted).
 |---|---|---|---|---|---|
 | tt | 15 | +1.04 | +3.7 | 2.67 | ±1.34 |
 | slow_cold | 22 | +1.00 | -12.3 | 2.22 | ±1.11 |
-| slow_hot | 18 | +1.80 | -3.2 | 2.51 | ±1.25 |
+| slow_hot | 18 | +1.82 | -3.2 | 2.51 | ±1.25 |
 | fast_cold | 12 | -0.07 | +11.3 | 2.84 | ±1.42 |
 
-Over 20 fixed-seed mismatch samples at tt the calibrated current error runs from -3.26 to +3.28%,
-while at the reset code it spreads from -12.7 to +22.5%. The model puts the residual together from
+Over 20 fixed-seed mismatch samples at tt the calibrated current error runs from -1.81 to +2.95%,
+while at the reset code it spreads from -14.4 to +24.9%. The model puts the residual together from
 its terms (`calibration_residual` in the model): the truncation window above, the replica-to-output
 ratio of the drawn core (2.13% sigma over 20 samples of `pa_core` alone, taken at three sigma) and the
 comparator threshold (at most 0.30 mV against the 400 mV across Rs, `make comparator`, so 0.08%).
@@ -182,9 +190,9 @@ the model's output P1dB is judged.
 
 | Corner | Transistors' output P1dB (dBm) | Model output P1dB (dBm) | Difference (dB) |
 |---|---|---|---|
-| tt | 8.78 | 8.74 | -0.05 |
-| slow_cold | 8.50 | 8.34 | -0.16 |
-| slow_hot | 7.09 | 7.08 | -0.00 |
+| tt | 8.79 | 8.77 | -0.02 |
+| slow_cold | 8.50 | 8.37 | -0.13 |
+| slow_hot | 7.08 | 7.12 | +0.05 |
 | fast_cold | 8.97 | 9.12 | +0.15 |
 
 The transistors' P1dB here is that of the model bench's short sweep about the 1 dB point, read against
@@ -235,28 +243,28 @@ These come from `make held-check` on the circuits of commit 1648665 (drawn core 
 from their schematics; the model's sweep decks moved from KLU to Sparse during the run, which leaves
 the circuits alone), where every corner trims at 27 C. The law reads the P1dB -0.13 to +0.31 dB and
 the PAE -0.37 to +0.96 point from the sweeps. At slow_cold and slow_hot, which hold the same code,
-the two model runs differ by up to 0.3 dB and 0.5 point, since each fits its own laws. At 105 C,
+the two model runs of the CI run differ by up to 0.25 dB and 0.7 point, since each fits its own laws. At 105 C,
 where the PAE row bites, the sweeps give at least 8.99%, and at -40 C at least 8.10 dBm against the
 row's 6 dBm. The driver's own reference moves the driver's current with temperature, which the law
 does not follow, so it reads a little high at -40 C.
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | Limit |
 |---|---|---|---|---|---|
-| Output P1dB at -40 C, code held (dBm) | 8.92 | 8.31 | 8.06 | 9.08 | at least 6 |
-| Output P1dB at 105 C, code held (dBm) | 8.45 | 7.34 | 7.08 | 9.02 | |
-| PAE at P1dB at -40 C, code held (%) | 14.20 | 13.22 | 12.48 | 13.78 | |
-| PAE at P1dB at 105 C, code held (%) | 11.25 | 9.41 | 8.88 | 11.79 | at least 8 |
-| Gain range from -40 to 105 C, code held (dB) | 0.31 | 0.75 | 0.75 | 1.05 | at most 2 (stretch, tt) |
-| Largest gain change from 27 C, code held (dB) | 0.30 | 0.63 | 0.63 | 0.69 | |
-| Model output P1dB less the transistors' (dB) | -0.05 | -0.16 | -0.00 | +0.15 | within ±1 |
-| Model PAE at the corner (%) | 12.86 | 12.84 | 9.21 | 13.33 | |
-| Transistors' PAE at the corner (%) | 12.97 | 13.29 | 9.18 | 12.92 | |
+| Output P1dB at -40 C, code held (dBm) | 8.95 | 8.34 | 8.10 | 9.08 | at least 6 |
+| Output P1dB at 105 C, code held (dBm) | 8.48 | 7.37 | 7.12 | 9.03 | |
+| PAE at P1dB at -40 C, code held (%) | 14.31 | 13.31 | 12.61 | 13.79 | |
+| PAE at P1dB at 105 C, code held (%) | 11.33 | 9.47 | 8.96 | 11.81 | at least 8 |
+| Gain range from -40 to 105 C, code held (dB) | 0.28 | 0.81 | 0.81 | 1.02 | at most 2 (stretch, tt) |
+| Largest gain change from 27 C, code held (dB) | 0.28 | 0.67 | 0.67 | 0.68 | |
+| Model output P1dB less the transistors' (dB) | -0.02 | -0.13 | +0.05 | +0.15 | within ±1 |
+| Model PAE at the corner (%) | 12.95 | 12.94 | 9.29 | 13.34 | |
+| Transistors' PAE at the corner (%) | 12.99 | 13.30 | 9.16 | 12.94 | |
 
 Every corner comes from the model bench of the CI run named at the top. Each trims at 27 C at the
 corner's process and supply before the code is held, so slow_cold and slow_hot hold the same code
 and differ only through their own laws. All come from stage runs with the drawn core extracted and the other blocks from their
 schematics, except the transistors' PAE, which is the short power sweep of the whole path
-(extracted). With the code held the model's gain at tt spans 0.31 dB from -40 to 105 C, against
+(extracted). With the code held the model's gain at tt spans 0.28 dB from -40 to 105 C, against
 2.05 dB before the driver's feedback arm moved to rsil and the driver got its own reference (design
 review, row DR20), so the stretch row on the range is met.
 
@@ -266,10 +274,10 @@ out noise folded by the large-signal swing.
 
 | Corner | Output noise (dBm/Hz) |
 |---|---|
-| tt | -147.5 |
+| tt | -147.1 |
 | slow_cold | -149.4 |
-| slow_hot | -149.4 |
-| fast_cold | -146.4 |
+| slow_hot | -148.9 |
+| fast_cold | -146.8 |
 
 ## Curves
 
@@ -284,11 +292,11 @@ out noise folded by the large-signal swing.
 ![Gain, output P1dB and PAE against temperature with the code of a 27 C calibration held, at the four corners (model)](datasheet_held.png)
 
 The small-signal gain is flat-topped: its highest point lies at 17.5 to 20.3 GHz over the corners and
-the nine bond and lead points, up to 5.44 dB above the gain at 24.125 GHz (the project's rows on the
+the nine bond and lead points, up to 5.46 dB above the gain at 24.125 GHz (the project's rows on the
 peak, open list). The bump
 near 2 GHz is the ballast bypass corner. The model's Pout curves at tt take -40, 27 and 105 C with the
 code of the 27 C calibration, each at the calibrated current error of the mismatch samples' extremes
-(-3.3 and +3.3%) and at none. With the code held, the gain stays within 1.05 dB from -40 to
+(-1.8 and +3.0%) and at none. With the code held, the gain stays within 1.02 dB from -40 to
 105 C over the corners. The held-code plot has the 27 C point at tt only, and slow_cold lies under
 slow_hot there, since both trim at 27 C at the same process and supply. Every plot is written by
 `scripts/datasheet_plots.py` from the folder of the run named above (`scripts/datasheet_plots.py RUN
@@ -316,5 +324,5 @@ these:
 
 | Item | State |
 |---|---|
-| Frequency of the highest gain and its excess (rows of the project's own) | the flat response peaks at 17.5 to 20.3 GHz and up to 5.44 dB above the band (slow_cold, 0.5 nH, 100 pH) |
-| Planted fault `core_bypass_1pf` against K | a listed miss: with C1 at 1 pF K stays at 1.90, and the loop row catches the same slip |
+| Frequency of the highest gain and its excess (rows of the project's own) | the flat response peaks at 17.5 to 20.3 GHz and up to 5.46 dB above the band (slow_cold, 0.5 nH, 100 pH) |
+| Planted fault `core_bypass_1pf` against K | a listed miss: with C1 at 1 pF K stays at 1.73, and the loop row catches the same slip |
