@@ -998,7 +998,7 @@ every run below.
      - R1 24 Ohm against C1 0.6 pF: the driver's base read -36.97 Ohm (tt, 0.2 nH, 100 pH).
      - Blocks ``base_re_driver``
      - R1 60 Ohm, C1 0.2 pF. ``sparam`` lifts R1 off MID.
-     - CI: at least 23.1 Ohm. ``make sparam-crossings``: at least 22.6 Ohm.
+     - CI: at least 23.1 Ohm. ``sparam`` at the crossings: at least 22.6 Ohm.
 
 CPU-minutes of each bench of the models configuration in the CI run of commit 05fe6f6, by corner
 (``scripts/bench_minutes.py`` on the run's folder). The tt column of ``calib`` holds its 20 mismatch

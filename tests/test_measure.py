@@ -368,6 +368,39 @@ def test_base_window_capacitive_bypass_reads_the_top():
     assert (value, where) == (pytest.approx(100.01), 40.005e9)
 
 
+def test_bypass_turn_is_held_against_its_capacitor_and_lead():
+    # a bypass with a little series inductance of its own turns a few percent under 1/sqrt(Lbyp C1)
+    own = 5e-12
+    measured = measure.bypass_turn(BASE_FREQ, bypass(L_BYPASS + own), L_BYPASS)
+    assert measured == pytest.approx(1 / (2 * np.pi * np.sqrt((L_BYPASS + own) * C_BYPASS)), rel=1e-4)
+    assert measure.bypass_turn(BASE_FREQ, bypass(0.0), 0.0) is None
+
+    # the lead read twice over, or a turn the lead cannot make, is refused
+    with pytest.raises(ValueError):
+        measure.bypass_turn(BASE_FREQ, bypass(2 * L_BYPASS), L_BYPASS)
+    with pytest.raises(ValueError):
+        measure.bypass_turn(BASE_FREQ, bypass(L_BYPASS), 0.0)
+    # a window left shut where the lead should open it, as from a lost lead current
+    with pytest.raises(ValueError):
+        measure.bypass_turn(BASE_FREQ, bypass(0.0), L_BYPASS)
+    # a sign slip reads the capacitor as an inductor
+    with pytest.raises(ValueError):
+        measure.bypass_turn(BASE_FREQ, np.conj(bypass(L_BYPASS)), L_BYPASS)
+
+
+def test_bypass_turn_rejects_bad_input():
+    with pytest.raises(ValueError):
+        measure.bypass_turn([], [], L_BYPASS)
+    with pytest.raises(ValueError):
+        measure.bypass_turn(BASE_FREQ[BASE_FREQ < 50e9], bypass()[BASE_FREQ < 50e9], L_BYPASS)
+    with pytest.raises(ValueError):
+        measure.bypass_turn(BASE_FREQ[BASE_FREQ > 2e9], bypass()[BASE_FREQ > 2e9], L_BYPASS)
+    with pytest.raises(ValueError):
+        measure.bypass_turn(BASE_FREQ, np.where(BASE_FREQ > 3e10, np.nan, bypass()), L_BYPASS)
+    with pytest.raises(ValueError):
+        measure.bypass_turn(BASE_FREQ, bypass(), -1e-12)
+
+
 def test_base_window_rejects_bad_input():
     branch = base_branch(50.0 + 0 * BASE_FREQ)
     with pytest.raises(ValueError):

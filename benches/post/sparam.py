@@ -66,7 +66,7 @@ if not lbyp < output_lead < lbyp + 1e-9:
 print(f"output_track_ph = {1e12 * (output_lead - lbyp):.2f}")
 
 # R1 lifted off MID with the base behind it, read where C1 and its lead are inductive
-for stage in ("driver", "output"):
+for stage, lead in (("driver", lbyp), ("output", output_lead)):
     freq, into_mid = measure.parse_wrdata(folder / f"r1_{stage}_mid.txt", ["mid", "cbb", "paddle", "lead"],
                                           complex_values=True)
     freq_cbb, into_cbb = measure.parse_wrdata(folder / f"r1_{stage}_cbb.txt", ["mid", "cbb"], complex_values=True)
@@ -74,6 +74,7 @@ for stage in ("driver", "output"):
         raise SystemExit(f"sparam: the two R1 sweeps of the {stage} differ in frequency")
     z_base, r1 = measure.lifted_branch(freq, into_mid["mid"], into_cbb["mid"], into_mid["cbb"], into_cbb["cbb"])
     z_bypass = (into_mid["mid"] - into_mid["paddle"]) / into_mid["lead"]
+    measure.bypass_turn(freq, z_bypass, lead)
     least, where = measure.base_resistance_window(freq, z_base, z_bypass)
     print(f"r1_{stage}_ohm = {r1:.3f}")
     print(f"rez_{stage}_ohm = {least:.4f}")

@@ -263,6 +263,44 @@ def lifted_branch(freq, z11, z12, z21, z22):
     return resistance + np.linalg.inv(rest)[:, 1, 1], resistance
 
 
+def bypass_turn(freq, z_bypass, inductance, f_read=1e9, f_high=60e9, tolerance=0.1):
+    """Frequency where the measured bypass turns inductive, held against the turn of its capacitance
+    (read at f_read) with the known series inductance: Hz, or None where it stays capacitive.
+
+    A bypass that turns more than tolerance away from 1/(2 pi sqrt(L C)), or opens no window where
+    that lies well under f_high, or opens one where it lies well above, is refused, so that a wrong
+    probe or lead current cannot leave the window empty or misplaced.
+    """
+    freq = _vector("freq", freq)
+    z_bypass = _vector("z_bypass", z_bypass, complex_values=True)
+    _same_length(freq=freq, z_bypass=z_bypass)
+    _strictly_increasing("freq", freq)
+    if not (np.isfinite(inductance) and inductance >= 0):
+        raise ValueError("inductance must be zero or positive")
+    if freq[0] > f_read * (1 + 1e-9) or freq[-1] < f_high * (1 - 1e-9):
+        raise ValueError(f"sweep covers {freq[0]:.4g} to {freq[-1]:.4g} Hz, not {f_read:.4g} to {f_high:.4g} Hz")
+
+    reactance = np.interp(f_read, freq, z_bypass.imag)
+    if reactance >= 0:
+        raise ValueError(f"the bypass reads {reactance:.4g} Ohm of reactance at {f_read:.4g} Hz, not a capacitor")
+    capacitance = -1 / (2 * np.pi * f_read * reactance)
+    expected = np.inf if inductance == 0 else 1 / (2 * np.pi * np.sqrt(inductance * capacitance))
+
+    band = freq <= f_high * (1 + GRID)
+    inside, x = freq[band], z_bypass.imag[band]
+    rising = np.flatnonzero((x[:-1] < 0) & (x[1:] >= 0))
+    measured = float(_at(inside, x[rising[0]] / (x[rising[0]] - x[rising[0] + 1]), rising[0])) if rising.size else None
+
+    if measured is None:
+        if expected < f_high * (1 - tolerance):
+            raise ValueError(f"the bypass stays capacitive to {f_high:.4g} Hz but should turn near {expected:.4g} Hz")
+    elif expected > f_high * (1 + tolerance):
+        raise ValueError(f"the bypass turns at {measured:.4g} Hz but should stay capacitive to {f_high:.4g} Hz")
+    elif abs(measured / expected - 1) > tolerance:
+        raise ValueError(f"the bypass turns at {measured:.4g} Hz, not near {expected:.4g} Hz")
+    return measured
+
+
 def base_resistance_window(freq, z_base, z_bypass, f_low=0.1e9, f_high=60e9):
     """Least real part of z_base where the bypass z_bypass is inductive, f_low to f_high: (Ohm, Hz).
 

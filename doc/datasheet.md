@@ -131,8 +131,8 @@ over their return metal (`scripts/core_wiring.py`, closed form), and the fixture
 stage's bypass lead. The worst S11 has 0.9 dB of margin on its row, which the project holds at -9 dB
 for the drawn driver to come. The base rows read the impedance into R1 and the common-base bases
 with R1 lifted off its divider node, from where C1 and its lead turn inductive up to 60 GHz (with no
-lead the driver's C1 stays capacitive, and the figure is read at 60 GHz). `make sparam-crossings` on
-commit c7d1ace gives at least 22.6 Ohm into the driver's base and 45.1 Ohm into the output stage's over
+lead the driver's C1 stays capacitive, and the figure is read at 60 GHz). `signoff sim` of `sparam`
+at the corners of `make sparam-crossings`, on the circuit of commit c7d1ace, gives at least 22.6 Ohm into the driver's base and 45.1 Ohm into the output stage's over
 every crossing of supply and temperature at each process and the seven crossings of the design
 review (extracted).
 
